@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Two-unit DFE loop: CK_k edge to the selected weight settled at summer k+1."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner import ROOT, corners, header_text  # noqa: E402
+from run_deck import cell_text  # noqa: E402
+from trim import trim_offsets  # noqa: E402
+
+LEAVES = ("wmux", "summer", "sampler", "srlatch")
+PERIOD = 2.5e-9
+UI = PERIOD / 4
+CYCLES = 6
+SETTLE = 0.05
+SUMMER_SWING = 0.040
+
+# At the trim extremes the toggling trip point sits up to about 40 mV (summer output)
+# beyond the slow-ramp one, so a code that does not toggle is rerun at these larger swings.
+RETRY_SWINGS = (0.080, 0.120)
+TRIM_CODES = (0, 32, 63)
+FEEDBACK_WIRE = "40f"
+WINDOW = 1.05e-9
+
+# Unit k+1 samples 1.1 ns after unit k here, not one UI, because its sampler kicks the
+# summer output when it fires. Until then it sits in reset, exactly the load that summer
+# k+1 settles into in the lane.
+SAMPLE_DELAY = 1.1e-9
+
+# A transmission-gate half counts as conducting above this much gate drive, a little
+# under the lvt threshold with body effect.
+VT_ON = 0.4
+
+BREAKDOWN = ("sampler_ps", "select_switch_ps", "vth_settle_ps", "summer_settle_ps")
+WAVES = ("ckk", "ckn", "kp", "kn", "np", "nn", "hi_on", "lo_on", "ref_on", "ref_pg",
+         "v_ref", "v_hi", "v_lo", "opk", "onk", "vth")
+
+# ladder taps at the reset VREF and both weights at code 15
+TAP_REF = 0.3525 + 0.0065 * 53
+TAP_HI = 0.3525 + 0.0065 * 68
+TAP_LO = 0.3525 + 0.0065 * 38
+
+COMMON = """.include {header}
+.include {netlist}
+.include {unit}
+.option num_threads=1
+
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+
+* nbias stand-in
+Ibias vdd nbias 50u
+XMref nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* threshold lines, ladder output impedance and decoupling
+Vref rsrc 0 {{{ref} * vddq}}
+Rref rsrc v_ref 500
+Cref v_ref 0 10p
+Vhi hsrc 0 {{{hi} * vddq}}
+Rhi hsrc v_hi 500
+Chi v_hi 0 10p
+Vlo lsrc 0 {{{lo} * vddq}}
+Rlo lsrc v_lo 500
+Clo v_lo 0 10p
+
+Vcal cal 0 0
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+"""
+
+GAIN_DECK = """* summer gain at the anchor, for the loop drive level
+{common}
+Vd dsrc 0 {{{ref} * vddq}}
+Rd dsrc d 50
+Vck clk 0 0
+Xu d v_ref v_hi v_lo high high clk cal low low low low low high op on q qb vdd vss nbias dfe_unit
+
+.control
+set num_threads=1
+dc vd {low} {high} 0.001
+let diff = v(xu.sump) - v(xu.sumn)
+let slope = deriv(diff)
+meas dc gain find slope at={centre}
+echo "gain = $&gain"
+.endc
+.end
+"""
+
+LOOP_DECK = """* two-unit DFE loop, unit k trim code {code}
+{common}
+* summer k alone, alternating every CK_k cycle
+Vdk dks 0 PULSE({{{ref} * vddq + {centre} - {drive}}} {{{ref} * vddq + {centre} + {drive}}} {data_delay} 60p 60p {data_width} {data_period})
+Rdk dks dk 50
+
+* summer k+1 at the anchor
+Vdn dns 0 {{{ref} * vddq}}
+Rdn dns dn 50
+
+* clocks through clock-buffer inverters, 50 ps edges at the source
+Vckk ckks 0 PULSE({{vdd}} 0 {delay_k} 50p 50p {width} {period})
+XMckkp ckk ckks vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMckkn ckk ckks vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vckn ckns 0 PULSE({{vdd}} 0 {delay_n} 50p 50p {width} {period})
+XMcknp ckn ckns vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMcknn ckn ckns vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* unit k, its own mux held in reset
+Xk dk v_ref v_hi v_lo high high ckk cal {bits} opk onk qk qbk vdd vss nbias dfe_unit
+
+* feedback wire from unit k to the mux of unit k+1
+Cw_fbp opk 0 {wire} $ est. wire, 200 um M3, unit 3 back to unit 0
+Cw_fbn onk 0 {wire} $ est. wire, 200 um M3, unit 3 back to unit 0
+
+* unit k+1, trim at the electrical zero
+Xn dn v_ref v_hi v_lo opk onk ckn cal high low low low low low opn onn qn qbn vdd vss nbias dfe_unit
+Cw_opn opn 0 {wire} $ est. wire to the next unit
+Cw_onn onn 0 {wire} $ est. wire to the next unit
+
+.control
+set num_threads=1
+tran 2p {stop}
+wrdata {data} v(ckk) v(ckn) v(xk.sump) v(xk.sumn) v(xn.sump) v(xn.sumn) v(xn.xmux.hi_on) v(xn.xmux.lo_on) v(xn.xmux.ref_on) v(xn.xmux.ref_pg) v(v_ref) v(v_hi) v(v_lo) v(opk) v(onk) v(xn.vth)
+.endc
+.end
+"""
+
+
+def bits(code):
+    return " ".join("high" if code >> i & 1 else "low" for i in range(6))
+
+
+def run_ngspice(folder, deck_name):
+    log = folder / (Path(deck_name).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "rror" in text and "aborted" in text:
+        raise SystemExit(f"loop: ngspice failed in {folder} (see {log})")
+    return text
+
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising:
+        index = index[~above[index]]
+    else:
+        index = index[above[index]]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def conducting(gate_n, gate_p, tap):
+    """Either half of a transmission gate with more than VT_ON of drive."""
+    return (gate_n - tap > VT_ON) | (tap - gate_p > VT_ON)
+
+
+def first_crossing(time, wave, level, rising, start, stop):
+    found = crossings(time, wave, level, rising)
+    found = found[(found > start) & (found < stop)]
+    return found[0] if len(found) else None
+
+
+class NoToggle(SystemExit):
+    pass
+
+
+def analyse(folder, vdd, vddq):
+    path = folder / "loop.dat"
+    if not path.exists():
+        raise SystemExit(f"loop: no waveform in {folder}")
+    raw = np.loadtxt(path, ndmin=2)
+    stop = CYCLES * PERIOD + PERIOD / 2
+    if raw.shape[1] != 2 * len(WAVES) or raw[-1, 0] < 0.999 * stop:
+        raise SystemExit(f"loop: short or garbled waveform in {folder}")
+
+    # resample on a 0.5 ps grid
+    time = np.arange(0, raw[-1, 0], 0.5e-12)
+    wave = {name: np.interp(time, raw[:, 0], raw[:, 2 * i + 1]) for i, name in enumerate(WAVES)}
+    summer_k = wave["kp"] - wave["kn"]
+    summer_n = wave["np"] - wave["nn"]
+    vth = wave["vth"]
+
+    edges = crossings(time, wave["ckk"], vdd / 2, rising=True)
+    edges = edges[edges > 2 * PERIOD]
+    if len(edges) < CYCLES - 3:
+        raise SystemExit(f"loop: too few CK_k edges in {folder}")
+
+    loop, drive, steps, parts = [], [], [], []
+    for edge in edges:
+        if edge + WINDOW > time[-1]:
+            continue
+        window = (time >= edge) & (time <= edge + WINDOW)
+        start = np.interp(edge, time, summer_n)
+        final = np.interp(edge + WINDOW, time, summer_n)
+        step = final - start
+        if abs(step) < 0.02:
+            raise SystemExit(f"loop: summer k+1 did not step at {edge * 1e9:.3f} ns in {folder}")
+        outside = np.abs(summer_n[window] - final) > SETTLE * abs(step)
+        last = time[window][np.nonzero(outside)[0][-1]]
+        loop.append(last - edge)
+        drive.append(np.interp(edge, time, summer_k))
+        steps.append(step)
+
+        # breakdown: sampler, select and switch, vth settle, summer settle
+        select = wave["onk"] if step > 0 else wave["opk"]
+        fall = first_crossing(time, select, vdd / 2, False, edge, edge + WINDOW)
+        vth_start = np.interp(edge, time, vth)
+        vth_final = np.interp(edge + WINDOW, time, vth)
+        vth_half = first_crossing(time, vth, (vth_start + vth_final) / 2, vth_final > vth_start,
+                                  edge, edge + WINDOW)
+        vth_out = np.abs(vth[window] - vth_final) > SETTLE * abs(vth_final - vth_start)
+        vth_settled = time[window][np.nonzero(vth_out)[0][-1]]
+        if fall is None or vth_half is None:
+            raise SystemExit(f"loop: no select or vth edge at {edge * 1e9:.3f} ns in {folder}")
+        parts.append((fall - edge, vth_half - fall, vth_settled - vth_half, last - vth_settled))
+    if len(loop) < 3 or not (min(steps) < 0 < max(steps)):
+        raise NoToggle(f"loop: both step directions not seen in {folder}")
+    worst = int(np.argmax(loop))
+
+    settled = time > PERIOD
+    hi = conducting(wave["hi_on"], wave["opk"], wave["v_hi"])
+    lo = conducting(wave["lo_on"], wave["onk"], wave["v_lo"])
+    ref = conducting(wave["ref_on"], wave["ref_pg"], wave["v_ref"])
+    overlap = np.sum(hi & lo & settled) * 0.5e-12
+    # one count per select edge
+    ref_overlap = np.sum(ref & (hi | lo) & settled) * 0.5e-12 / max(1, len(loop))
+
+    # threshold lines where unit k+1 samples in the lane, one UI after CK_k
+    samples = edges + UI
+    samples = samples[samples < time[-1]]
+    disturbance = max(
+        np.max(np.abs(np.interp(samples, time, wave[line]) - level * vddq))
+        for line, level in (("v_ref", TAP_REF), ("v_hi", TAP_HI), ("v_lo", TAP_LO)))
+    return {"loop_ps": 1e12 * max(loop),
+            "loop_rise_ps": 1e12 * max(t for t, s in zip(loop, steps) if s > 0),
+            "loop_fall_ps": 1e12 * max(t for t, s in zip(loop, steps) if s < 0),
+            "sampler_ps": 1e12 * parts[worst][0], "select_switch_ps": 1e12 * parts[worst][1],
+            "vth_settle_ps": 1e12 * parts[worst][2], "summer_settle_ps": 1e12 * parts[worst][3],
+            "summer_k_mv": 1e3 * min(abs(v) for v in drive),
+            "step_mv": 1e3 * min(abs(s) for s in steps),
+            "select_overlap_ps": 1e12 * overlap, "ref_overlap_ps": 1e12 * ref_overlap,
+            "line_disturbance_mv": 1e3 * disturbance}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--codes", type=int, nargs="+", default=list(TRIM_CODES),
+                        help="trim codes of unit k")
+    args = parser.parse_args()
+    if not args.dir:
+        raise SystemExit("loop: give --dir")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header:
+        header = folder / "header.spice"
+        header.write_text(header_text(args.corner))
+    if not netlist:
+        netlist = folder / "cells.spice"
+        netlist.write_text(cell_text(LEAVES))
+    corner = corners()[args.corner]
+    vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
+    vddq = float(os.environ.get("SIGNOFF_VDDQ", corner["params"]["vddq"]))
+
+    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                           unit=ROOT / "spice" / "dfe_unit.spice",
+                           ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
+
+    # summer gain sets the drive for +-40 mV at summer k
+    centre = TAP_REF * vddq
+    (folder / "loop_gain.sp").write_text(GAIN_DECK.format(
+        common=common, ref=TAP_REF, low=centre - 0.02, high=centre + 0.02, centre=centre))
+    text = run_ngspice(folder, "loop_gain.sp")
+    gains = [line.split("=")[1] for line in text.splitlines() if line.startswith("gain = ")]
+    try:
+        gain = float(gains[-1])
+    except (IndexError, ValueError):
+        raise SystemExit(f"loop: no summer gain from {folder / 'loop_gain.log'}")
+    if not 0.5 < gain < 10:
+        raise SystemExit(f"loop: summer gain {gain} out of reason in {folder}")
+
+    # Unit k is driven about its own trip point at each code, because a trim
+    # extreme moves it further than the +-40 mV at the summer output.
+    try:
+        trip = trim_offsets(header, netlist, folder / "offsets", args.codes)
+    except RuntimeError as error:
+        raise SystemExit(f"loop: {error}")
+
+    worst = {}
+    for code in args.codes:
+        run_folder = folder / f"trim{code}"
+        run_folder.mkdir(exist_ok=True)
+        for swing in (SUMMER_SWING,) + RETRY_SWINGS:
+            deck = LOOP_DECK.format(
+                common=common, code=code, ref=TAP_REF, drive=swing / gain, bits=bits(code),
+                centre=trip[code] / 1000,
+                data_delay=0, data_width=PERIOD - 60e-12,
+                data_period=2 * PERIOD, delay_k=PERIOD / 2, delay_n=PERIOD / 2 + SAMPLE_DELAY,
+                width=PERIOD / 2 - 50e-12, period=PERIOD, wire=FEEDBACK_WIRE,
+                stop=CYCLES * PERIOD + PERIOD / 2, data=run_folder / "loop.dat")
+            (run_folder / "loop.sp").write_text(deck)
+            run_ngspice(run_folder, "loop.sp")
+            try:
+                figures = analyse(run_folder, vdd, vddq)
+                break
+            except NoToggle:
+                if swing == RETRY_SWINGS[-1]:
+                    raise
+        print(f"swing_code{code}_mv = {1000 * swing:.0f}")
+        print(f"trip_code{code}_mv = {trip[code]:.2f}")
+        print(f"loop_ps_trim{code} = {figures['loop_ps']:.1f}")
+        # the breakdown is that of the slowest code
+        if figures["loop_ps"] >= worst.get("loop_ps", 0):
+            worst.update({name: figures[name] for name in BREAKDOWN})
+        for name, value in figures.items():
+            if name in BREAKDOWN:
+                continue
+            if name == "summer_k_mv" or name == "step_mv":
+                worst[name] = min(worst.get(name, value), value)
+            else:
+                worst[name] = max(worst.get(name, value), value)
+
+    print(f"summer_gain = {gain:.3f}")
+    for name in ("loop_ps", "loop_rise_ps", "loop_fall_ps", "sampler_ps", "select_switch_ps",
+                 "vth_settle_ps", "summer_settle_ps", "select_overlap_ps", "ref_overlap_ps",
+                 "line_disturbance_mv", "summer_k_mv", "step_mv"):
+        print(f"{name} = {worst[name]:.2f}")
+
+
+if __name__ == "__main__":
+    main()

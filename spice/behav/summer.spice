@@ -1,0 +1,10 @@
+* summer, behavioural view
+.subckt summer d vth cal outp outn vdd vss nbias
+B1 xp vss V = 1.3 + (0.5 - 0.5*tanh((v(cal) - 0.9)/0.05))*(v(d) - v(vth))
+B2 xn vss V = 1.3 - (0.5 - 0.5*tanh((v(cal) - 0.9)/0.05))*(v(d) - v(vth))
+R1 xp outp 1k
+C1 outp vss 40f
+R2 xn outn 1k
+C2 outn vss 40f
+C3 d vss 10f
+.ends summer

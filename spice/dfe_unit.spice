@@ -1,0 +1,11 @@
+* dfe_unit: weight mux, summer, sampler and SR latch of one quarter-rate slice
+.subckt dfe_unit d v_ref v_hi v_lo selp seln clk cal trim0 trim1 trim2 trim3 trim4 trim5 outp outn q qb vdd vss nbias
+Xmux v_ref v_hi v_lo selp seln vth vdd vss wmux
+Xsum d vth cal sump sumn vdd vss nbias summer
+Xsamp sump sumn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss sampler
+Xlatch outp outn q qb vdd vss srlatch
+
+Cw_vth vth vss 3f $ est. wire, 20 um M2 from mux to summer
+Cw_sum sump vss 2f $ est. wire, 15 um M1 from summer to sampler
+Cw_sumn sumn vss 2f $ est. wire, 15 um M1 from summer to sampler
+.ends dfe_unit
