@@ -32,7 +32,7 @@ loop: deps
 
 plots: deps
 	$(PYTHON) benches/tb_channel.py
-	$(PYTHON) doc/plots/lane_eye.py build/signoff/dq.sim.lane/spec/lane/tt
+	$(PYTHON) doc/plots/lane_eye.py build/signoff/dq.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ it with its latest result. "Not yet" means that the part the run needs is not bu
 finding also stands in ``signoff/pending``.
 
 All results are from the schematic at tt unless the row says otherwise. Lane figures come from
-``signoff sim signoff/dq.toml lane --corner tt`` (run LANE_RUN), loop figures from
+``signoff sim signoff/dq.toml lane --corner tt`` (the same bench run by ``signoff run signoff/dq.toml`` on a clean clone of commit b729688), loop figures from
 ``python3 benches/loop.py --corner tt`` and clock figures from
 ``python3 benches/ckpath.py --corner tt``.
 
@@ -55,7 +55,7 @@ Plan review
      - Training and optimum share the V_mid anchor; the optimum is the worst-case sub-eye
        centre relative to V_mid, with p[1]/2 printed beside it.
      - Model unit test on a slow-tailed channel. Not yet. The lane prints p_PU[1] and p_PD[1]
-       beside the codes it uses: P_PU1 and P_PD1 mV, codes W_PU_CODE and W_PD_CODE.
+       beside the codes it uses: 120.5 and 123.9 mV, codes 8 and 6 (tt); 87.8 and 128.9 mV, codes 6 and 9 (ss).
    * - R6
      - A loop deck at VREF with W = 15 locks into 1010 and hides 50 to 70 ps of regeneration
        behind a large overdrive.
@@ -68,8 +68,8 @@ Plan review
      - 127 bits over four units show each unit only about 32 histories.
      - medium
      - Four PRBS7 periods (508 bits); each unit's eye over all 127 histories.
-     - Lane at tt: 508 bits compared, every unit saw HISTORIES histories, per-unit eyes
-       EYES mV.
+     - Lane at tt: 508 bits compared, every unit saw all 127 histories, per-unit eyes 369,
+       369, 367 and 319 mV (ss and ff also 127 histories each).
    * - R8
      - During hold vth floats and, in the StrongARM's common-mode dip, both weight switches
        half-conduct and short V_HI to V_LO.
@@ -77,7 +77,7 @@ Plan review
      - The mux resets to V_REF with its unit; selects driven through low-threshold gates.
      - ``benches/loop.py`` at tt: select_overlap_ps = 0. The reference switch still overlaps a
        weight switch for about 63 ps per edge. Lane at tt: threshold-line disturbance at the
-       sampling instants THR mV.
+       sampling instants 46.9 mV, mostly the lines' recovery from the operating point.
    * - R9
      - Timing overdrawn: 629 ps of loop, aperture and jitter in a 625 ps UI; duty error of the
        800 MHz clock becomes phase-hop error.
@@ -85,7 +85,8 @@ Plan review
      - ckbuf duty-corrected to +-1 %, ckdiv +-10 ps, 1.4 ps rms each; loop target 520 ps.
      - ``benches/ckpath.py`` at tt, half swing: duty 50.08 %, worst hop error 0.09 ps;
        first-cut jitter 0.16 ps (ckbuf) and 0.04 ps (ckdiv), first switching node only. Lane
-       at tt: HOPS.
+       at tt: the sampling edges lie within 16.9 ps of their targets and duty_ck is 49.3 %,
+       measured while the duty loop still settles.
    * - R10
      - Offset trimmed at a VREF reset that leaves the summer pair in triode.
      - medium
@@ -97,26 +98,29 @@ Plan review
      - Settle time plus pipeline depth before counting; addresses change on one edge;
        break-before-make tap decoders.
      - cocotb writes during traffic. Not yet. The ladder's break-before-make is checked in
-       ``benches/tb_ladder.sp``: LADDER_BBM.
+       ``benches/tb_ladder.sp``; its latest result is not recorded here yet.
    * - R12
      - Four muxes' kicks stack on the threshold lines, 2 to 4 times the 2 mV budget.
      - medium
      - R_out at most 500 ohm and at least 10 pF on each line.
-     - Lane at tt: worst threshold-line disturbance at the sampling instants THR mV against
-       the 2 mV budget.
+     - Lane at tt: worst threshold-line disturbance at the sampling instants 46.9 mV (ss
+       70.9, ff 25.4) against the 2 mV budget, unmet. The ladder's lines recover with about
+       22 ns, so R_out is about 2.2 kohm against 500 ohm; both are in ``signoff/pending``.
    * - R13
      - The voltage budget lacked training tolerance and corners; the offset bench was too
        costly; the trim LSB left no room for gain spread.
      - medium
      - Per-corner budget, costed compute table, trim LSB at most 4 mV, constant-gm bias.
-     - Lane at tt: trim LSB TRIM_LSB mV and range TRIM_RANGE mV per unit; each bench's CPU
-       time printed by ``.ci/run`` (lane at tt: CPU_S s). ``model/budget.py`` not yet.
+     - Lane at tt: trim LSB 2.09 mV and range 63.6 mV (units identical
+       without mismatch; ff gives only 20.0 mV); each bench's CPU
+       time printed by ``.ci/run`` (lane at tt: 1920 s). ``model/budget.py`` not yet.
    * - R14
      - With ideal 60/40 ohm driver resistors the pull-up and pull-down first post-cursors
        differ by only about 1 mV.
      - high
      - The bench TX is a POD driver of kit transistors.
-     - Lane at tt: p_PU[1] P_PU1 mV, p_PD[1] P_PD1 mV, difference P_DIFF mV. The driver
+     - Lane at tt: p_PU[1] 120.5 mV, p_PD[1] 123.9 mV, difference -3.4 mV. At ss the
+       difference is -41.2 mV and the codes come out 6 and 9. The driver
        alone into its stand-in load gives -1.35 mV; the finding's premise (the driver's
        non-linearity makes a large difference) does not hold on this 1 ns channel, see the
        design note tx-pull-down-leg.

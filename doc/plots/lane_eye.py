@@ -22,7 +22,7 @@ def main():
     data = spiceraw.read(folder / "lane.raw")
     time = data["time"]
     ui = summary["ui"]
-    figure, axes = plt.subplots(2, 2, figsize=(7, 5), sharex=True, sharey=True)
+    figure, axes = plt.subplots(2, 2, figsize=(6, 4.2), sharex=True, sharey=True)
     grid = np.linspace(-ui, ui, 161)
     for unit, axis in enumerate(axes.flat):
         diff = data[f"v(xrx.xu{unit}.sump)"] - data[f"v(xrx.xu{unit}.sumn)"]
@@ -45,7 +45,7 @@ def main():
                     f"(VREF {codes['vref']}, W_PU {codes['w_pu']}, W_PD {codes['w_pd']}), "
                     f"{summary['compared']} PRBS7 bits", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    figure.savefig(output, dpi=70)
     print(f"wrote {output}")
 
 

@@ -20,7 +20,35 @@ plain ngspice decks driven by Python.
 Results
 -------
 
-RESULTS_TABLE
+The lane carries PRBS7 from the bench transmitter through the channel and the whole transistor
+receiver at every corner, with VREF, W_PU and W_PD set from its own pulse responses. Figures are
+from `signoff run signoff/dq.toml` on a clean clone of commit b729688 (the CI run of that
+commit), schematic netlists of every block, 508 bits compared at each corner.
+
+| row of the specification | limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors at 1.6 Gb/s | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared | at least 508 | 508 | 508 | 508 |
+| eye height at the summer output after DFE, worst unit | at least 80 mV | 319 mV | 315 mV | 473 mV |
+| pad crossing of a word's last bit to its capture | at most 6 UI | 3.41 UI | 3.44 UI | 3.24 UI |
+| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.46 pJ/bit | 3.89 pJ/bit | 5.04 pJ/bit |
+| model eye against the transistors | at most 20 % | not built | not built | not built |
+
+Beside the rows, the same runs print:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VREF, W_PU, W_PD codes | 38, 8, 6 | 39, 6, 9 | 37, 8, 6 |
+| first post-cursor p_PU[1] / p_PD[1] at D_RX | 120.5 / 123.9 mV | 87.8 / 128.9 mV | 127.7 / 129.9 mV |
+| sampling edge's worst distance from its target | 16.9 ps | 24.4 ps | 10.5 ps |
+| threshold-line disturbance at the sampling instants | 46.9 mV | 70.9 mV | 25.4 mV |
+| trim step / range of a unit, input-referred at d | 2.09 / 63.6 mV | 2.79 / 85.7 mV | 0.63 / 20.0 mV |
+| CPU time of the lane bench | 32 min | 27 min | 39 min |
+
+The other rows of the specification (weights, trim, loop delay, training, offset residual, the
+logic and its flow) have no bench yet. They stand in `signoff/pending` with the parts not built,
+so `signoff run` ends SIGNOFF OPEN. The lane's two-unit DFE loop deck (`make loop`) gives
+loop_ps = 465 ps at tt, worst of trim codes 0, 32 and 63.
 
 Every figure above is from the schematic (no block is drawn yet). A transient run proves only
 its own count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is
@@ -32,7 +60,7 @@ Set-up and use
 Two commands do all set-up on a fresh machine and run the work:
 
 ```
-make lane     # installs the Python packages, then runs the lane bench at tt (about 15 CPU-minutes)
+make lane     # installs the Python packages, then runs the lane bench at tt (about 32 CPU-minutes)
 make test     # installs the Python packages, then runs the measurement tests
 ```
 
@@ -46,6 +74,19 @@ in `requirements.txt`, and `signoff`, the sign-off command installed on the mach
 its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`, which CI prints.
 
+How the lane was built
+----------------------
+
+The lane was first closed on behavioural views of every block (`spice/behav/`), then the
+blocks were swapped for transistors in groups and the lane rerun at tt after each: the clock
+path (bias, ckbuf, ckdiv), then the termination, pad and deserialiser, then the four DFE units,
+and last the ladder. Each step ended with no error in 508 bits. The runs, their figures and the
+failures met on the way are in `doc/design-notes/`. CI (`.ci/run`) installs the Python packages,
+runs `make test`, prints `signoff/pending`, runs `signoff run` on every configuration in
+`signoff/` and prints each bench's CPU time. The lane's fault, crossed weight-mux selects
+(`signoff/faults/crossed_selects.patch`), is planted in a copy by `signoff run` and must fail
+`prbs7_errors_tt`.
+
 Layout of the project
 ---------------------
 
@@ -56,4 +97,4 @@ Layout of the project
 | `sizing/` | gm/ID, fT and delay sweeps of the kit's devices |
 | `signoff/` | `dq.toml`, the locked `dq.limits.toml`, `pending`, fault patches |
 | `tests/` | measurement tests, inputs in `tests/cases/` |
-| `doc/` | datasheet, design notes, design review table, plots |
+| `doc/` | design notes (`doc/design-notes/`), the design review table (`doc/design_review.rst`), plots |
