@@ -3,12 +3,10 @@
 .include cells.spice
 .option num_threads=1
 
-* Tap codes before the first step, after it and after the second. The first set is
-* the top VREF code with both weights at 15, where the kicks disturb the lines most.
-* The second step flips all seven address bits of every selector.
-.param ref_a=78 ref_b=71 ref_c=56
-.param hi_a=93 hi_b=86 hi_c=41
-.param lo_a=63 lo_b=56 lo_c=71
+* tap codes before the first step, after it, after the second
+.param ref_a=53 ref_b=60 ref_c=64
+.param hi_a=68 hi_b=63 hi_c=64
+.param lo_a=38 lo_b=31 lo_c=32
 .param tk=2n t1=60n t2=160n
 .func lvl(code, b) {vdd*(floor(code/2**b) - 2*floor(code/2**(b+1)))}
 
@@ -96,14 +94,13 @@ iz_lo 0 v_lo dc 0 ac 0
 bi_hi gn_hi 0 v=v(vdd)-v(go_hi)
 bi_lo gn_lo 0 v=v(vdd)-v(go_lo)
 bi_ref gn_ref 0 v=v(vdd)-v(go_ref)
-xn_hi line_hi go_hi node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_hi line_hi gn_hi node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_lo line_lo go_lo node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_lo line_lo gn_lo node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_ref line_ref go_ref node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_ref line_ref gn_ref node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 fF plus 5 fF of switch junctions
-cnode node 0 25f
+xn_hi line_hi go_hi node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_hi line_hi gn_hi node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_lo line_lo go_lo node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_lo line_lo gn_lo node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_ref line_ref go_ref node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_ref line_ref gn_ref node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cnode node 0 30f
 .ends kick
 
 vena ena 0 pwl(0 0 {tk-1n} 0 {tk-1n+50p} {vdd} {tk+25n} {vdd} {tk+25n+50p} 0)
@@ -141,7 +138,7 @@ set num_threads=1
 setplot new
 set keep = $curplot
 
-* supply currents
+* power at the reset codes (VREF 38, both weights 15)
 op
 set an = $curplot
 setplot $keep
@@ -210,10 +207,8 @@ let supply = {$keep}.supply
 let n = length(time)
 let index = vector(n)
 
-* Break-before-make: a switch gate counts as on once it is 0.3 V past the selector's
-* extreme tap, below every switch threshold at every corner. Rows 0 to 8 have NMOS
-* switches on r, rows 4 to 11 PMOS switches on rb. The gap is the shortest time a
-* changing level spends with no line on during the first step.
+* Break-before-make: a switch line counts as on once its gate is 0.3 V past the
+* selector's extreme tap, below every switch threshold at every corner.
 let overlap_ps = 0
 let lines_on = 0
 let gap_ps = 1e9
@@ -234,19 +229,14 @@ foreach s ref hi lo
     let lines_on = vecmax(count)
   end
   let gap = mean((count eq 0) * early) * n * dt * 1e12
-  if gap gt 0
-    if gap lt gap_ps
-      let gap_ps = gap
-    end
+  if gap lt gap_ps
+    let gap_ps = gap
   end
   let count = 0 * time
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11
     let used = {$keep}.rows_{$s}[$r]
     if used gt 0
-      let on = 0 * time
-      if $r lt 9
-        let on = (v(xlad.{$s}_r$r) - vmin) gt 0.3
-      end
+      let on = (v(xlad.{$s}_r$r) - vmin) gt 0.3
       if $r gt 3
         let on = on + ((vmax - v(xlad.{$s}_rb$r)) gt 0.3)
       end
@@ -261,10 +251,8 @@ foreach s ref hi lo
     let lines_on = vecmax(count)
   end
   let gap = mean((count eq 0) * early) * n * dt * 1e12
-  if gap gt 0
-    if gap lt gap_ps
-      let gap_ps = gap
-    end
+  if gap lt gap_ps
+    let gap_ps = gap
   end
 end
 
@@ -306,7 +294,7 @@ destroy $an
 alter voff_ref dc = 0
 alter voff_hi dc = 0
 alter voff_lo dc = 0
-option reltol=1e-4
+option reltol=1e-5 vntol=1e-8
 dc vprobe 0 3 1 vcode 0 93 1
 set scan = $curplot
 setplot $keep

@@ -22,7 +22,7 @@ SELECTORS = {              # address port, line, first and last tap
 
 # Tap-switch widths (um) for each row of eight taps; the row's group switch is
 # GROUP_SCALE times wider. At ss the widths hold string plus both switches to
-# 480 ohm, and the switches alone to about 120 ohm, because the mux kicks shift a line
+# 480 ohm, and the switches alone to 150 ohm, because the mux kicks shift a line
 # by their mean current times the switch resistance. NMOS alone runs out of drive
 # above 0.56 VDDQ and PMOS alone below 0.82 VDDQ, so rows 4 to 8 are transmission gates.
 ROWS = {
@@ -31,13 +31,13 @@ ROWS = {
     2: {"n": 104},
     3: {"n": 145},
     4: {"n": 172, "pl": 62},
-    5: {"nl": 110, "pl": 55},
-    6: {"nl": 135, "pl": 68},
-    7: {"nl": 115, "pl": 115},
-    8: {"nl": 50, "pl": 146},
-    9: {"p": 143},
-    10: {"p": 112},
-    11: {"p": 92},
+    5: {"nl": 100, "pl": 50},
+    6: {"nl": 110, "pl": 55},
+    7: {"nl": 80, "pl": 80},
+    8: {"nl": 38, "pl": 112},
+    9: {"p": 106},
+    10: {"p": 90},
+    11: {"p": 80},
 }
 GROUP_SCALE = 2.5
 
@@ -54,9 +54,9 @@ MODEL = {
 # parallel NMOS pull the line off quickly and its series PMOS raise it slowly,
 # so the old tap is released before the new one is connected (break before make).
 OFF_WIDTH = 20.0
-ON_WIDTH = 6.0
+ON_WIDTH = 10.0
 ROW_OFF_WIDTH = 12.0
-ROW_ON_WIDTH = 4.0
+ROW_ON_WIDTH = 8.0
 
 
 def mos(name, kind, drain, gate, source, bulk, width, reason):
@@ -133,8 +133,8 @@ def selector(prefix, port, line, first, last):
 
     lines.append("* address complements")
     for bit in range(7):
-        lines += inverter(f"{prefix}_ai{bit}", f"{port}{bit}", f"{prefix}_an{bit}", 4.0, 8.0,
-                          "fast, keeps the literal skew short", "fast, keeps the literal skew short")
+        lines += inverter(f"{prefix}_ai{bit}", f"{port}{bit}", f"{prefix}_an{bit}", 2.0, 4.0,
+                          "drives half the NOR inputs", "drives half the NOR inputs")
 
     lines.append("* column lines (c high turns NMOS on, cb low turns PMOS on)")
     for column in range(8):
