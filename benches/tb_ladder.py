@@ -46,7 +46,8 @@ def main():
 
     text = run(DECK, args.corner, folder, ["ladder"])
     errors = [line for line in text.splitlines()
-              if line.lstrip().startswith("Error") or "checkvalid" in line]
+              if line.lstrip().startswith("Error") or "checkvalid" in line
+              or "source stepping failed" in line or "too small" in line]
     if errors:
         fail(folder, f"ngspice reported: {errors[0].strip()}")
 

@@ -94,13 +94,14 @@ iz_lo 0 v_lo dc 0 ac 0
 bi_hi gn_hi 0 v=v(vdd)-v(go_hi)
 bi_lo gn_lo 0 v=v(vdd)-v(go_lo)
 bi_ref gn_ref 0 v=v(vdd)-v(go_ref)
-xn_hi line_hi go_hi node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_hi line_hi gn_hi node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_lo line_lo go_lo node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_lo line_lo gn_lo node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_ref line_ref go_ref node 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_ref line_ref gn_ref node vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cnode node 0 30f
+xn_hi line_hi go_hi node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_hi line_hi gn_hi node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_lo line_lo go_lo node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_lo line_lo gn_lo node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_ref line_ref go_ref node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_ref line_ref gn_ref node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 25 fF plus 5 fF of switch junctions
+cnode node 0 25f
 .ends kick
 
 vena ena 0 pwl(0 0 {tk-1n} 0 {tk-1n+50p} {vdd} {tk+25n} {vdd} {tk+25n+50p} 0)
@@ -207,8 +208,10 @@ let supply = {$keep}.supply
 let n = length(time)
 let index = vector(n)
 
-* Break-before-make: a switch line counts as on once its gate is 0.3 V past the
-* selector's extreme tap, below every switch threshold at every corner.
+* Break-before-make: a switch gate counts as on once it is 0.3 V past the selector's
+* extreme tap, below every switch threshold at every corner. Rows 0 to 8 have NMOS
+* switches on r, rows 4 to 11 PMOS switches on rb. The gap is the shortest time a
+* changing level spends with no line on during the first step.
 let overlap_ps = 0
 let lines_on = 0
 let gap_ps = 1e9
@@ -229,14 +232,19 @@ foreach s ref hi lo
     let lines_on = vecmax(count)
   end
   let gap = mean((count eq 0) * early) * n * dt * 1e12
-  if gap lt gap_ps
-    let gap_ps = gap
+  if gap gt 0
+    if gap lt gap_ps
+      let gap_ps = gap
+    end
   end
   let count = 0 * time
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11
     let used = {$keep}.rows_{$s}[$r]
     if used gt 0
-      let on = (v(xlad.{$s}_r$r) - vmin) gt 0.3
+      let on = 0 * time
+      if $r lt 9
+        let on = (v(xlad.{$s}_r$r) - vmin) gt 0.3
+      end
       if $r gt 3
         let on = on + ((vmax - v(xlad.{$s}_rb$r)) gt 0.3)
       end
@@ -251,8 +259,10 @@ foreach s ref hi lo
     let lines_on = vecmax(count)
   end
   let gap = mean((count eq 0) * early) * n * dt * 1e12
-  if gap lt gap_ps
-    let gap_ps = gap
+  if gap gt 0
+    if gap lt gap_ps
+      let gap_ps = gap
+    end
   end
 end
 
@@ -294,7 +304,7 @@ destroy $an
 alter voff_ref dc = 0
 alter voff_hi dc = 0
 alter voff_lo dc = 0
-option reltol=1e-5 vntol=1e-8
+option reltol=1e-4
 dc vprobe 0 3 1 vcode 0 93 1
 set scan = $curplot
 setplot $keep

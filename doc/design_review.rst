@@ -98,14 +98,18 @@ Plan review
      - Settle time plus pipeline depth before counting; addresses change on one edge;
        break-before-make tap decoders.
      - cocotb writes during traffic. Not yet. The ladder's break-before-make is checked in
-       ``benches/tb_ladder.sp``; its latest result is not recorded here yet.
+       ``python3 benches/tb_ladder.py`` at tt, ss and ff: no two taps on
+       at once, shortest break 730, 815 and 615 ps at the reset codes; 105 ps at ff at the top
+       VREF code (listed in ``signoff/pending``).
    * - R12
      - Four muxes' kicks stack on the threshold lines, 2 to 4 times the 2 mV budget.
      - medium
      - R_out at most 500 ohm and at least 10 pF on each line.
-     - Lane at tt: worst threshold-line disturbance at the sampling instants 46.9 mV (ss
-       70.9, ff 25.4) against the 2 mV budget, unmet. The ladder's lines recover with about
-       22 ns, so R_out is about 2.2 kohm against 500 ohm; both are in ``signoff/pending``.
+     - ``benches/tb_ladder.py``: R_out 373, 480 and 299 ohm and 16.3, 17.6
+       and 15.2 pF per line at tt, ss and ff; four kicks a cycle move a line by 1.03 mV (tt) and
+       1.24 mV (ss), 1.74 mV at ss at the top code. Lane at tt: 46.9 mV (ss 70.9, ff 25.4),
+       unmet, because the three lines are still recovering together from the lane's
+       metastable operating point (see the design note lane-operating-point).
    * - R13
      - The voltage budget lacked training tolerance and corners; the offset bench was too
        costly; the trim LSB left no room for gain spread.

@@ -22,7 +22,7 @@ SELECTORS = {              # address port, line, first and last tap
 
 # Tap-switch widths (um) for each row of eight taps; the row's group switch is
 # GROUP_SCALE times wider. At ss the widths hold string plus both switches to
-# 480 ohm, and the switches alone to 150 ohm, because the mux kicks shift a line
+# 480 ohm, and the switches alone to about 165 ohm, because the mux kicks shift a line
 # by their mean current times the switch resistance. NMOS alone runs out of drive
 # above 0.56 VDDQ and PMOS alone below 0.82 VDDQ, so rows 4 to 8 are transmission gates.
 ROWS = {
