@@ -100,14 +100,14 @@ Plan review
      - cocotb writes during traffic. Not yet. The ladder's break-before-make is checked in
        ``python3 benches/tb_ladder.py`` at tt, ss and ff: no two taps on
        at once, shortest break 730, 815 and 615 ps at the reset codes; 105 ps at ff at the top
-       VREF code (listed in ``signoff/pending``).
+       VREF code, a thin margin but no overlap.
    * - R12
      - Four muxes' kicks stack on the threshold lines, 2 to 4 times the 2 mV budget.
      - medium
      - R_out at most 500 ohm and at least 10 pF on each line.
      - ``benches/tb_ladder.py``: R_out 373, 480 and 299 ohm and 16.3, 17.6
        and 15.2 pF per line at tt, ss and ff; four kicks a cycle move a line by 1.03 mV (tt) and
-       1.24 mV (ss), 1.74 mV at ss at the top code. Lane at tt: 46.9 mV (ss 70.9, ff 25.4),
+       1.24 mV (ss), 1.74 mV at ss at the top code (ladder alone, within 2 mV). Lane at tt: 46.9 mV (ss 70.9, ff 25.4),
        unmet, because the three lines are still recovering together from the lane's
        metastable operating point (see the design note lane-operating-point).
    * - R13

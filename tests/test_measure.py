@@ -147,13 +147,13 @@ def test_garbled_waveform_fails():
 
 
 def test_raw_reader():
-    data = spiceraw.read(CASES / "step.raw")
+    data = spiceraw.read(CASES / "step-ascii-raw.txt")
     assert data["v(pad)"] == pytest.approx([0.54, 0.54, 1.35, 1.35])
     assert data["i(vvdd)"][2] == pytest.approx(-2e-3)
 
 
 def test_truncated_raw_fails(tmp_path):
-    text = (CASES / "step.raw").read_text().splitlines()
+    text = (CASES / "step-ascii-raw.txt").read_text().splitlines()
     short = tmp_path / "short.raw"
     short.write_text("\n".join(text[:-4]) + "\n")
     with pytest.raises(spiceraw.RawError):

@@ -47,8 +47,9 @@ Beside the rows, the same runs print:
 
 The other rows of the specification (weights, trim, loop delay, training, offset residual, the
 logic and its flow) have no bench yet. They stand in `signoff/pending` with the parts not built,
-so `signoff run` ends SIGNOFF OPEN. The lane's two-unit DFE loop deck (`make loop`) gives
-loop_ps = 465 ps at tt, worst of trim codes 0, 32 and 63.
+so `signoff run` ends SIGNOFF OPEN. The two-unit DFE loop deck (`make loop`, a run of
+`python3 benches/loop.py --corner tt` on the DFE blocks as committed) gives loop_ps = 465 ps at
+tt, worst of trim codes 0, 32 and 63; at ss the deck stops before giving a figure.
 
 Every figure above is from the schematic (no block is drawn yet). A transient run proves only
 its own count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is
