@@ -12,18 +12,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner import ROOT, corners, header_text  # noqa: E402
 from run_deck import cell_text  # noqa: E402
-from trim import trim_offsets  # noqa: E402
+from trim import TrimError, ramp_trips  # noqa: E402
 
-LEAVES = ("wmux", "summer", "sampler", "srlatch")
+LEAVES = ("bias", "wmux", "summer", "sampler", "srlatch")
 PERIOD = 2.5e-9
 UI = PERIOD / 4
 CYCLES = 6
 SETTLE = 0.05
-SUMMER_SWING = 0.040
 
-# At the trim extremes the toggling trip point sits up to about 40 mV (summer output)
-# beyond the slow-ramp one, so a code that does not toggle is rerun at these larger swings.
-RETRY_SWINGS = (0.080, 0.120)
+# summer k output at CK_k: half the eye row less the gain times the residual offset row
+HALF_EYE = 0.040
+RESIDUAL = 0.010
 TRIM_CODES = (0, 32, 63)
 FEEDBACK_WIRE = "40f"
 WINDOW = 1.05e-9
@@ -39,7 +38,7 @@ VT_ON = 0.4
 
 BREAKDOWN = ("sampler_ps", "select_switch_ps", "vth_settle_ps", "summer_settle_ps")
 WAVES = ("ckk", "ckn", "kp", "kn", "np", "nn", "hi_on", "lo_on", "ref_on", "ref_pg",
-         "v_ref", "v_hi", "v_lo", "opk", "onk", "vth")
+         "v_ref", "v_hi", "v_lo", "opk", "onk", "vth", "hi_pg")
 
 # ladder taps at the reset VREF and both weights at code 15
 TAP_REF = 0.3525 + 0.0065 * 53
@@ -49,14 +48,13 @@ TAP_LO = 0.3525 + 0.0065 * 38
 COMMON = """.include {header}
 .include {netlist}
 .include {unit}
-.option num_threads=1
+.option num_threads=1 klu
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
-* nbias stand-in
-Ibias vdd nbias 50u
-XMref nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias nbias vdd vss bias
+Cw_nbias nbias vss 30f $ est. wire, bias to four summers
 
 * threshold lines, ladder output impedance and decoupling
 Vref rsrc 0 {{{ref} * vddq}}
@@ -80,13 +78,22 @@ Vd dsrc 0 {{{ref} * vddq}}
 Rd dsrc d 50
 Vck clk 0 0
 Xu d v_ref v_hi v_lo high high clk cal low low low low low high op on q qb vdd vss nbias dfe_unit
+.csparam vq = {{vddq}}
 
 .control
 set num_threads=1
-dc vd {low} {high} 0.001
+let centre = {ref} * vq
+let low = centre - 0.02
+let high = centre + 0.02
+dc vd $&low $&high 0.001
 let diff = v(xu.sump) - v(xu.sumn)
 let slope = deriv(diff)
-meas dc gain find slope at={centre}
+let gain = -1
+meas dc gain find slope at=$&centre
+if gain < 0
+  echo "loop: no summer gain"
+  quit 2
+end
 echo "gain = $&gain"
 .endc
 .end
@@ -125,7 +132,7 @@ Cw_onn onn 0 {wire} $ est. wire to the next unit
 .control
 set num_threads=1
 tran 2p {stop}
-wrdata {data} v(ckk) v(ckn) v(xk.sump) v(xk.sumn) v(xn.sump) v(xn.sumn) v(xn.xmux.hi_on) v(xn.xmux.lo_on) v(xn.xmux.ref_on) v(xn.xmux.ref_pg) v(v_ref) v(v_hi) v(v_lo) v(opk) v(onk) v(xn.vth)
+wrdata {data} v(ckk) v(ckn) v(xk.sump) v(xk.sumn) v(xn.sump) v(xn.sumn) v(xn.xmux.hi_on) v(xn.xmux.lo_on) v(xn.xmux.ref_on) v(xn.xmux.ref_pg) v(v_ref) v(v_hi) v(v_lo) v(opk) v(onk) v(xn.vth) v(xn.xmux.hi_pg)
 .endc
 .end
 """
@@ -142,7 +149,7 @@ def run_ngspice(folder, deck_name):
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "rror" in text and "aborted" in text:
-        raise SystemExit(f"loop: ngspice failed in {folder} (see {log})")
+        raise LoopError(f"ngspice failed in {folder} (see {log})")
     return text
 
 
@@ -168,18 +175,18 @@ def first_crossing(time, wave, level, rising, start, stop):
     return found[0] if len(found) else None
 
 
-class NoToggle(SystemExit):
+class LoopError(RuntimeError):
     pass
 
 
 def analyse(folder, vdd, vddq):
     path = folder / "loop.dat"
     if not path.exists():
-        raise SystemExit(f"loop: no waveform in {folder}")
+        raise LoopError(f"no waveform in {folder}")
     raw = np.loadtxt(path, ndmin=2)
     stop = CYCLES * PERIOD + PERIOD / 2
     if raw.shape[1] != 2 * len(WAVES) or raw[-1, 0] < 0.999 * stop:
-        raise SystemExit(f"loop: short or garbled waveform in {folder}")
+        raise LoopError(f"short or garbled waveform in {folder}")
 
     # resample on a 0.5 ps grid
     time = np.arange(0, raw[-1, 0], 0.5e-12)
@@ -191,18 +198,26 @@ def analyse(folder, vdd, vddq):
     edges = crossings(time, wave["ckk"], vdd / 2, rising=True)
     edges = edges[edges > 2 * PERIOD]
     if len(edges) < CYCLES - 3:
-        raise SystemExit(f"loop: too few CK_k edges in {folder}")
+        raise LoopError(f"too few CK_k edges in {folder}")
 
-    loop, drive, steps, parts = [], [], [], []
+    # The step is taken from the reset level, summer k+1 with vth at V_REF, so that a mux
+    # that has not finished its reset cannot widen the tolerance. The first CK_k edge
+    # follows the operating point, where vth sits exactly at V_REF.
+    first = crossings(time, wave["ckk"], vdd / 2, rising=True)
+    if not len(first) or abs(np.interp(first[0], time, vth - wave["v_ref"])) > 1e-3:
+        raise LoopError(f"vth is not at V_REF at the first CK_k edge in {folder}")
+    reset_level = np.interp(first[0], time, summer_n)
+
+    loop, drive, steps, parts, residue = [], [], [], [], []
     for edge in edges:
         if edge + WINDOW > time[-1]:
             continue
         window = (time >= edge) & (time <= edge + WINDOW)
-        start = np.interp(edge, time, summer_n)
         final = np.interp(edge + WINDOW, time, summer_n)
-        step = final - start
+        step = final - reset_level
         if abs(step) < 0.02:
-            raise SystemExit(f"loop: summer k+1 did not step at {edge * 1e9:.3f} ns in {folder}")
+            raise LoopError(f"summer k+1 did not step at {edge * 1e9:.3f} ns in {folder}")
+        residue.append(np.interp(edge, time, vth - wave["v_ref"]))
         outside = np.abs(summer_n[window] - final) > SETTLE * abs(step)
         last = time[window][np.nonzero(outside)[0][-1]]
         loop.append(last - edge)
@@ -219,14 +234,19 @@ def analyse(folder, vdd, vddq):
         vth_out = np.abs(vth[window] - vth_final) > SETTLE * abs(vth_final - vth_start)
         vth_settled = time[window][np.nonzero(vth_out)[0][-1]]
         if fall is None or vth_half is None:
-            raise SystemExit(f"loop: no select or vth edge at {edge * 1e9:.3f} ns in {folder}")
+            raise LoopError(f"no select or vth edge at {edge * 1e9:.3f} ns in {folder}")
         parts.append((fall - edge, vth_half - fall, vth_settled - vth_half, last - vth_settled))
     if len(loop) < 3 or not (min(steps) < 0 < max(steps)):
-        raise NoToggle(f"loop: both step directions not seen in {folder}")
+        raise LoopError(f"both step directions not seen in {folder}")
+    # mux k+1 must change its weight at every CK_k edge
+    switches = sum(1 for a, b in zip(steps, steps[1:]) if a * b < 0)
+    if switches != len(steps) - 1:
+        raise LoopError(f"mux k+1 held its weight in {len(steps) - 1 - switches} cycles in {folder}")
     worst = int(np.argmax(loop))
 
     settled = time > PERIOD
-    hi = conducting(wave["hi_on"], wave["opk"], wave["v_hi"])
+    # the weight-high pmos hangs on its own gate behind the interlock, the weight-low pmos on seln
+    hi = conducting(wave["hi_on"], wave["hi_pg"], wave["v_hi"])
     lo = conducting(wave["lo_on"], wave["onk"], wave["v_lo"])
     ref = conducting(wave["ref_on"], wave["ref_pg"], wave["v_ref"])
     overlap = np.sum(hi & lo & settled) * 0.5e-12
@@ -244,10 +264,78 @@ def analyse(folder, vdd, vddq):
             "loop_fall_ps": 1e12 * max(t for t, s in zip(loop, steps) if s < 0),
             "sampler_ps": 1e12 * parts[worst][0], "select_switch_ps": 1e12 * parts[worst][1],
             "vth_settle_ps": 1e12 * parts[worst][2], "summer_settle_ps": 1e12 * parts[worst][3],
-            "summer_k_mv": 1e3 * min(abs(v) for v in drive),
+            "summer_k_mv": 1e3 * min(abs(v - np.mean(drive)) for v in drive),
+            "mux_switches": switches,
+            "reset_residue_mv": 1e3 * max(abs(r) for r in residue),
             "step_mv": 1e3 * min(abs(s) for s in steps),
             "select_overlap_ps": 1e12 * overlap, "ref_overlap_ps": 1e12 * ref_overlap,
             "line_disturbance_mv": 1e3 * disturbance}
+
+
+def loop_figures(header, netlist, folder, vdd, vddq, summer_gain, codes=TRIM_CODES):
+    """loop_ps per trim code of unit k, worst of both directions, and the select overlap."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not 0.5 < summer_gain < 10:
+        raise LoopError(f"summer gain {summer_gain} out of reason")
+    overdrive = HALF_EYE - summer_gain * RESIDUAL
+    if overdrive <= 0:
+        raise LoopError(f"no overdrive left at summer gain {summer_gain}")
+    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                           unit=ROOT / "spice" / "dfe_unit.spice",
+                           ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
+
+    # unit k is driven about its own slow-ramp trip point at each code
+    try:
+        trip = ramp_trips(header, netlist, folder / "trips", codes, TAP_REF)
+    except TrimError as error:
+        raise LoopError(f"trip points: {error}")
+
+    by_code, worst = {}, {}
+    for code in codes:
+        run_folder = folder / f"trim{code}"
+        run_folder.mkdir(exist_ok=True)
+        deck = LOOP_DECK.format(
+            common=common, code=code, ref=TAP_REF, drive=overdrive / summer_gain, bits=bits(code),
+            centre=trip[code], data_delay=0, data_width=PERIOD - 60e-12,
+            data_period=2 * PERIOD, delay_k=PERIOD / 2, delay_n=PERIOD / 2 + SAMPLE_DELAY,
+            width=PERIOD / 2 - 50e-12, period=PERIOD, wire=FEEDBACK_WIRE,
+            stop=CYCLES * PERIOD + PERIOD / 2, data=run_folder / "loop.dat")
+        (run_folder / "loop.sp").write_text(deck)
+        run_ngspice(run_folder, "loop.sp")
+        figures = analyse(run_folder, vdd, vddq)
+        by_code[code] = figures["loop_ps"]
+        # the breakdown is that of the slowest code
+        if figures["loop_ps"] >= worst.get("loop_ps", 0):
+            worst.update({name: figures[name] for name in BREAKDOWN})
+        for name, value in figures.items():
+            if name in BREAKDOWN:
+                continue
+            if name in ("summer_k_mv", "step_mv", "mux_switches"):
+                worst[name] = min(worst.get(name, value), value)
+            else:
+                worst[name] = max(worst.get(name, value), value)
+    worst["loop_ps"] = max(by_code.values())
+    worst["overdrive_mv"] = 1000 * overdrive
+    return {"loop_ps": worst["loop_ps"], "by_code": by_code,
+            "select_overlap_ps": worst["select_overlap_ps"],
+            "trip_mv": {code: 1000 * value for code, value in trip.items()},
+            **{name: value for name, value in worst.items()
+               if name not in ("loop_ps", "select_overlap_ps")}}
+
+
+def summer_gain_at_anchor(folder, header, netlist):
+    """DC slope of summer k's output at the anchor, for the command line."""
+    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                           unit=ROOT / "spice" / "dfe_unit.spice",
+                           ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
+    (folder / "loop_gain.sp").write_text(GAIN_DECK.format(common=common, ref=TAP_REF))
+    text = run_ngspice(folder, "loop_gain.sp")
+    gains = [line.split("=")[1] for line in text.splitlines() if line.startswith("gain = ")]
+    try:
+        return float(gains[-1])
+    except (IndexError, ValueError):
+        raise LoopError(f"no summer gain from {folder / 'loop_gain.log'}")
 
 
 def main():
@@ -274,69 +362,20 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
     vddq = float(os.environ.get("SIGNOFF_VDDQ", corner["params"]["vddq"]))
 
-    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                           unit=ROOT / "spice" / "dfe_unit.spice",
-                           ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
-
-    # summer gain sets the drive for +-40 mV at summer k
-    centre = TAP_REF * vddq
-    (folder / "loop_gain.sp").write_text(GAIN_DECK.format(
-        common=common, ref=TAP_REF, low=centre - 0.02, high=centre + 0.02, centre=centre))
-    text = run_ngspice(folder, "loop_gain.sp")
-    gains = [line.split("=")[1] for line in text.splitlines() if line.startswith("gain = ")]
     try:
-        gain = float(gains[-1])
-    except (IndexError, ValueError):
-        raise SystemExit(f"loop: no summer gain from {folder / 'loop_gain.log'}")
-    if not 0.5 < gain < 10:
-        raise SystemExit(f"loop: summer gain {gain} out of reason in {folder}")
-
-    # Unit k is driven about its own trip point at each code, because a trim
-    # extreme moves it further than the +-40 mV at the summer output.
-    try:
-        trip = trim_offsets(header, netlist, folder / "offsets", args.codes)
-    except RuntimeError as error:
+        gain = summer_gain_at_anchor(folder, header, netlist)
+        figures = loop_figures(header, netlist, folder, vdd, vddq, gain, tuple(args.codes))
+    except LoopError as error:
         raise SystemExit(f"loop: {error}")
-
-    worst = {}
-    for code in args.codes:
-        run_folder = folder / f"trim{code}"
-        run_folder.mkdir(exist_ok=True)
-        for swing in (SUMMER_SWING,) + RETRY_SWINGS:
-            deck = LOOP_DECK.format(
-                common=common, code=code, ref=TAP_REF, drive=swing / gain, bits=bits(code),
-                centre=trip[code] / 1000,
-                data_delay=0, data_width=PERIOD - 60e-12,
-                data_period=2 * PERIOD, delay_k=PERIOD / 2, delay_n=PERIOD / 2 + SAMPLE_DELAY,
-                width=PERIOD / 2 - 50e-12, period=PERIOD, wire=FEEDBACK_WIRE,
-                stop=CYCLES * PERIOD + PERIOD / 2, data=run_folder / "loop.dat")
-            (run_folder / "loop.sp").write_text(deck)
-            run_ngspice(run_folder, "loop.sp")
-            try:
-                figures = analyse(run_folder, vdd, vddq)
-                break
-            except NoToggle:
-                if swing == RETRY_SWINGS[-1]:
-                    raise
-        print(f"swing_code{code}_mv = {1000 * swing:.0f}")
-        print(f"trip_code{code}_mv = {trip[code]:.2f}")
-        print(f"loop_ps_trim{code} = {figures['loop_ps']:.1f}")
-        # the breakdown is that of the slowest code
-        if figures["loop_ps"] >= worst.get("loop_ps", 0):
-            worst.update({name: figures[name] for name in BREAKDOWN})
-        for name, value in figures.items():
-            if name in BREAKDOWN:
-                continue
-            if name == "summer_k_mv" or name == "step_mv":
-                worst[name] = min(worst.get(name, value), value)
-            else:
-                worst[name] = max(worst.get(name, value), value)
-
     print(f"summer_gain = {gain:.3f}")
+    for code, value in figures["by_code"].items():
+        print(f"loop_ps_trim{code} = {value:.1f}")
+        print(f"trip_code{code}_mv = {figures['trip_mv'][code]:.2f}")
     for name in ("loop_ps", "loop_rise_ps", "loop_fall_ps", "sampler_ps", "select_switch_ps",
                  "vth_settle_ps", "summer_settle_ps", "select_overlap_ps", "ref_overlap_ps",
-                 "line_disturbance_mv", "summer_k_mv", "step_mv"):
-        print(f"{name} = {worst[name]:.2f}")
+                 "line_disturbance_mv", "reset_residue_mv", "overdrive_mv", "summer_k_mv", "step_mv",
+                 "mux_switches"):
+        print(f"{name} = {figures[name]:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input-referred trim step and range of one DFE unit at d."""
+"""Input-referred trim step, trim range and trip point with toggling data of one DFE unit."""
 
 import argparse
 import os
@@ -13,158 +13,294 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner import ROOT, header_text  # noqa: E402
 
 CODES = (0, 31, 32, 63)
+TIMED_CODES = (0, 32, 63)
+UNITS = 4
 PERIOD = 2.5e-9
-CYCLES = 14
-SPAN = 0.2
-FINE = 0.015
 LEAD = 2 * PERIOD
+CYCLES = 18
+# Steps of up to 20 ps give the same decisions as 10 ps steps at tt, ss and ff in half the
+# time. At 40 ps the ff decisions dithered for several cycles around the trip point.
+SWEEP = 0.25
+SWEEP_STEP = 0.0005
+WINDOW = 0.006
+WIDE_WINDOW = 0.04
+EDGE = 60e-12
+DECIDE = 0.6e-9
+LEVEL = 0.70
 
-DECK = """* trim sweep: four units, one ramp on d
-.include {header}
+COMMON = """.include {header}
 .include {netlist}
 .include {unit}
-.option num_threads=1
+.option num_threads=1 klu
 .csparam vq = {{vddq}}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
+Xbias nbias vdd vss bias
+Cw_nbias nbias vss 30f $ est. wire, bias to four summers
 
-* nbias stand-in
-Ibias vdd nbias 50u
-XMref nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* threshold lines, ladder impedance
-Vref rsrc 0 {{0.70 * vddq}}
+* threshold lines, ladder output impedance and decoupling
+Vref rsrc 0 {{{level} * vddq}}
 Rref rsrc v_ref 500
 Cref v_ref 0 10p
-Vhi hsrc 0 {{0.70 * vddq + 0.0975 * vddq}}
+Vhi hsrc 0 {{{level} * vddq + 0.0975 * vddq}}
 Rhi hsrc v_hi 500
 Chi v_hi 0 10p
-Vlo lsrc 0 {{0.70 * vddq - 0.0975 * vddq}}
+Vlo lsrc 0 {{{level} * vddq - 0.0975 * vddq}}
 Rlo lsrc v_lo 500
 Clo v_lo 0 10p
-
-
-* 400 MHz clock, 50 ps edges, through a clock-buffer inverter
-Vck ckin 0 PULSE({{vdd}} 0 {delay} 50p 50p {width} {period})
-XMckp clk ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMckn clk ckin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 Vcal cal 0 0
 Vhigh high 0 {{vdd}}
 Vlow low 0 0
+"""
+
+STATIC_DECK = """* trim: summer output zero at each code, samplers in reset
+{common}
+Vsweep sweep 0 0
+Vck clk 0 0
 {units}
 
 .control
 set num_threads=1
-tran 10p {stop}
+dc vsweep {low} {high} {step}
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+TIMED_DECK = """* trim: trip points for a slow ramp and for toggling data
+{common}
+* 400 MHz clock, 50 ps edges, through a clock-buffer inverter
+Vck ckin 0 PULSE({{vdd}} 0 {delay} 50p 50p {width} {period})
+XMckp clk ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMckn clk ckin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cw_clk clk vss 60f $ est. wire, clock phase line to the sampler
+{units}
+
+.control
+set num_threads=1
+tran 20p {stop}
 wrdata {data} {vectors}
 .endc
 .end
 """
 
 
+class TrimError(RuntimeError):
+    pass
+
+
 def bits(code):
     return " ".join("high" if code >> i & 1 else "low" for i in range(6))
 
 
-def write_deck(folder, header_path, netlist_path, ramps):
-    codes = list(ramps)
-    units = []
-    vectors = ["v(clk)"]
-    stop = LEAD + CYCLES * PERIOD
-    for code in codes:
-        low, high = ramps[code]
-        units.append(f"Vd{code} ds{code} 0 PWL(0 {{0.70 * vddq + {low}}} {LEAD} "
-                     f"{{0.70 * vddq + {low}}} {stop} {{0.70 * vddq + {high}}})")
-        units.append(f"Rd{code} ds{code} d{code} 50")
-        units.append(f"Xu{code} d{code} v_ref v_hi v_lo high high clk cal {bits(code)} "
-                     f"op{code} on{code} q{code} qb{code} vdd vss nbias dfe_unit")
-        units.append(f"Cw_op{code} op{code} 0 40f")
-        units.append(f"Cw_on{code} on{code} 0 40f")
-        vectors += [f"v(d{code})", f"v(op{code})", f"v(on{code})"]
-    text = DECK.format(header=header_path, netlist=netlist_path,
-                       unit=ROOT / "spice" / "dfe_unit.spice", lead=LEAD,
-                       stop=stop, delay=PERIOD / 2, width=PERIOD / 2 - 50e-12, period=PERIOD, units="\n".join(units),
-                       data=folder / "trim.dat", vectors=" ".join(vectors))
-    deck = folder / "trim.sp"
-    deck.write_text(text)
-    return deck
-
-
-def run(folder, deck):
-    log = folder / "trim.log"
+def run(folder, deck_name):
+    log = folder / (Path(deck_name).stem + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "rror" in text and "aborted" in text:
-        raise RuntimeError(f"ngspice failed in {folder} (see {log})")
+        raise TrimError(f"ngspice failed in {folder} (see {log})")
 
 
-def offsets(folder, ramps):
-    codes = list(ramps)
-    path = folder / "trim.dat"
+def load(path, columns, stop_name, stop):
     if not path.exists():
-        raise RuntimeError(f"no waveform from the trim deck in {folder}")
-    data = np.loadtxt(path, ndmin=2)
-    stop = LEAD + CYCLES * PERIOD
-    if data.shape[1] != 2 * (1 + 3 * len(codes)) or data[-1, 0] < 0.999 * stop:
-        raise RuntimeError(f"short or garbled waveform in {folder}")
-    time = data[:, 0]
+        raise TrimError(f"no waveform {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TrimError(f"garbled waveform {path}: {error}")
+    if data.shape[1] != 2 * columns or data.shape[0] < 10 or data[-1, 0] < stop - 1e-15:
+        raise TrimError(f"short or garbled waveform {path} (want {columns} vectors to {stop_name} {stop:g})")
+    return data
 
-    # decisions 600 ps after each rising clock edge
-    edges = PERIOD / 2 + np.arange(CYCLES + 2) * PERIOD + 25e-12
-    edges = edges[(edges > LEAD) & (edges + 0.6e-9 < stop)]
-    result = {}
+
+def zero_crossing(x, y):
+    """x where y first changes sign, linear between samples."""
+    sign = np.sign(y)
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    if len(index) != 1:
+        raise TrimError(f"summer output crosses zero {len(index)} times in the sweep")
+    i = index[0]
+    return x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+
+
+def static_trips(folder, common, codes, level=LEVEL):
+    """d - V_REF (V) where the summer output crosses zero, one unit per code."""
+    vectors = []
+    lines = []
+    for code in codes:
+        lines += [f"Vd{code} ds{code} 0 {{{level} * vddq}}",
+                  f"Es{code} dr{code} ds{code} sweep 0 1",
+                  f"Rd{code} dr{code} d{code} 50",
+                  f"Xu{code} d{code} v_ref v_hi v_lo high high clk cal {bits(code)} "
+                  f"op{code} on{code} q{code} qb{code} vdd vss nbias dfe_unit",
+                  f"Cw_op{code} op{code} 0 15f $ est. wire to the next unit",
+                  f"Cw_on{code} on{code} 0 15f $ est. wire to the next unit"]
+        vectors += [f"v(xu{code}.sump)", f"v(xu{code}.sumn)"]
+    folder.mkdir(parents=True, exist_ok=True)
+    text = STATIC_DECK.format(common=common, units="\n".join(lines), low=-SWEEP, high=SWEEP,
+                              step=SWEEP_STEP, data=folder / "static.dat",
+                              vectors=" ".join(vectors))
+    (folder / "static.sp").write_text(text)
+    run(folder, "static.sp")
+    data = load(folder / "static.dat", len(vectors), "sweep", SWEEP)
+    sweep = data[:, 0]
+    trips = {}
     for k, code in enumerate(codes):
-        d = data[:, 3 + 6 * k]
-        outp = np.interp(edges + 0.6e-9, time, data[:, 5 + 6 * k])
-        outn = np.interp(edges + 0.6e-9, time, data[:, 7 + 6 * k])
-        swing = max(outp.max(), outn.max())
+        diff = data[:, 1 + 4 * k] - data[:, 3 + 4 * k]
+        trips[code] = zero_crossing(sweep, diff)
+    return trips
+
+
+def cycle_values(centre, window, cycles, toggle):
+    """Level of d in each cycle: a ramp, or a ramp whose odd cycles mirror it about the centre."""
+    ramp = centre - window + 2 * window * np.arange(cycles) / (cycles - 1)
+    if toggle:
+        ramp[1::2] = 2 * centre - ramp[1::2]
+    return ramp
+
+
+def pwl(values, level):
+    """d held through each cycle, moved while the clock is low, before the sampling edge."""
+    points = [(0.0, values[0])]
+    for k, value in enumerate(values):
+        start = LEAD + k * PERIOD
+        points += [(start - EDGE, points[-1][1]), (start, value)]
+    points.append((LEAD + len(values) * PERIOD, values[-1]))
+    return " ".join(f"{t:.6g} {{{level} * vddq + {v:.6g}}}" for t, v in points)
+
+
+def timed_trips(folder, common, centres, window, modes=("ramp", "toggle"), level=LEVEL):
+    """Trip points (V at d, against V_REF) per code: slow ramp, toggling after a 1, toggling after a 0."""
+    stop = LEAD + (CYCLES + 0.5) * PERIOD
+    lines, vectors, plan = [], ["v(clk)"], []
+    for code, centre in centres.items():
+        for mode in modes:
+            name = f"{mode}{code}"
+            values = cycle_values(centre, window, CYCLES, mode == "toggle")
+            lines += [f"Vd{name} ds{name} 0 PWL({pwl(values, level)})",
+                      f"Rd{name} ds{name} d{name} 50",
+                      f"Xu{name} d{name} v_ref v_hi v_lo high high clk cal {bits(code)} "
+                      f"op{name} on{name} q{name} qb{name} vdd vss nbias dfe_unit",
+                      f"Cw_op{name} op{name} 0 15f $ est. wire to the next unit",
+                      f"Cw_on{name} on{name} 0 15f $ est. wire to the next unit"]
+            vectors += [f"v(op{name})", f"v(on{name})"]
+            plan.append((code, mode, values))
+    folder.mkdir(parents=True, exist_ok=True)
+    text = TIMED_DECK.format(common=common, units="\n".join(lines), delay=PERIOD / 2,
+                             width=PERIOD / 2 - 50e-12, period=PERIOD, stop=stop,
+                             data=folder / "timed.dat", vectors=" ".join(vectors))
+    (folder / "timed.sp").write_text(text)
+    run(folder, "timed.sp")
+    data = load(folder / "timed.dat", len(vectors), "time", stop)
+    time = data[:, 0]
+    clock = data[:, 1]
+    swing = clock.max()
+    rising = np.nonzero((clock[1:] > swing / 2) & (clock[:-1] <= swing / 2))[0]
+    edges = time[rising]
+    edges = edges[(edges > LEAD - PERIOD / 4) & (edges + DECIDE < stop)]
+    if len(edges) != CYCLES:
+        raise TrimError(f"{len(edges)} sampling edges instead of {CYCLES} in {folder}")
+    trips = {}
+    for index, (code, mode, values) in enumerate(plan):
+        outp = np.interp(edges + DECIDE, time, data[:, 3 + 4 * index])
+        outn = np.interp(edges + DECIDE, time, data[:, 5 + 4 * index])
         ones = outp < swing / 2
         zeros = outn < swing / 2
         if np.any(ones & zeros) or not np.all(ones | zeros):
-            raise RuntimeError(f"unit {code}: undecided cycle in {folder}")
-        if ones[0] or not ones[-1]:
-            raise RuntimeError(f"unit {code}: offset outside {ramps[code]} V in {folder}")
-        first = int(np.argmax(ones))
-        level = np.interp(edges[first - 1:first + 1], time, d)
-        centre = np.interp(LEAD, time, d) - ramps[code][0]
-        result[code] = 1000 * (level.mean() - centre)
-    return result
+            raise TrimError(f"code {code} {mode}: undecided cycle in {folder}")
+        if mode == "ramp":
+            trips.setdefault(code, {})["ramp"] = step_trip(values, ones, rising=True)
+        else:
+            # even cycles rise through the trip after a 1, odd cycles fall through it after a 0
+            trips[code]["after1"] = step_trip(values[0::2], ones[0::2], rising=True)
+            trips[code]["after0"] = step_trip(values[1::2], ones[1::2], rising=False)
+    return trips
 
 
-def trim_offsets(header_path, netlist_path, folder, codes=CODES):
-    """Offset at d in mV for each trim code, a coarse ramp and then a fine one."""
-    folder = Path(folder)
-    header_path = Path(header_path).resolve()
-    netlist_path = Path(netlist_path).resolve()
-    ramps = {code: (-SPAN, SPAN) for code in codes}
-    for stage in ("coarse", "fine"):
-        stage_folder = folder / stage
-        stage_folder.mkdir(parents=True, exist_ok=True)
-        deck = write_deck(stage_folder, header_path, netlist_path, ramps)
-        run(stage_folder, deck)
-        offset = offsets(stage_folder, ramps)
-        ramps = {code: (value / 1000 - FINE, value / 1000 + FINE) for code, value in offset.items()}
-    return offset
+def step_trip(values, ones, rising):
+    """Mid-point between the last level on one side and the first on the other."""
+    decided = ones if rising else ~ones
+    if decided[0] or not decided[-1]:
+        raise TrimError("trip point outside the window")
+    first = int(np.argmax(decided))
+    if not np.all(decided[first:]):
+        raise TrimError("decisions flip more than once along the ramp")
+    return (values[first - 1] + values[first]) / 2
+
+
+def common_text(header_path, netlist_path, level):
+    return COMMON.format(header=Path(header_path).resolve(), netlist=Path(netlist_path).resolve(),
+                         unit=ROOT / "spice" / "dfe_unit.spice", level=level)
+
+
+def searched_trips(folder, common, codes, modes, level):
+    """Static estimate, then timed trips in a narrow window (a wide pass if it misses)."""
+    static = static_trips(folder / "static", common, sorted(set(CODES) | set(codes)), level)
+    centres = {code: static[code] for code in codes}
+    try:
+        timed = timed_trips(folder / "timed", common, centres, WINDOW, modes, level)
+    except TrimError:
+        wide = timed_trips(folder / "wide", common, centres, WIDE_WINDOW, ("ramp",), level)
+        centres = {code: wide[code]["ramp"] for code in codes}
+        timed = timed_trips(folder / "timed", common, centres, WINDOW, modes, level)
+    return static, timed
+
+
+def ramp_trips(header_path, netlist_path, folder, codes, level):
+    """Slow-ramp trip point at d against V_REF (V) per trim code, V_REF at level x VDDQ."""
+    common = common_text(header_path, netlist_path, level)
+    _, timed = searched_trips(Path(folder), common, codes, ("ramp",), level)
+    return {code: timed[code]["ramp"] for code in codes}
 
 
 def trim_figures(header_path, netlist_path, folder):
-    offset = trim_offsets(header_path, netlist_path, folder)
-    lsb = abs(offset[63] - offset[0]) / 63
-    side_low = abs(offset[0] - offset[32])
-    side_high = abs(offset[63] - offset[32])
-    return {"trim_lsb_mv": lsb, "trim_range_mv": min(side_low, side_high),
-            **{f"offset_code{code}_mv": value for code, value in offset.items()}}
+    """Trim step and range at d, and trip points with toggling data, at 0.70 VDDQ.
+
+    The four units of the slice are one schematic, so each figure comes from one instance
+    and stands for all four units until mismatch is applied.
+    """
+    common = common_text(header_path, netlist_path, LEVEL)
+    static, timed = searched_trips(Path(folder), common, TIMED_CODES, ("ramp", "toggle"), LEVEL)
+
+    ramp = {code: 1000 * timed[code]["ramp"] for code in TIMED_CODES}
+    range_low = ramp[0] - ramp[32]
+    range_high = ramp[32] - ramp[63]
+    if range_low <= 0 or range_high <= 0:
+        raise TrimError(f"trim runs the wrong way: {ramp}")
+    lsb = (ramp[0] - ramp[63]) / 63
+    toggle = {code: 1000 * max(abs(timed[code]["after1"] - timed[code]["ramp"]),
+                               abs(timed[code]["after0"] - timed[code]["ramp"]))
+              for code in TIMED_CODES}
+    return {"lsb_mv": [lsb] * UNITS,
+            "range_mv": min(range_low, range_high),
+            "range_low_mv": range_low,
+            "range_high_mv": range_high,
+            "toggle_vs_ramp_mv": toggle,
+            "mid_step_mv": 1000 * (static[31] - static[32]),
+            "trip_mv": ramp,
+            "trip_static_mv": {code: 1000 * value for code, value in static.items()},
+            "trip_after1_mv": {code: 1000 * timed[code]["after1"] for code in TIMED_CODES},
+            "trip_after0_mv": {code: 1000 * timed[code]["after0"] for code in TIMED_CODES}}
+
+
+def cells(folder):
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text()
+                              for name in ("bias", "wmux", "summer", "sampler", "srlatch")))
+    return path
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", required=True)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
+    if not args.dir:
+        raise SystemExit("trim: give --dir")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
@@ -173,15 +309,19 @@ def main():
         header = folder / "header.spice"
         header.write_text(header_text(args.corner))
     if not netlist:
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text()
-                                     for name in ("wmux", "summer", "sampler", "srlatch")))
+        netlist = cells(folder)
     try:
         figures = trim_figures(header, netlist, folder)
-    except RuntimeError as error:
+    except TrimError as error:
         raise SystemExit(f"trim: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    for unit, value in enumerate(figures["lsb_mv"]):
+        print(f"trim_lsb_unit{unit}_mv = {value:.3f}")
+    for name in ("range_mv", "range_low_mv", "range_high_mv", "mid_step_mv"):
+        print(f"trim_{name} = {figures[name]:.3f}")
+    for name in ("toggle_vs_ramp_mv", "trip_mv", "trip_static_mv", "trip_after1_mv",
+                 "trip_after0_mv"):
+        for code, value in figures[name].items():
+            print(f"{name.replace('_mv', '')}_code{code}_mv = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -6,14 +6,16 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbuf vbuf 0 {vdd}
+Xbias nbias vdd vss bias
+Cw_nbias nbias 0 30f $ est. wire, bias to four units
 
-* summer outputs: common mode near vdd - 0.23 V, 1.55 kohm loads
+* summer outputs: common mode near vdd - 0.26 V, 1.75 kohm loads
 * The difference alternates sign every cycle and changes while the clock is low.
-.param cm = {vdd - 0.23}
+.param cm = {vdd - 0.26}
 Vip ips 0 PWL(0 {cm + 0.020} 2.4n {cm + 0.020} 2.45n {cm - 0.020} 4.9n {cm - 0.020} 4.95n {cm + 0.0025} 7.4n {cm + 0.0025} 7.45n {cm - 0.0025})
 Vin ins 0 PWL(0 {cm - 0.020} 2.4n {cm - 0.020} 2.45n {cm + 0.020} 4.9n {cm + 0.020} 4.95n {cm - 0.0025} 7.4n {cm - 0.0025} 7.45n {cm + 0.0025})
-Rip ips inp 1.55k
-Rin ins inn 1.55k
+Rip ips inp 1.75k
+Rin ins inn 1.75k
 Cip inp 0 15f $ summer pair drains and wire
 Cin inn 0 15f $ summer pair drains and wire
 
@@ -25,19 +27,51 @@ XMckn clk ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.
 * trim code 32
 Vt0 tlow 0 0
 Vt1 thigh 0 {vdd}
-Xs inp inn clk outp outn tlow tlow tlow tlow tlow thigh vdd vss sampler
+Xs inp inn clk outp outn tlow tlow tlow tlow tlow thigh vdd vss nbias sampler
 
 * loads: feedback wire, next mux, own latch
 Cw_outp outp 0 40f $ est. wire, 200 um M3, unit 3 back to unit 0
 Cw_outn outn 0 40f $ est. wire, 200 um M3, unit 3 back to unit 0
-Vref vref 0 0.945
-Vhi vhi 0 1.07
-Vlo vlo 0 0.81
+* threshold lines at the reset VREF and both weights at 15, the ladder's 500 ohm
+Vref rsrc 0 {0.697 * vddq}
+Rref rsrc vref 500
+Cref vref 0 10p
+Vhi hsrc 0 {0.7945 * vddq}
+Rhi hsrc vhi 500
+Chi vhi 0 10p
+Vlo lsrc 0 {0.5995 * vddq}
+Rlo lsrc vlo 500
+Clo vlo 0 10p
 Xm vref vhi vlo outp outn vth vdd vss wmux
 Xl outp outn q qb vdd vss srlatch
 
+* start-up copy at its operating point, clock high and inputs equal
+* A balanced latch here would leave both selects half on and short V_HI to V_LO.
+Vscm s_cm 0 {cm}
+Rsip s_cm s_inp 1.75k
+Rsin s_cm s_inn 1.75k
+Xs0 s_inp s_inn vdd s_outp s_outn tlow tlow tlow tlow tlow thigh vdd vss nbias sampler
+Vshi s_hsrc 0 {0.7945 * vddq}
+Rshi s_hsrc s_vhi 500
+Vslo s_lsrc 0 {0.5995 * vddq}
+Rslo s_lsrc s_vlo 500
+Xm0 vref s_vhi s_vlo s_outp s_outn s_vth vdd vss wmux
+Xl0 s_outp s_outn s_q s_qb vdd vss srlatch
+
 .control
 set num_threads=1
+
+* start-up copy: clock held high, inputs equal
+op
+let line_ua = 1e6 * max(abs(i(vshi)), abs(i(vslo)))
+let split = abs(v(s_outp) - v(s_outn)) / v(vdd)
+let resolved = split gt 0.8
+echo "startup_resolved = $&resolved"
+echo "startup_selp_v = $&v(s_outp)"
+echo "startup_seln_v = $&v(s_outn)"
+echo "startup_vth_v = $&v(s_vth)"
+echo "startup_line_current_ua = $&line_ua"
+
 tran 2p 10n
 let d40p = -1
 let d40n = -1

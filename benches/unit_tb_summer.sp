@@ -1,14 +1,12 @@
-* summer gain, bandwidth, common-mode range and power, sampler as load
+* summer gain, offset and bandwidth at the long-run low level, V_mid and the long-run high level
 .include header.spice
 .include cells.spice
 .option num_threads=1
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-
-* nbias stand-in until the bias block lands
-Ibias vdd nbias 50u
-XMref nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias nbias vdd vss bias
+Cw_nbias nbias 0 30f $ est. wire, bias to four summers
 
 * inputs
 Vcm cm 0 0.945
@@ -19,8 +17,11 @@ Rt tsrc vth 500
 Ct vth 0 10p
 Vcal cal 0 0
 
+* sampler at trim code 32 as the load
 Xsum d vth cal outp outn vdd vss nbias summer
-Xsamp outp outn clk sp sn t0 t0 t0 t0 t0 t1 vdd vss sampler
+Xsamp outp outn clk sp sn t0 t0 t0 t0 t0 t1 vdd vss nbias sampler
+Cw_outp outp 0 2f $ est. wire, 15 um M1 from summer to sampler
+Cw_outn outn 0 2f $ est. wire, 15 um M1 from summer to sampler
 Vclk clk 0 0
 Vt0 t0 0 0
 Vt1 t1 0 {vdd}
@@ -28,14 +29,28 @@ Vt1 t1 0 {vdd}
 .csparam vq = {vddq}
 .control
 set num_threads=1
+
+* Levels as fractions of VDDQ: 0.415 and 0.945 lie 30 mV or more beyond the long-run
+* low and high levels of the bench channel at every corner.
 let fractions = vector(3)
-let fractions[0] = 0.55
+let fractions[0] = 0.415
 let fractions[1] = 0.70
-let fractions[2] = 0.90
+let fractions[2] = 0.945
 let k = 0
 while k < 3
+  if k = 0
+    set name = low
+  end
+  if k = 1
+    set name = mid
+  end
+  if k = 2
+    set name = high
+  end
   let level = fractions[k] * vq
   alter vcm dc = $&level
+
+  * gain and bandwidth
   ac dec 20 1e6 100e9
   let diff = v(outp) - v(outn)
   let gain = abs(diff)
@@ -59,27 +74,30 @@ while k < 3
   let tau_ps = 1e12 / (2 * pi * f3db)
   let tau_out_ps = 1e12 / (2 * pi * fout)
   let tau_in_ps = 1e12 / (2 * pi * fin)
-  let lvl_mv = level * 1000
-  echo "cm_mv = $&lvl_mv"
-  echo "gain = $&a0"
-  echo "tau_ps = $&tau_ps"
-  echo "tau_out_ps = $&tau_out_ps"
-  echo "tau_in_ps = $&tau_in_ps"
+  set gain_text = "$&a0"
+  set tau_text = "$&tau_ps"
+  set tau_out_text = "$&tau_out_ps"
+  set tau_in_text = "$&tau_in_ps"
+
+  * offset: d - vth where the output crosses zero
+  let dvd = -1
+  dc vd -0.05 0.05 0.0005
+  let diffdc = v(outp) - v(outn)
+  meas dc dvd when diffdc = 0
+  if dvd < -0.049 | dvd > 0.049
+    echo "summer: no zero crossing within 50 mV at $&level V"
+    quit 2
+  end
+  let offset_mv = 1000 * dvd
+  let level_mv = 1000 * level
+  echo "level_{$name}_mv = $&level_mv"
+  echo "gain_{$name} = $gain_text"
+  echo "offset_{$name}_mv = $&offset_mv"
+  echo "tau_{$name}_ps = $tau_text"
+  echo "tau_out_{$name}_ps = $tau_out_text"
+  echo "tau_in_{$name}_ps = $tau_in_text"
   let k = k + 1
 end
-
-* lowest tap, gain only
-* At 0.47 V the pair is nearly off and has no -3 dB point to speak of.
-alter vcm dc = 0.47
-ac dec 20 1e6 100e9
-let a047 = -1
-let gain = abs(v(outp) - v(outn))
-meas ac a047 find gain at=1e6
-if a047 < 0
-  echo "summer: missing gain measure at 0.47 V"
-  quit 2
-end
-echo "gain_470mv = $&a047"
 
 alter vcm dc = 0.70 * vq
 op

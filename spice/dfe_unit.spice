@@ -2,7 +2,7 @@
 .subckt dfe_unit d v_ref v_hi v_lo selp seln clk cal trim0 trim1 trim2 trim3 trim4 trim5 outp outn q qb vdd vss nbias
 Xmux v_ref v_hi v_lo selp seln vth vdd vss wmux
 Xsum d vth cal sump sumn vdd vss nbias summer
-Xsamp sump sumn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss sampler
+Xsamp sump sumn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss nbias sampler
 Xlatch outp outn q qb vdd vss srlatch
 
 Cw_vth vth vss 3f $ est. wire, 20 um M2 from mux to summer
