@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: deps lane test signoff sizing channel loop plots clean
+.PHONY: deps lane test signoff sizing channel loop plots clean lint synth logic crossed
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -15,7 +15,7 @@ build/.deps: requirements.txt
 lane: deps
 	signoff sim signoff/dq.toml lane --corner $(CORNER)
 
-test: deps
+test: deps lint synth
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps
@@ -30,9 +30,23 @@ channel: deps
 loop: deps
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
 
+crossed: deps
+	$(PYTHON) benches/crossed.py --dir build/crossed
+
 plots: deps
 	$(PYTHON) benches/tb_channel.py
 	$(PYTHON) doc/plots/lane_eye.py build/signoff/dq.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png
+
+RTL = rtl/dq_pkg.sv rtl/word2to1.sv rtl/prbs_check.sv rtl/regs.sv rtl/train.sv rtl/dq_logic.sv
+
+lint:
+	verilator --lint-only -Wall --top-module dq_logic $(RTL)
+
+synth:
+	$(PYTHON) tb/synth.py
+
+logic: deps
+	$(PYTHON) tb/run_cases.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,22 @@
+# Training at ff: the high anchor lies above the ladder with PRBS7
+
+**What failed.** The logic bench's case `r4_train_ff` fails on the ff slice of the blocks bench
+(`tests/cases/slice_ff.json`, schematic pulse responses, model in the loop). With PRBS7 the
+lowest 1 after five 1s lies at tap 93.75, above the ladder's top tap 93, so the high search
+ends clipped. The sequencer trains VREF 44, W_PU 5 and W_PD 7 against the optimum of 45, 2 and
+11 (`python3 tb/train.py --slice tests/cases/slice_ff.json`). At tt and ss the same level lies
+at taps 92.77 and 92.87, just inside the string, and both train within one code.
+
+**Cause.** PRBS7's only run of seven 1s follows an alternating stretch, so its sixth 1 carries
+little of the slow tail and sits close to VOH, and ff has the largest swing. The clip moves the
+anchor down by about 0.7 code. The larger part of the weight error is a second effect: at ff
+the sub-eye centres over PRBS7 alone lie 2.1 codes (after a 1) and 3.1 codes (after a 0) from
+the worst case over all patterns that the optimum uses, and the sequencer can only find the
+former. Measured from the trained anchor, the PRBS7 centres give 4.9 and 7.1 codes, which is
+what was trained.
+
+**Fix.** Not made in the logic, which has no way to see a level above its top tap. Trained with
+PRBS15 (one period per measurement), the long-run levels of every corner lie between taps 21
+and 88, and ff trains to VREF 41, W_PU 6 and W_PD 6 against PRBS15's optimum of 40, 6 and 7,
+with no clipped range (`python3 tb/train.py --slice tests/cases/slice_ff.json --prbs 15`,
+113 CPU-s). Until the pattern of the training is chosen, the case stays a listed failure.

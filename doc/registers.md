@@ -1,0 +1,132 @@
+# Logic of the DQ slice: ports and registers
+
+The logic (`rtl/dq_logic.sv`) receives the deserialiser's 8-bit words at 200 MHz, pairs them
+into 16-bit words on the aligned 100 MHz clock, checks them against PRBS7 or PRBS15 and drives
+the slice's tap addresses, trims and `cal_en`. A training sequencer sets every code of the slice
+from the received data alone. It is started and read through a small register bus.
+
+## Ports
+
+| port | direction | width | clock | description |
+|---|---|---|---|---|
+| `clk_word` | in | 1 | | 200 MHz word clock from the deserialiser |
+| `clk` | in | 1 | | 100 MHz clock, rising edges aligned with `clk_word` |
+| `rst_n` | in | 1 | | reset, asserted asynchronously, released on each clock by a two-flop synchroniser |
+| `word8` | in | 8 | `clk_word` | received bits, bit 0 the earliest; bit i comes from unit i mod 4 |
+| `addr` | in | 6 | `clk` | register address |
+| `wdata` | in | 16 | `clk` | write data |
+| `we` | in | 1 | `clk` | write strobe, one cycle |
+| `re` | in | 1 | `clk` | read strobe, one cycle |
+| `rdata` | out | 16 | `clk` | read data, valid on the cycle after `re` and held until the next read |
+| `a_ref`, `a_hi`, `a_lo` | out | 7 each | `clk` | ladder tap addresses of V_REF, V_HI and V_LO |
+| `trim0` .. `trim3` | out | 6 each | `clk` | sampler trim codes of units 0 to 3 |
+| `cal_en` | out | 1 | `clk` | ties each summer's data input to its threshold |
+
+Every output comes from a flop. The three tap addresses are computed from VREF, W_PU and W_PD as
+a_ref = 15 + VREF, a_hi = 15 + VREF + W_PU and a_lo = 15 + VREF − W_PD, and they change together
+on one clock edge. At reset all three are tap 53 (VREF 38, both weights 0) and every trim is 32.
+
+## Registers
+
+Writes to the code registers (VREF, W_PU, W_PD, TRIM0 to TRIM3) and the settings are ignored
+while the sequencer runs. Unlisted addresses read as 0.
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0x0002 | [0] PRBS15 (0 selects PRBS7), [1] re-seed on lost lock, [2] count errors, [3] `cal_en` |
+| 0x01 | COMMAND | w | | [0] start training, [1] restart the checker, [2] clear the error counters (each bit a one-cycle pulse) |
+| 0x02 | STATUS | r | 0 | [0] training busy, [1] training done, [2] locked, [3] lock failed, [6:4] training step, [11:8] seeds used |
+| 0x03 | FLAGS | r | 0 | [5:0] time-out of steps 1 to 6, [6] low range clipped, [7] high range clipped, [8] W_PU range empty, [9] W_PD range empty, [10] self-test range empty |
+| 0x04 | OFFSET_FLAGS | r | 0 | [3:0] unit whose decisions did not flip over the trim range |
+| 0x08 | VREF | rw | 38 | [5:0] |
+| 0x09 | W_PU | rw | 0 | [3:0] |
+| 0x0A | W_PD | rw | 0 | [3:0] |
+| 0x0B | TAP_REF | r | 53 | [6:0] `a_ref` |
+| 0x0C | TAP_HI | r | 53 | [6:0] `a_hi` |
+| 0x0D | TAP_LO | r | 53 | [6:0] `a_lo` |
+| 0x10 - 0x13 | TRIM0 - TRIM3 | rw | 32 | [5:0] |
+| 0x14 | SETTLE | rw | 16 | [7:0] cycles waited after a code write, on top of the 16-cycle pipeline |
+| 0x15 | WINDOW | rw | 64 | [11:0] 16-bit words counted per measurement (0 is taken as 1); at least one period of the pattern, so 8 for PRBS7 and 2048 for PRBS15 |
+| 0x16 | BUDGET | rw | 1024 | [15:0] cycle budget of each training step, in units of 1024 cycles |
+| 0x17 | SEED_LIMIT | rw | 8 | [3:0] seeds allowed before lock failed is raised |
+| 0x18 | ERR_TOTAL | r | 0 | every wrong bit |
+| 0x19 | ERR_AFTER1 | r | 0 | wrong bits whose reference predecessor is 1 |
+| 0x1A | ERR_AFTER0 | r | 0 | wrong bits whose reference predecessor is 0 |
+| 0x1B | ERR_RUN0 | r | 0 | wrong 0s after five or more 0s |
+| 0x1C | ERR_RUN1 | r | 0 | wrong 1s after five or more 1s |
+| 0x1D | WORDS | r | 0 | 16-bit words counted |
+| 0x20 | ANCHOR_LOW | r | 0 | [6:0] V_LO tap where 0s after five 0s first failed |
+| 0x21 | ANCHOR_HIGH | r | 0 | [6:0] V_HI tap where 1s after five 1s first failed |
+| 0x22 | OPEN_LOW | r | 0 | [5:0] lowest VREF of the self-test's open range |
+| 0x23 | OPEN_HIGH | r | 0 | [5:0] highest VREF of the self-test's open range |
+| 0x24 | RANGE_PU | r | 0 | [6:0] width in VREF codes of the widest error-free range at the trained W_PU |
+| 0x25 | RANGE_PD | r | 0 | [6:0] the same at the trained W_PD |
+| 0x26 | CYCLES_LOW | r | 0 | cycles of the last training, bits 15:0 |
+| 0x27 | CYCLES_HIGH | r | 0 | cycles of the last training, bits 31:16 |
+
+The error counters saturate at 0xFFFF and count only while the checker is locked. A wrong bit
+is classed by the reference's previous bits, never by the received ones, and a bit whose
+predecessor was received wrong is counted in ERR_TOTAL alone, because the DFE decided it against
+the other threshold.
+
+## Checker
+
+A restart loads the reference LFSR from 16 received bits. The next 256 bits must hold fewer
+than 32 errors, or the checker seeds again. Once locked, the reference runs free. With re-seeding
+enabled, a block of 256 bits with more than 64 errors seeds it again. When SEED_LIMIT seeds have
+not given a lock, STATUS shows lock failed until the next restart. The sequencer turns re-seeding
+off while it scans, because its scans raise the error rate on purpose.
+
+## Training
+
+Writing 1 to COMMAND bit 0 runs the six steps below. Each measurement writes its codes, waits
+SETTLE plus 16 cycles and then counts WINDOW words. A measurement of steps 3 to 6 ends early at
+the first error in the class it watches, because one error already decides it. Each step has its
+own cycle budget (BUDGET), and a step that overruns it sets its time-out flag and ends the
+training with no code loaded. When the training ends, STATUS shows done, and the trained VREF,
+W_PU, W_PD and trims are in their registers.
+
+| step | codes | search | result |
+|---|---|---|---|
+| 1 offset | `cal_en`, VREF 38, both weights 0 | each unit's trim at 0 and 63, then six halvings on that unit's own decisions | the trim whose share of 1s lies nearest one half; no flip in range sets OFFSET_FLAGS and the offset time-out |
+| 2 lock | VREF 38, W_PU = W_PD = 8 | checker restarted | lock, or the lock time-out after SEED_LIMIT seeds |
+| 3 anchor | taps driven directly | V_LO alone steps down from tap 45 with V_HI at 61 until 0s after five 0s fail, then V_HI alone steps up from 61 with V_LO at 45 until 1s after five 1s fail | VREF tap = (low tap + high tap + 1) / 2; no failure before the string's end, or a failure at the start tap, sets the clipped flag |
+| 4 W_PU | taps driven directly, V_LO held at the anchor less 8 | for each code, the widest VREF range centred on the anchor with no error on bits after a 1 (V_HI = VREF + W_PU) | the centre of the widest plateau of best codes, rounded up; no open range at any code sets the empty flag and keeps 8 |
+| 5 W_PD | taps driven directly, V_HI held at the anchor plus the trained W_PU | the same on bits after a 0 (V_LO = VREF − W_PD) | as step 4 |
+| 6 self-test | trained weights | VREF up from the anchor and then down, all errors counted | OPEN_LOW and OPEN_HIGH, or the empty flag |
+
+Each search stops at its first failing tap, which lies on average half a tap beyond its level,
+so the rounded midpoint of the two failing taps is the midpoint of the two long-run levels. For
+example, with failing taps 22 and 91 the anchor is tap 57, which is VREF 42.
+
+In steps 4 and 5 the other threshold is held, because a wrong decision against it would leave
+the next bit unclassed, and the worst bits of a class often follow such a bit (a slow 1 after a
+0 is followed by the lowest 1 after a 1). Once a code has an open range, each later code is
+first tried at the two ends of a range one code narrower, and only a code that passes both is
+scanned further. This takes the error-free VREF codes of one weight as one interval and cuts a
+weight search from several hundred measurements to about eighty.
+
+## Logic bench
+
+`python3 tb/run_cases.py` runs the Icarus reset test and the cocotb cases below, with the
+behavioural receiver of `model/receiver.py` closing the loops. It prints `failures`, `cases`
+and `cpu_s`, and lists every case as pass or FAIL. The corner cases read
+`tests/cases/slice_<corner>.json`, written by the blocks bench. They train with PRBS7, the lane's pattern, and `CORNER_PATTERN` in `tb/cases.py`
+switches them to PRBS15 (about 150 CPU-s a corner instead of 7). The other slices are made by
+`tb/make_cases.py`.
+
+| case | finding | passes when |
+|---|---|---|
+| `icarus_reset` | | no output bit is x or z in reset, after it, on reads of every address and while training on random data |
+| `l9_train_tt` | L9 | the tt slice trains with no time-out, VREF within one code of V_mid and both weights within two codes of the optimum |
+| `r4_train_ss`, `r4_train_ff` | R4 | the same at ss and ff, with no clipped range (ff is a known failure with PRBS7, see `doc/design-notes/ff-anchor-clip.md`) |
+| `offset_beyond_trim` | | a unit offset of 2.5 times the trim reach ends the training in the offset time-out, with only that unit flagged |
+| `r3_closed_eye_trains` | R3 | a slice whose eye without DFE is closed trains with no time-out and both weights within two codes |
+| `r2_r15_asymmetry_both_orders` | R2, R15 | two slices with the post-cursors exchanged train to opposite splits, each weight within two codes |
+| `r1_prbs7_sent_as_prbs15` | R1 | PRBS7 with the checker set to PRBS15 ends in the lock time-out within 20,000 cycles |
+| `r1_one_error_counted_once` | R1 | six injected errors (PRBS7 and PRBS15) count once each, in the classes of the sent pattern |
+| `r1_lost_lock_and_reseed` | R1 | a slipped bit loses the lock and one re-seed regains it, and a random stream ends in lock failed after the seed limit |
+| `r11_writes_during_traffic` | R11 | nine code writes give nine tap changes, each a whole register setting, and no error |
+| `r11_latency_and_settling` | R11 | training with the pipeline and line settling modelled gives the codes found without them |
+| `l10_second_zero_above_last` | L10 | in a run of six 0s that falls steadily, the low search stops within one tap of the sixth 0 |
+| `l10_second_zero_below_last` | L10 | the same when the second 0 dips below the sixth (a known failure, see `doc/design-notes/anchor-run-dip.md`) |
