@@ -41,10 +41,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None, help="run folder (default build/ladder/<corner>)")
+    parser.add_argument("--ladder", default="ladder", help="ladder netlist (default spice/ladder.spice)")
     args = parser.parse_args()
     folder = Path(args.dir or ROOT / "build" / "ladder" / args.corner)
 
-    text = run(DECK, args.corner, folder, ["ladder"])
+    # the lines carry the real loads of four weight muxes and summers
+    text = run(DECK, args.corner, folder, [args.ladder, "bias", "wmux", "summer"])
     errors = [line for line in text.splitlines()
               if line.lstrip().startswith("Error") or "checkvalid" in line
               or "source stepping failed" in line or "too small" in line]

@@ -87,50 +87,34 @@ iz_ref 0 v_ref dc 0 ac 0
 iz_hi 0 v_hi dc 0 ac 0
 iz_lo 0 v_lo dc 0 ac 0
 
-* Four wmux threshold nodes of 30 fF. Node j is steered by unit j: it leaves v_ref
-* 100 ps after that unit's clock edge, meets the weight line 150 ps after it and
-* goes back at 1250 ps. Kicks land on v_hi for 25 ns (all ones), then on v_lo (all zeros).
-.subckt kick node line_hi line_lo line_ref go_hi go_lo go_ref vdd
-bi_hi gn_hi 0 v=v(vdd)-v(go_hi)
-bi_lo gn_lo 0 v=v(vdd)-v(go_lo)
-bi_ref gn_ref 0 v=v(vdd)-v(go_ref)
-xn_hi line_hi go_hi node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_hi line_hi gn_hi node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_lo line_lo go_lo node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_lo line_lo gn_lo node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_ref line_ref go_ref node 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_ref line_ref gn_ref node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 fF plus 5 fF of switch junctions
-cnode node 0 25f
-.ends kick
-
-vena ena 0 pwl(0 0 {tk-1n} 0 {tk-1n+50p} {vdd} {tk+25n} {vdd} {tk+25n+50p} 0)
-venb enb 0 pwl(0 0 {tk+25n} 0 {tk+25n+50p} {vdd} {tk+50n} {vdd} {tk+50n+50p} 0)
-.param tw=1000p tr=1200p
-vline0 pl0 0 pulse(0 {vdd} {tk+150p} 50p 50p {tw} 2500p 20)
-vline1 pl1 0 pulse(0 {vdd} {tk+775p} 50p 50p {tw} 2500p 20)
-vline2 pl2 0 pulse(0 {vdd} {tk+1400p} 50p 50p {tw} 2500p 20)
-vline3 pl3 0 pulse(0 {vdd} {tk+2025p} 50p 50p {tw} 2500p 20)
-vrst0 pr0 0 pulse({vdd} 0 {tk+100p} 50p 50p {tr} 2500p 20)
-vrst1 pr1 0 pulse({vdd} 0 {tk+725p} 50p 50p {tr} 2500p 20)
-vrst2 pr2 0 pulse({vdd} 0 {tk+1350p} 50p 50p {tr} 2500p 20)
-vrst3 pr3 0 pulse({vdd} 0 {tk+1975p} 50p 50p {tr} 2500p 20)
-bhi0 gh0 0 v=v(pl0)*v(ena)/v(vdd)
-bhi1 gh1 0 v=v(pl1)*v(ena)/v(vdd)
-bhi2 gh2 0 v=v(pl2)*v(ena)/v(vdd)
-bhi3 gh3 0 v=v(pl3)*v(ena)/v(vdd)
-blo0 gl0 0 v=v(pl0)*v(enb)/v(vdd)
-blo1 gl1 0 v=v(pl1)*v(enb)/v(vdd)
-blo2 gl2 0 v=v(pl2)*v(enb)/v(vdd)
-blo3 gl3 0 v=v(pl3)*v(enb)/v(vdd)
-bref0 gr0 0 v=v(vdd)-(v(vdd)-v(pr0))*(v(ena)+v(enb))/v(vdd)
-bref1 gr1 0 v=v(vdd)-(v(vdd)-v(pr1))*(v(ena)+v(enb))/v(vdd)
-bref2 gr2 0 v=v(vdd)-(v(vdd)-v(pr2))*(v(ena)+v(enb))/v(vdd)
-bref3 gr3 0 v=v(vdd)-(v(vdd)-v(pr3))*(v(ena)+v(enb))/v(vdd)
-xk0 vth0 v_hi v_lo v_ref gh0 gl0 gr0 vdd kick
-xk1 vth1 v_hi v_lo v_ref gh1 gl1 gr1 vdd kick
-xk2 vth2 v_hi v_lo v_ref gh2 gl2 gr2 vdd kick
-xk3 vth3 v_hi v_lo v_ref gh3 gl3 gr3 vdd kick
+* Four DFE front ends load the lines: each unit's weight mux and summer, d held at
+* the reference tap. The selects stand for the samplers' active-low outputs: unit j
+* resolves 100 ps after its clock edge at tk + j*625 ps and resets 1150 ps later.
+* Kicks land on v_hi for 25 ns (all ones), then on v_lo for 25 ns (all zeros).
+vload vdd_load 0 {vdd}
+xbias nbias vdd_load 0 bias
+vdata dsrc 0 {vddq*(0.3525 + 0.0065*ref_a)}
+rdata dsrc d 50
+.param tf=1150p
+vsp0 sp0 0 pulse({vdd} 0 {tk+100p} 50p 50p {tf-50p} 2500p)
+vsp1 sp1 0 pulse({vdd} 0 {tk+725p} 50p 50p {tf-50p} 2500p)
+vsp2 sp2 0 pulse({vdd} 0 {tk+1350p} 50p 50p {tf-50p} 2500p)
+vsp3 sp3 0 pulse({vdd} 0 {tk+1975p} 50p 50p {tf-50p} 2500p)
+vena ena 0 pwl(0 0 {tk-1n} 0 {tk-1n+50p} 1 {tk+25n} 1 {tk+25n+50p} 0)
+venb enb 0 pwl(0 0 {tk+25n} 0 {tk+25n+50p} 1 {tk+50n} 1 {tk+50n+50p} 0)
+.subckt front line_ref line_hi line_lo pulse ena enb d vth vdd nbias
+* the sampler's output stage: 1 kohm against the select wire and the mux gates
+bp sp 0 v=v(vdd) - (v(vdd) - v(pulse))*v(ena)
+bn sn 0 v=v(vdd) - (v(vdd) - v(pulse))*v(enb)
+rp sp selp 1k
+rn sn seln 1k
+xmux line_ref line_hi line_lo selp seln vth vdd 0 wmux
+xsum d vth 0 outp outn vdd 0 nbias summer
+.ends front
+xk0 v_ref v_hi v_lo sp0 ena enb d vth0 vdd_load nbias front
+xk1 v_ref v_hi v_lo sp1 ena enb d vth1 vdd_load nbias front
+xk2 v_ref v_hi v_lo sp2 ena enb d vth2 vdd_load nbias front
+xk3 v_ref v_hi v_lo sp3 ena enb d vth3 vdd_load nbias front
 
 .csparam tk={tk} t1={t1} t2={t2} ref_b={ref_b} hi_b={hi_b} lo_b={lo_b}
 
@@ -168,17 +152,13 @@ if cap_lo * 1e12 lt decoupling_pf
   let decoupling_pf = cap_lo * 1e12
 end
 
-* extreme taps and used rows of each selector, for the break-before-make check
-let vmin_ref = io * (0.3525 + 0.0065 * 15)
-let vmax_ref = io * (0.3525 + 0.0065 * 78)
-let vmin_hi = vmin_ref
-let vmax_hi = io * (0.3525 + 0.0065 * 93)
-let vmin_lo = io * 0.3525
-let vmax_lo = vmax_ref
-let row = vector(12)
-let rows_ref = (row gt 0) * (row lt 10)
-let rows_hi = row gt 0
-let rows_lo = row lt 10
+* tap range of each selector, for the break-before-make check
+let first_ref = 15
+let last_ref = 78
+let first_hi = 15
+let last_hi = 93
+let first_lo = 0
+let last_lo = 78
 
 * kicks, then the two address steps
 save v(v_ref) v(v_hi) v(v_lo) v(code_ref) v(code_hi) v(code_lo)
@@ -190,14 +170,12 @@ foreach s ref hi lo
     save v(xlad.{$s}_c$j) v(xlad.{$s}_cb$j)
   end
 end
-foreach r 1 2 3 4 5 6 7 8 9
-  save v(xlad.ref_r$r) v(xlad.hi_r$r) v(xlad.lo_r$r)
+foreach s ref hi lo
+  foreach j 0 1 2 3
+    save v(xlad.{$s}_r$j) v(xlad.{$s}_rb$j)
+  end
+  save v(xlad.{$s}_k0) v(xlad.{$s}_k1) v(xlad.{$s}_k2) v(xlad.{$s}_kb1) v(xlad.{$s}_kb2)
 end
-save v(xlad.lo_r0) v(xlad.hi_r10) v(xlad.hi_r11)
-foreach r 4 5 6 7 8 9
-  save v(xlad.ref_rb$r) v(xlad.hi_rb$r) v(xlad.lo_rb$r)
-end
-save v(xlad.hi_rb10) v(xlad.hi_rb11)
 tran 5p 166n 0 200p
 set an = $curplot
 linearize
@@ -208,47 +186,45 @@ let supply = {$keep}.supply
 let n = length(time)
 let index = vector(n)
 
-* Break-before-make: a switch gate counts as on once it is 0.3 V past the selector's
-* extreme tap, below every switch threshold at every corner. Rows 0 to 8 have NMOS
-* switches on r, rows 4 to 11 PMOS switches on rb. The gap is the shortest time a
-* changing level spends with no line on during the first step.
+* Break-before-make: a tap is connected while its column, row and bank switches
+* all conduct. A switch counts as on once its gate is 0.3 V past the tap voltage,
+* below every switch threshold at every corner. Rows 0 to 5 and bank 0 are NMOS,
+* rows 6 to 11 and bank 2 PMOS, bank 1 both. No two taps may be on at once, and
+* the gap is the shortest time a changing selector has no tap on during the first step.
 let overlap_ps = 0
 let lines_on = 0
 let gap_ps = 1e9
 let early = (time gt t1) * (time lt t1 + 10e-9)
+let io = {$keep}.io
 foreach s ref hi lo
-  let vmin = {$keep}.vmin_{$s}
-  let vmax = {$keep}.vmax_{$s}
+  let first = {$keep}.first_{$s}
+  let last = {$keep}.last_{$s}
   let count = 0 * time
-  foreach j 0 1 2 3 4 5 6 7
-    let on = ((v(xlad.{$s}_c$j) - vmin) gt 0.3) + ((vmax - v(xlad.{$s}_cb$j)) gt 0.3)
-    let count = count + (on gt 0)
-  end
-  let over = mean(count gt 1) * n * dt * 1e12
-  if over gt overlap_ps
-    let overlap_ps = over
-  end
-  if vecmax(count) gt lines_on
-    let lines_on = vecmax(count)
-  end
-  let gap = mean((count eq 0) * early) * n * dt * 1e12
-  if gap gt 0
-    if gap lt gap_ps
-      let gap_ps = gap
-    end
-  end
-  let count = 0 * time
-  foreach r 0 1 2 3 4 5 6 7 8 9 10 11
-    let used = {$keep}.rows_{$s}[$r]
-    if used gt 0
-      let on = 0 * time
-      if $r lt 9
-        let on = (v(xlad.{$s}_r$r) - vmin) gt 0.3
+  foreach bank 0 1 2
+    foreach j 0 1 2 3
+      foreach col 0 1 2 3 4 5 6 7
+        let i = 32 * $bank + 8 * $j + $col
+        if i ge first
+          if i le last
+            let tap = io * (0.3525 + 0.0065 * i)
+            if 4 * $bank + $j lt 6
+              let on = ((v(xlad.{$s}_c$col) - tap) gt 0.3) * ((v(xlad.{$s}_r$j) - tap) gt 0.3)
+            else
+              let on = ((tap - v(xlad.{$s}_cb$col)) gt 0.3) * ((tap - v(xlad.{$s}_rb$j)) gt 0.3)
+            end
+            if $bank eq 0
+              let on = on * ((v(xlad.{$s}_k0) - tap) gt 0.3)
+            end
+            if $bank eq 1
+              let on = on * ((((v(xlad.{$s}_k1) - tap) gt 0.3) + ((tap - v(xlad.{$s}_kb1)) gt 0.3)) gt 0)
+            end
+            if $bank eq 2
+              let on = on * ((tap - v(xlad.{$s}_kb2)) gt 0.3)
+            end
+            let count = count + on
+          end
+        end
       end
-      if $r gt 3
-        let on = on + ((vmax - v(xlad.{$s}_rb$r)) gt 0.3)
-      end
-      let count = count + (on gt 0)
     end
   end
   let over = mean(count gt 1) * n * dt * 1e12
