@@ -1,0 +1,16 @@
+# Blocks bench four times slower under signoff
+
+**What failed.** `signoff sim signoff/dq.toml blocks --corner tt` cost 950 CPU-s, against 335 s
+for `python3 benches/blocks.py --corner tt` outside signoff (schematic, same cells). Every deck
+was slower: the summer deck took 43 s instead of 5 s and the threshold deck 26 s instead of 4 s.
+
+**Cause.** The `.spiceinit` that signoff writes for its runs sets `ngbehavior=hsa`, and
+ngspice's HSPICE mode is slow on these decks. The summer deck alone, run by hand with that line
+in its `.spiceinit`, took 48 CPU-s and 4.2 s without it. `set ngbehavior=hs` gave 38 s, and the
+same file with `unset ngbehavior` after the `hsa` line gave 5.1 s. HSPICE mode also leaves the
+maximum time step unbounded by the print step.
+
+**Fix.** Every transient of the blocks bench now names its maximum step, so both modes take the
+same steps (the pulse deck's edge responses then agree within 1 mV). The run time needs a
+`[spice] init = ["unset ngbehavior"]` line in `signoff/dq.toml`, which has not been tried under
+signoff yet.
