@@ -17,8 +17,25 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header_text(name, seed=1):
-    corner = corners()[name]
+# Crossings that the specification's ranges allow, run once outside CI
+CROSSED = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high",
+                  "params": {"vddq": 1.2825}},
+    "fast_hot_low": {"process": "ff", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low",
+                     "params": {"vddq": 1.2825}},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low",
+                  "params": {"vddq": 1.2825}},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high",
+                   "params": {"vddq": 1.4175}},
+}
+
+
+def crossed_header_text(name, seed=1):
+    return header_text(name, seed, CROSSED[name])
+
+
+def header_text(name, seed=1, corner=None):
+    corner = corner or corners()[name]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     combined = f"{pdk}/sky130A/libs.tech/combined"
     process = corner["process"]

@@ -13,3 +13,4 @@ noise analysis): one transistor with its own entry and two parts, one with a sin
 resistor whose body repeats as its thermal part, and one device of another stage. The stage of
 the first two transistors integrates to exactly 1.3 mV. `ckpath_noise_empty.txt` has no
 output-noise entry, which the clock bench must refuse.
+`offset_garbled.dat` is a hand-written wrdata file cut short with a `nan`, which the offset bench must refuse.
