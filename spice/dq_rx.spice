@@ -16,7 +16,7 @@ Cw_drx3 pad vss 15f $ est. wire, D_RX share at summer 3
 
 * bias and clocks
 xbias nbias vdd vss bias
-Cw_nbias nbias vss 30f $ est. wire, bias to ckbuf and four summers
+Cw_nbias nbias vss 30f $ est. wire, bias to ckbuf and the four units (summer tails and sampler trims)
 xckbuf ckp ckn ck ckb vdd vss nbias ckbuf
 Cw_ck ck vss 10f $ est. wire, 50 um M2
 Cw_ckb ckb vss 10f $ est. wire, 50 um M2

@@ -26,8 +26,7 @@ def main():
     grid = np.linspace(-ui, ui, 161)
     for unit, axis in enumerate(axes.flat):
         diff = data[f"v(xrx.xu{unit}.sump)"] - data[f"v(xrx.xu{unit}.sumn)"]
-        first = summary["lead_in"] + unit
-        for n in range(first, summary["lead_in"] + summary["compared"], 4):
+        for n in range(summary["unit_first"][unit], summary["lead_in"] + summary["compared"], 4):
             centre = summary["sample_zero"] + n * ui
             trace = np.interp(centre + grid, time, diff)
             axis.plot(grid * 1e12, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.7)
@@ -36,13 +35,11 @@ def main():
         eye = float(summary["figures"][f"eye_mv_unit{unit}"])
         axis.set_title(f"unit {unit}: eye {eye:.0f} mV", fontsize=9)
         axis.grid(alpha=0.3)
-    for axis in axes[1]:
-        axis.set_xlabel("time from sampling edge (ps)")
-    for axis in axes[:, 0]:
-        axis.set_ylabel("summer output (mV, diff.)")
+    figure.supxlabel("time from sampling edge (ps)", fontsize=9)
+    figure.supylabel("summer output (mV, diff.)", fontsize=9)
     codes = summary["codes"]
-    figure.suptitle(f"Summer-output eyes after DFE, {summary['corner']}, schematic "
-                    f"(VREF {codes['vref']}, W_PU {codes['w_pu']}, W_PD {codes['w_pd']}), "
+    figure.suptitle(f"Summer-output eyes after DFE, {summary['corner']}, {summary['source']}\n"
+                    f"VREF {codes['vref']}, W_PU {codes['w_pu']}, W_PD {codes['w_pd']}, "
                     f"{summary['compared']} PRBS7 bits", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=70)

@@ -1,0 +1,486 @@
+#!/usr/bin/env python3
+"""hookback-dq lane: PRBS7 through the whole transistor receiver on the sequencer's codes."""
+
+import argparse
+import json
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model import ModelError  # noqa: E402
+import prbs  # noqa: E402
+import setup as bench_setup  # noqa: E402
+
+UI = 625e-12
+BIT_RATE = 1.0 / UI
+EDGE = 40e-12
+LEAD_IN = 24
+COMPARED = 4 * 127
+TAIL = 20
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+LINES = (("v_ref", "a_ref"), ("v_hi", "a_hi"), ("v_lo", "a_lo"))
+SUMMER_OUT = ("sump", "sumn")
+OPTIONS = "num_threads=1 method=gear klu bypass=1 rshunt=1e12 vntol=1e-5 abstol=1e-10"
+MAX_STEP = 25e-12
+
+
+class LaneError(Exception):
+    pass
+
+
+# Codes from the sequencer
+
+def train(slice_path, folder):
+    """Train the RTL sequencer on the model of this corner and return its train.json."""
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "train.json"
+    if out.exists():
+        out.unlink()
+    log = folder / "train.log"
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--slice", str(slice_path),
+               "--out", str(out), "--dir", str(folder / "sim")]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not out.exists():
+        raise LaneError(f"training on the model failed (exit {result.returncode}, see {log})")
+    try:
+        trained = json.loads(out.read_text())
+    except json.JSONDecodeError as error:
+        raise LaneError(f"{out} is not JSON: {error}") from error
+    missing = [key for key in ("vref", "w_pu", "w_pd", "trims", "timeouts", "flags")
+               if key not in trained]
+    if missing:
+        raise LaneError(f"{out} lacks {', '.join(missing)}")
+    return trained
+
+
+def lane_codes(trained, ladder):
+    """Tap addresses and trims of the lane from the trained codes."""
+    for key in ("vref", "w_pu", "w_pd", "trims"):
+        if key not in trained:
+            raise LaneError(f"the training result has no {key}")
+    vref, w_pu, w_pd = (int(trained[key]) for key in ("vref", "w_pu", "w_pd"))
+    trims = [int(code) for code in trained["trims"]]
+    if not 0 <= vref <= 63 or not 0 <= w_pu <= 15 or not 0 <= w_pd <= 15:
+        raise LaneError(f"trained codes out of range: VREF {vref}, W_PU {w_pu}, W_PD {w_pd}")
+    if len(trims) != 4 or not all(0 <= code <= 63 for code in trims):
+        raise LaneError(f"trained trims out of range: {trims}")
+    offset = int(ladder["offset"])
+    codes = {"vref": vref, "w_pu": w_pu, "w_pd": w_pd, "trims": trims,
+             "a_ref": offset + vref, "a_hi": offset + vref + w_pu, "a_lo": offset + vref - w_pd}
+    for name in ("a_ref", "a_hi", "a_lo"):
+        if not 0 <= codes[name] < int(ladder["taps"]):
+            raise LaneError(f"{name} {codes[name]} is off the string")
+    return codes
+
+
+def tap_voltage(ladder, vddq, address):
+    return vddq * (float(ladder["base"]) + float(ladder["step"]) * address)
+
+
+# Data launch
+
+def launch_delay(ck0_rises, sample_lag, ui=UI, start=0.0):
+    """Delay of the first bit's launch that puts every clock phase's rising edge sample_lag
+    after some bit's launch, and no earlier than start."""
+    rises = np.asarray(ck0_rises, dtype=float)
+    if rises.size == 0:
+        raise LaneError("the running state gives no ck0 edge")
+    # ck90 to ck270 follow ck0 by whole UIs, so one ck0 edge fixes the grid
+    return start + float((rises[0] - sample_lag - start) % ui)
+
+
+def launch(plan, index):
+    return plan["launch_delay"] + index * UI
+
+
+# Deck
+
+def bus(name, value, width):
+    return [(f"{name}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+def saves():
+    names = ["v(pad)", "v(clk_word)", "i(vvdd)", "i(vvddqr)"]
+    names += [f"v(word{i})" for i in range(8)]
+    names += [f"v(xrx.{net})" for net in PHASES + ["v_ref", "v_hi", "v_lo", "ck", "ckb"]]
+    for unit in range(4):
+        names += [f"v(xrx.xu{unit}.{net})" for net in SUMMER_OUT]
+        names += [f"v(xrx.q{unit})", f"v(xrx.outp{unit})", f"v(xrx.outn{unit})"]
+    return names
+
+
+def lane_deck(setup, title, bits, codes, delay, initial, tstop):
+    controls = []
+    for name in ("a_ref", "a_hi", "a_lo"):
+        controls += bus(name, codes[name], 7)
+    for unit in range(4):
+        controls += bus(f"trim{unit}_", codes["trims"][unit], 6)
+    controls.append(("cal", 0))
+
+    points = prbs.pwl_points(bits, UI, EDGE, 0.0, setup.vddq, delay=delay)
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+    rx_ports = (" ".join(f"a_ref{i}" for i in range(7)) + " "
+                + " ".join(f"a_hi{i}" for i in range(7)) + " "
+                + " ".join(f"a_lo{i}" for i in range(7)) + " "
+                + " ".join(f"trim{u}_{b}" for u in range(4) for b in range(6))
+                + " cal " + " ".join(f"word{i}" for i in range(8)) + " clk_word clk100")
+
+    lines = [
+        f"* {title}",
+        setup.includes(),
+        "",
+        "* supplies, metered apart",
+        "Vvss vss 0 0",
+        "Vvdd vdd 0 {vdd}",
+        "Vvddq vddq 0 {vddq}",
+        "Vvddqr vddq_ref 0 {vddq}",
+        "Vvddqt vddq_tx 0 {vddq}",
+        "",
+        "* data: PRBS source, POD transmitter and the link",
+        f"Vdata data_src 0 PWL({pwl})",
+        "Rdata data_src din 50",
+        "xtx din txdie vddq_tx vss pod_tx",
+        "xlink txdie pad vss link",
+        "",
+        "* forwarded clock",
+        "xck ckp ckn cksrc swing=0.3 delay=0",
+        "",
+        "* codes from the sequencer",
+    ]
+    for name, value in controls:
+        lines.append(f"V{name} {name} 0 {setup.vdd if value else 0}")
+    lines += [
+        "",
+        "* receiver, outputs loaded as flip-flop inputs of the logic",
+        f"xrx pad ckp ckn {rx_ports} vdd vddq vddq_ref vss dq_rx",
+    ]
+    for name in [f"word{i}" for i in range(8)] + ["clk_word", "clk100"]:
+        lines.append(f"Cload_{name} {name} 0 25f")
+    if initial:
+        # the running state of the clock path and the lines, so no compared bit sees start-up
+        lines += ["", "* running state"]
+        lines += [f".ic v({node})={value:.6g}" for node, value in sorted(initial.items())]
+    lines += [
+        "",
+        ".save " + " ".join(saves()),
+        f".tran {MAX_STEP:.3g} {tstop:.6g}",
+        f".option {OPTIONS}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def vector(data, name):
+    key = name.lower()
+    if key not in data:
+        raise LaneError(f"the lane run has no vector {name}")
+    return data[key]
+
+
+# Waveform figures of the lane
+
+def bit_index(instants, zero, ui=UI):
+    """Nearest bit of each sampling instant, and the instant's distance from that bit's target."""
+    instants = np.asarray(instants, dtype=float)
+    index = np.round((instants - zero) / ui).astype(int)
+    return index, instants - (zero + index * ui)
+
+
+def compared(index, first, count):
+    return (index >= first) & (index < first + count)
+
+
+def phase_error(instants, zero, first, count, ui=UI):
+    """Worst distance of a sampling edge from its target, over the compared bits."""
+    index, error = bit_index(instants, zero, ui)
+    keep = compared(index, first, count)
+    if not np.any(keep):
+        raise measure.MeasureError("no sampling edge falls on a compared bit")
+    return float(np.max(np.abs(error[keep])))
+
+
+def line_disturbance(levels, tap):
+    """Worst distance of a threshold line from its ideal tap, and its spread."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0:
+        raise measure.MeasureError("no threshold-line sample")
+    return float(np.max(np.abs(levels - tap))), float(np.ptp(levels))
+
+
+def hop_means(edges):
+    """Mean interval from each phase's rising edge to the next phase's, in ring order."""
+    hops = []
+    for k, name in enumerate(PHASES):
+        following = edges[PHASES[(k + 1) % 4]]
+        pairs = [(t, following[following > t][0]) for t in edges[name] if np.any(following > t)]
+        if len(pairs) < 2:
+            raise measure.MeasureError(f"too few {name} edges for a phase hop")
+        hops.append(float(np.mean([later - t for t, later in pairs])))
+    return hops
+
+
+def analyse(setup, data, bits, plan):
+    time = vector(data, "time")
+    zero = plan["sample_zero"]
+    first, last = LEAD_IN, LEAD_IN + COMPARED
+    window = (launch(plan, first), launch(plan, last))
+    half = setup.vdd / 2
+
+    # sampling edges from the first compared bit
+    edges = {}
+    for name in PHASES:
+        rises = measure.crossings(time, vector(data, f"v(xrx.{name})"), half, "rise")
+        index, _ = bit_index(rises, zero)
+        edges[name] = rises[compared(index, first, COMPARED)]
+        if edges[name].size < COMPARED // 4 - 1:
+            raise LaneError(f"{name} has only {edges[name].size} edges on compared bits "
+                            f"({setup.folder})")
+    instants = np.sort(np.concatenate(list(edges.values())))
+    error = phase_error(instants, zero, first, COMPARED)
+    hops = hop_means(edges)
+    ck0 = vector(data, "v(xrx.ck0)")
+    duty_ck0 = measure.duty(edges["ck0"],
+                            measure.crossings(time, ck0, half, "fall", start=window[0]), 4 * UI)
+    ck = vector(data, "v(xrx.ck)")
+    duty_ck = measure.duty(measure.crossings(time, ck, half, "rise", *window),
+                           measure.crossings(time, ck, half, "fall", *window), 2 * UI)
+
+    # summer eye per unit at its own sampling edges
+    samples = {}
+    for unit, name in enumerate(PHASES):
+        diff = (vector(data, f"v(xrx.xu{unit}.{SUMMER_OUT[0]})")
+                - vector(data, f"v(xrx.xu{unit}.{SUMMER_OUT[1]})"))
+        index, _ = bit_index(edges[name], zero)
+        samples[unit] = list(zip(index.tolist(), measure.sample(time, diff, edges[name]).tolist()))
+    eyes = measure.unit_eyes(samples, bits)
+    worst, eye = measure.worst_unit(eyes)
+
+    # threshold lines against their ideal taps
+    disturbance = spread = 0.0
+    for line, address in LINES:
+        levels = measure.sample(time, vector(data, f"v(xrx.{line})"), instants)
+        tap = tap_voltage(plan["ladder"], setup.vddq, plan["codes"][address])
+        worst_line, line_spread = line_disturbance(levels, tap)
+        disturbance = max(disturbance, worst_line)
+        spread = max(spread, line_spread)
+
+    # words at the deserialiser outputs, sampled half a word after their capture edge
+    word_clock = measure.crossings(time, vector(data, "v(clk_word)"), half, "rise",
+                                   start=launch(plan, 2))
+    word_clock = word_clock[word_clock + 4 * UI < time[-1]]
+    if word_clock.size < COMPARED // 8:
+        raise LaneError(f"only {word_clock.size} word clocks in the run ({setup.folder})")
+    word_bits = np.array([measure.sample(time, vector(data, f"v(word{i})"), word_clock + 4 * UI)
+                          > half for i in range(8)]).T
+    received = word_bits.reshape(-1).astype(int).tolist()
+    earliest = int(np.floor((word_clock[0] - plan["launch_delay"]) / UI))
+    # only alignments that place every compared bit inside the received stream
+    offsets = [k for k in range(earliest - 24, earliest)
+               if first - k >= 0 and last - 1 - k < len(received)]
+    if not offsets:
+        raise LaneError(f"the received words do not cover the compared bits ({setup.folder})")
+    offset, _ = measure.align(received, bits, offsets)
+    errors = measure.count_errors(received, bits, offset, first, COMPARED)
+
+    # latency: capture edge less the pad's VREF crossing of the word's last bit
+    pad = vector(data, "v(pad)")
+    v_ref = tap_voltage(plan["ladder"], setup.vddq, plan["codes"]["a_ref"])
+    pairs = []
+    uncrossed = 0
+    for j, capture in enumerate(word_clock):
+        bit = offset + 8 * j + 7
+        if not first <= bit < last or bits[bit] == bits[bit - 1]:
+            continue
+        # a transition after a short run may stay on one side of VREF at the pad, so such a
+        # word has no crossing to measure from; it is counted, not guessed
+        try:
+            crossing = measure.crossing_near(time, pad, v_ref, "rise" if bits[bit] else "fall",
+                                             launch(plan, bit) + plan["channel_delay"], UI)
+        except measure.MeasureError:
+            uncrossed += 1
+            continue
+        pairs.append((capture, crossing))
+    latency = measure.worst_latency(pairs, UI)
+
+    power = (-vector(data, "i(vvdd)") * setup.vdd - vector(data, "i(vvddqr)") * setup.vddq)
+    energy = measure.energy_per_bit(time, power, window[0], window[1], BIT_RATE)
+
+    return {"errors": errors, "eyes": eyes, "worst": worst, "eye": eye, "latency": latency,
+            "latency_words": len(pairs), "latency_uncrossed": uncrossed, "energy": energy,
+            "disturbance": disturbance, "spread": spread, "hops": hops, "duty_ck0": duty_ck0,
+            "duty_ck": duty_ck, "phase_error": error, "offset": offset,
+            "unit_first": [min(n for n, _ in samples[unit]) for unit in range(4)]}
+
+
+# Model against transistors
+
+def unit_bits(bits, result):
+    """The compared bits from unit 0's first one, so that the model's unit k is the lane's."""
+    first = result["unit_first"][0]
+    return bits[first:first + COMPARED]
+
+
+def model_eye_error(model_units, transistor_eyes):
+    """Largest |model - transistor| / transistor over the units, in %, and each unit's."""
+    if len(model_units) != len(transistor_eyes):
+        raise LaneError("the model and the lane give different unit counts")
+    errors = []
+    for unit, model_mv in enumerate(model_units):
+        transistor_mv = transistor_eyes[unit]["eye"] * 1e3
+        if transistor_mv <= 0:
+            raise LaneError(f"unit {unit} has no open transistor eye to compare with")
+        errors.append(100 * abs(model_mv - transistor_mv) / transistor_mv)
+    return max(errors), errors
+
+
+def edge_crossing(edges, level, direction):
+    """Time after launch at which an edge response first reaches level above its start."""
+    response = np.asarray(edges["rise" if direction == "rise" else "fall"], dtype=float)
+    above = np.nonzero(response >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise LaneError(f"the {direction} edge response never crosses {level:.3f} V")
+    k = above[0]
+    fraction = (level - response[k - 1]) / (response[k] - response[k - 1])
+    return float((k - 1 + fraction) * edges["step"])
+
+
+# Main
+
+def run(setup, emit):
+    import blocks  # noqa: E402
+    import ckpath  # noqa: E402
+    from model import eye as model_eye  # noqa: E402
+    from model import pda  # noqa: E402
+    from model import slice as model_slice  # noqa: E402
+
+    folder = Path(setup.folder)
+
+    # block figures and the slice parameters of this corner
+    block_figures, parameters = blocks.measure(setup)
+    slice_path = folder / "slice.json"
+    slice_path.write_text(json.dumps(parameters, indent=1))
+    slice_ = model_slice.load(parameters)
+    ladder = parameters["ladder"]
+
+    # codes from the sequencer, trained on the model
+    trained = train(slice_path, folder / "codes")
+    codes = lane_codes(trained, ladder)
+    raised = sorted(name for name, on in trained["flags"].items() if on)
+    if trained["timeouts"] or raised:
+        print(f"note: the sequencer ended with {trained['timeouts']} time-outs and flags "
+              f"{', '.join(raised) or 'none'} at {setup.corner}", file=sys.stderr)
+
+    # running state and the data launch
+    state = ckpath.running_state(setup.header, setup.netlist, folder / "running", setup.vdd,
+                                 setup.vddq, codes)
+    lag = float(parameters["summer"]["tau_ps"]) * 1e-12
+    phase = float(parameters["phase"])
+    delay = launch_delay(state["ck0_rises_s"], phase + lag)
+    edges = parameters["edges"]
+    plan = {"codes": codes, "ladder": ladder, "launch_delay": delay,
+            "sample_zero": delay + phase + lag}
+    v_ref = tap_voltage(ladder, setup.vddq, codes["a_ref"])
+    plan["channel_delay"] = 0.5 * (edge_crossing(edges, v_ref - edges["vol"], "rise")
+                                   + edge_crossing(edges, edges["voh"] - v_ref, "fall"))
+
+    # the whole transistor deck, once
+    bits = prbs.prbs7(LEAD_IN + COMPARED + TAIL)
+    tstop = launch(plan, len(bits)) + 2e-9
+    deck = lane_deck(setup, f"hookback-dq lane, PRBS7, {setup.corner}", bits, codes, delay,
+                     state["ic"], tstop)
+    data = bench_setup.simulate(folder, "lane", deck)
+    result = analyse(setup, data, bits, plan)
+
+    # model eye on the same bits, phase and codes
+    aligned = unit_bits(bits, result)
+    model = model_eye.pattern_eye(slice_, trained, aligned, phase=phase)
+    model_units = [float(unit["eye_mv"]) if isinstance(unit, dict) else float(unit)
+                   for unit in model["units"]]
+    error_pct, unit_errors = model_eye_error(model_units, result["eyes"])
+
+    responses = pda.EdgeResponses(edges["step"], edges["rise"], edges["fall"], edges["vol"],
+                                  edges["voh"])
+    p_pu = responses.pulse("up", UI, phase, 3)
+    p_pd = responses.pulse("down", UI, phase, 3)
+
+    emit("prbs7_errors", result["errors"])
+    emit("prbs7_bits", COMPARED)
+    emit("eye_mv", result["eye"] * 1e3)
+    emit("latency_ui", result["latency"])
+    emit("energy_pj_per_bit", result["energy"] * 1e12)
+    emit("model_eye_error_pct", error_pct)
+    emit("model_eye_mv", float(model["eye_mv"]))
+    for unit, eye in result["eyes"].items():
+        emit(f"eye_mv_unit{unit}", eye["eye"] * 1e3)
+        emit(f"model_eye_mv_unit{unit}", model_units[unit])
+        emit(f"model_eye_error_pct_unit{unit}", unit_errors[unit])
+        emit(f"histories_unit{unit}", eye["histories"])
+    emit("vref_code", codes["vref"])
+    emit("w_pu_code", codes["w_pu"])
+    emit("w_pd_code", codes["w_pd"])
+    for unit, code in enumerate(codes["trims"]):
+        emit(f"trim{unit}_code", code)
+    emit("train_timeouts", trained["timeouts"])
+    emit("p_pu1_mv", p_pu[1] * 1e3)
+    emit("p_pd1_mv", p_pd[1] * 1e3)
+    emit("p_pu_minus_pd1_mv", (p_pu[1] - p_pd[1]) * 1e3)
+    emit("sampling_phase_ps", phase * 1e12)
+    emit("summer_lag_ps", lag * 1e12)
+    emit("launch_delay_ps", delay * 1e12)
+    emit("phase_error_ps", result["phase_error"] * 1e12)
+    for k, hop in enumerate(result["hops"]):
+        emit(f"hop{k}_ps", hop * 1e12)
+    emit("duty_ck_pct", result["duty_ck"] * 100)
+    emit("duty_ck0_pct", result["duty_ck0"] * 100)
+    emit("thr_disturb_mv", result["disturbance"] * 1e3)
+    emit("thr_spread_mv", result["spread"] * 1e3)
+    emit("latency_words", result["latency_words"])
+    emit("latency_words_uncrossed", result["latency_uncrossed"])
+    return {"corner": setup.corner, "source": parameters["source"], "ui": UI,
+            "sample_zero": plan["sample_zero"], "lead_in": LEAD_IN, "compared": COMPARED,
+            "unit_first": result["unit_first"],
+            "codes": {key: codes[key] for key in ("vref", "w_pu", "w_pd", "trims")},
+            "blocks": block_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/lane/CORNER)")
+    parser.add_argument("--behav", help="comma-separated blocks taken from spice/behav")
+    args = parser.parse_args(argv)
+    report = []
+    emit = lambda name, value: report.append(f"{name} = {value:.6g}")
+    try:
+        setup = bench_setup.Setup.from_args(args, "lane")
+        summary = run(setup, emit)
+    except (LaneError, measure.MeasureError, bench_setup.BenchError, ModelError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # a helper of another bench failed; its own error class says where
+        print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    summary["figures"] = dict(line.split(" = ") for line in report)
+    (Path(setup.folder) / "lane_summary.json").write_text(json.dumps(summary, indent=1))
+    print("\n".join(report))
+    print(f"note: {summary['source']}, corner {setup.corner}, run folder {setup.folder}",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

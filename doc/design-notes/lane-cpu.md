@@ -59,21 +59,6 @@ maximum step saves nothing, because the step is set by the truncation error at t
 that the lane's present options are themselves 15 mV (4 %) below the tight reference on this
 eye and place the sampling edges within 4.6 ps of it.
 
-**What failed.** With the blocks measurements, the sequencer's training and the running state
-in front of it, the lane bench costs 45 CPU-minutes at tt against the 25 planned
-(`signoff sim signoff/dq.toml lane --corner tt`, schematic, lean ladder). The long deck alone
-took 1,677 s for 552 bits, the running state 15 s, training 13 s, and the blocks measurements
-most of the remaining 1,000 s. With the first-cut ladder of 901 MOS the long deck took 1,833 s
-(`python3 benches/rx.py lane --dir build/lane/tt1`, tt), so the lean ladder of 618 MOS saved
-only 9 %.
-
-**Cause.** The deck's cost is now spread over its blocks rather than held by the ladder, and
-the long deck runs at about 5 CPU-seconds a simulated nanosecond with the first cut's options.
-
-**Fix.** Not fixed yet. Looser tolerances (for example `reltol=2e-3`) are the next lever for
-the long deck. The lane takes such an option only once its eye and error figures match those of
-the default options at every corner.
-
 The whole long deck with the looser absolute tolerances (last row of the first table) kept its
 figures: no error in 508 bits, worst summer eye 360.0 mV against 357.2 mV, threshold-line
 disturbance 1.61 mV, latency 3.41 UI and 4.15 pJ/bit, sampling edges within 1.6 ps and summer
@@ -85,3 +70,21 @@ The long deck is still 22 CPU-minutes at tt, above the 20 allotted. The ladder's
 devices are the largest remaining cost (about 1.3 s of the 3.6 s a simulated nanosecond), and
 its decoders are 57 % of its MOS. A ladder whose decoders are shared or built of fewer devices
 is the next lever; the simulator options have no further free gain.
+
+## The lane bench as a whole
+
+**What failed.** With the blocks measurements, the sequencer's training and the running state
+in front of it, the lane bench cost 45 CPU-minutes at tt against the 25 planned
+(`signoff sim signoff/dq.toml lane --corner tt`, schematic, lean ladder). The long deck alone
+took 1,677 s for 552 bits, the running state 15 s, training 13 s, and the blocks measurements
+most of the remaining 1,000 s. With the first-cut ladder of 901 MOS the long deck took 1,833 s
+(`python3 benches/rx.py lane --dir build/lane/tt1`, tt), so the lean ladder of 618 MOS saved
+only 9 %. At ss the whole bench cost 24 CPU-minutes and its long deck 980 s
+(`python3 benches/rx.py lane --corner ss --dir build/lane/ss1`).
+
+**Cause.** The deck's cost is now spread over its blocks rather than held by the ladder, and
+the long deck runs at about 5 CPU-seconds a simulated nanosecond with the first cut's options.
+
+**Fix.** The long deck now runs with vntol 1e-5 and abstol 1e-10, which kept its figures in
+the comparison above. The rest is not fixed: the blocks measurements and the long deck must both
+shrink to bring the lane under its budget.
