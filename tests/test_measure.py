@@ -7,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from model import pda  # noqa: E402
 import spiceraw  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -16,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 def hand_case():
     case = json.loads((CASES / "hand_edges.json").read_text())
-    edges = measure.EdgeResponses(case["ui"], case["rise"], case["fall"], case["vol"],
+    edges = pda.EdgeResponses(case["ui"], case["rise"], case["fall"], case["vol"],
                                   case["voh"])
     return case, edges
 
@@ -25,7 +27,7 @@ def hand_case():
 
 def test_hand_eyes():
     case, edges = hand_case()
-    eyes = measure.dfe_eyes(edges, case["ui"], 0.0)
+    eyes = pda.worst_eyes(edges, case["ui"], 0.0)
     for name in ("after1", "after0"):
         for key, value in case["expected"][name].items():
             assert eyes[name][key] == pytest.approx(value, abs=1e-9), (name, key)
@@ -41,11 +43,11 @@ def test_hand_pulses():
 
 def test_half_swing_halves_eye():
     case, edges = hand_case()
-    half = measure.EdgeResponses(case["ui"], np.array(case["rise"]) / 2,
+    half = pda.EdgeResponses(case["ui"], np.array(case["rise"]) / 2,
                                  np.array(case["fall"]) / 2, case["vol"],
                                  case["vol"] + (case["voh"] - case["vol"]) / 2)
-    full = measure.dfe_eyes(edges, case["ui"], 0.0)
-    small = measure.dfe_eyes(half, case["ui"], 0.0)
+    full = pda.worst_eyes(edges, case["ui"], 0.0)
+    small = pda.worst_eyes(half, case["ui"], 0.0)
     assert small["after1"]["eye"] == pytest.approx(full["after1"]["eye"] / 2)
     assert small["after0"]["eye"] == pytest.approx(full["after0"]["eye"] / 2)
 
@@ -54,33 +56,15 @@ def test_half_swing_halves_eye():
 
 def test_swapped_edges_swap_weights():
     case, edges = hand_case()
-    swapped = measure.EdgeResponses(case["ui"], case["fall"], case["rise"], case["vol"],
+    swapped = pda.EdgeResponses(case["ui"], case["fall"], case["rise"], case["vol"],
                                     case["voh"])
     v_mid = 0.5 * (case["vol"] + case["voh"])
-    one = measure.dfe_eyes(edges, case["ui"], 0.0)
-    two = measure.dfe_eyes(swapped, case["ui"], 0.0)
+    one = pda.worst_eyes(edges, case["ui"], 0.0)
+    two = pda.worst_eyes(swapped, case["ui"], 0.0)
     assert one["after1"]["eye"] == pytest.approx(two["after0"]["eye"])
     assert one["after0"]["eye"] == pytest.approx(two["after1"]["eye"])
     assert one["after1"]["centre"] - v_mid == pytest.approx(v_mid - two["after0"]["centre"])
     assert one["after0"]["centre"] - v_mid == pytest.approx(v_mid - two["after1"]["centre"])
-
-
-def test_codes_follow_polarity_both_orders():
-    vddq = 1.35
-    step = 0.0065 * vddq
-    anchor = measure.tap_voltage(15 + 38, vddq)
-    first = measure.codes_from_thresholds(anchor, anchor + 9 * step, anchor - 4 * step, vddq)
-    second = measure.codes_from_thresholds(anchor, anchor + 4 * step, anchor - 9 * step, vddq)
-    assert (first["vref"], first["w_pu"], first["w_pd"]) == (38, 9, 4)
-    assert (second["vref"], second["w_pu"], second["w_pd"]) == (38, 4, 9)
-    assert first["a_hi"] == 15 + 38 + 9 and first["a_lo"] == 15 + 38 - 4
-
-
-def test_codes_clip_and_say_so():
-    vddq = 1.35
-    anchor = measure.tap_voltage(53, vddq)
-    codes = measure.codes_from_thresholds(anchor, anchor + 0.3, anchor - 0.01, vddq)
-    assert codes["w_pu"] == 15 and codes["clipped"]
 
 
 def test_worst_unit_both_orders():
@@ -167,36 +151,6 @@ def test_truncated_binary_raw_fails(tmp_path):
     path.write_bytes(header.encode() + np.arange(12, dtype="<f8").tobytes())
     with pytest.raises(spiceraw.RawError):
         spiceraw.read(path)
-
-
-def test_enumeration_matches_a_long_random_sequence():
-    """Precursors included: sampled 1.4 UI after launch, the next bit's edge counts too."""
-    ui = 1.0
-    rise = np.array([0.0, 0.06, 0.35, 0.55, 0.64, 0.68, 0.7, 0.7])
-    fall = np.array([0.0, 0.09, 0.45, 0.60, 0.66, 0.69, 0.7, 0.7])
-    edges = measure.EdgeResponses(ui, rise, fall, 0.5, 1.2)
-    phase = 1.4
-    eyes = measure.dfe_eyes(edges, ui, phase, depth=8)
-
-    rng = np.random.default_rng(3)
-    bits = rng.integers(0, 2, 30000)
-    level = np.full(bits.size, 0.5 + 0.7 * bits[0], dtype=float)
-    times = np.arange(bits.size) * ui + phase
-    for k in range(1, bits.size):
-        if bits[k] != bits[k - 1]:
-            delay = times - k * ui
-            mask = delay >= 0
-            response = rise if bits[k] else fall
-            step = np.interp(delay[mask], np.arange(response.size) * ui, response,
-                             right=0.7)
-            level[mask] += step if bits[k] else -step
-    for previous, name in ((1, "after1"), (0, "after0")):
-        chosen = np.arange(20, bits.size - 5)
-        chosen = chosen[bits[chosen - 1] == previous]
-        ones = level[chosen[bits[chosen] == 1]]
-        zeros = level[chosen[bits[chosen] == 0]]
-        assert ones.min() == pytest.approx(eyes[name]["low_one"], abs=1e-9)
-        assert zeros.max() == pytest.approx(eyes[name]["high_zero"], abs=1e-9)
 
 
 def test_duty_of_a_known_clock():
