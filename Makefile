@@ -36,6 +36,11 @@ crossed: deps
 plots: deps
 	$(PYTHON) benches/tb_channel.py
 	$(PYTHON) doc/plots/lane_eye.py build/signoff/dq.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png
+	$(PYTHON) doc/plots/bathtub.py --prbs 15 tests/cases/slice_tt.json doc/plots/bathtub_tt.png
+	$(PYTHON) tb/train.py --slice tests/cases/slice_tt.json --out build/plots/train_tt.json \
+		--trace build/plots/trace_tt.csv --dir build/plots/train
+	$(PYTHON) doc/plots/training_trace.py build/plots/trace_tt.csv doc/plots/training_trace_tt.png \
+		--title "tests/cases/slice_tt.json, tt, schematic pulse responses, PRBS15"
 
 RTL = rtl/dq_pkg.sv rtl/word2to1.sv rtl/prbs_check.sv rtl/regs.sv rtl/train.sv rtl/dq_logic.sv
 

@@ -7,10 +7,12 @@ table gives, for each, the failing case, its severity, the fix, and the test or 
 it with its latest result. "Not yet" means that the part the run needs is not built; such a
 finding also stands in ``signoff/pending``.
 
-All results are from the schematic at tt unless the row says otherwise. Lane figures come from
-``signoff sim signoff/dq.toml lane --corner tt`` (the same bench run by ``signoff run signoff/dq.toml`` on a clean clone of commit b729688), loop figures from
-``python3 benches/loop.py --corner tt`` and clock figures from
-``python3 benches/ckpath.py --corner tt``.
+All results are from the schematic unless the row says model. Lane figures come from
+``signoff sim signoff/dq.toml lane --corner tt`` and ``python3 benches/rx.py lane --corner ss``,
+block figures from ``python3 benches/blocks.py --corner C`` at each corner (the bench that
+``signoff run`` calls as ``benches/rx.py blocks``), logic figures from ``python3
+tb/run_cases.py``, and the offset figures from ``signoff sim signoff/dq.toml offset --corner
+tt``.
 
 Plan review
 -----------
@@ -30,109 +32,117 @@ Plan review
      - high
      - Reference LFSR seeded from received bits, then free-running; each error counted once
        and classed by the reference's previous bit.
-     - cocotb checker cases. Not yet: the logic is not built.
+     - cocotb ``r1_one_error_counted_once``, ``r1_lost_lock_and_reseed`` and
+       ``r1_prbs7_sent_as_prbs15`` (``python3 tb/run_cases.py``): pass. The planted fault
+       ``logic_classes`` (run classes from the received bits) fails the bench.
    * - R2
      - Any VREF range counted on all bits depends on W_PU + W_PD only, so sequential
        maximisation gives W_PU near the sum and W_PD near 0.
      - high
      - VREF anchored first; each weight maximises the VREF range on its own class of bits.
-     - cocotb on the model with post-cursors in both orders. Not yet. The lane's own code
-       choice (``benches/measure.py``) is tested with swapped edge responses in
-       ``tests/test_measure.py`` (passes).
+     - cocotb ``r2_r15_asymmetry_both_orders`` on hand-made slices with the post-cursors in
+       both orders: trained 1/13 against the optimum 1/14, then 9/5 against 9/6 (pass). Model
+       tests with swapped edge responses (``tests/test_model_train.py``,
+       ``tests/test_measure.py``): pass.
    * - R3
      - At W = 0 the 10 dB channel closes the transition eye, so the checker cannot lock.
      - high
      - Lock at W_PU = W_PD = 8 and the reset VREF; the anchor uses only zeros after five zeros.
-     - cocotb with a closed W = 0 eye. Not yet.
+     - cocotb ``r3_closed_eye_trains``, a slice whose W = 0 eye is -109 mV: trains to 7/12
+       against 7/13, no time-out (pass).
    * - R4
      - The eye's top edge lies above the last VREF code, so a scan of repeated bits clips.
      - medium
      - Superseded by R15 (anchor at V_mid from VOL alone); a clipped range is flagged.
-     - cocotb with the ss and ff pulse responses. Not yet.
+     - cocotb ``r4_train_ss`` and ``r4_train_ff`` on the blocks bench's ss and ff slices,
+       trained on PRBS15: no clipped flag, anchor within one code (pass). On PRBS7 ff clips
+       (``r4_train_ff_prbs7``, a listed miss, design note ff-anchor-clip).
    * - R5
      - The optimum p[1]/2 assumes VREF at V_mid while training anchored elsewhere.
      - high
      - Training and optimum share the V_mid anchor; the optimum is the worst-case sub-eye
        centre relative to V_mid, with p[1]/2 printed beside it.
-     - Model unit test on a slow-tailed channel. Not yet. The lane prints p_PU[1] and p_PD[1]
-       beside the codes it uses: 120.5 and 123.9 mV, codes 8 and 6 (tt); 87.8 and 128.9 mV, codes 6 and 9 (ss).
+     - Model test ``test_optimum_beside_half_cursor`` on a slow-tailed case: optimum and p[1]/2
+       within a code (pass). On the first lane's tt edges with PRBS7 they are two codes apart,
+       a listed miss in ``tests/test_model_lane.py``; with PRBS15 they agree. Blocks bench,
+       PRBS15: optimum 7/7 against p[1]/2 63.3/60.0 mV (codes 7/7) at tt.
    * - R6
      - A loop deck at VREF with W = 15 locks into 1010 and hides 50 to 70 ps of regeneration
        behind a large overdrive.
      - high
      - Two-unit deck, summer k driven alone to +-40 mV toggling, W = 15, settle to 5 %, worst
        of both directions and trim codes 0, 32 and 63.
-     - ``benches/loop.py`` at tt: loop_ps 465 ps (codes 0, 32, 63: 421, 428, 465 ps). Codes 0
-       and 63 needed 120 mV of drive (see design note sampler-trim). Other corners not yet.
+     - ``benches/loop.py`` (blocks bench at every corner): summer k driven to +-(40 mV less
+       gain times 10 mV), toggling every cycle, W = 15; loop_ps 367, 474 and 271 ps at tt, ss
+       and ff, worst of trim codes 0, 32 and 63. The deck raises unless mux k+1 switches every
+       cycle.
    * - R7
      - 127 bits over four units show each unit only about 32 histories.
      - medium
      - Four PRBS7 periods (508 bits); each unit's eye over all 127 histories.
-     - Lane at tt: 508 bits compared, every unit saw all 127 histories, per-unit eyes 369,
-       369, 367 and 319 mV (ss and ff also 127 histories each).
+     - Lane at tt and ss: 508 bits compared, every unit saw all 127 histories; per-unit eyes
+       504, 489, 502 and 506 mV at tt.
    * - R8
      - During hold vth floats and, in the StrongARM's common-mode dip, both weight switches
        half-conduct and short V_HI to V_LO.
      - high
      - The mux resets to V_REF with its unit; selects driven through low-threshold gates.
-     - ``benches/loop.py`` at tt: select_overlap_ps = 0. The reference switch still overlaps a
-       weight switch for about 63 ps per edge. Lane at tt: threshold-line disturbance at the
-       sampling instants 46.9 mV, mostly the lines' recovery from the operating point.
+     - ``benches/loop.py``: select_overlap_ps = 0 at tt, ss and ff; the reference switch is
+       still on 47 to 51 ps after a weight switch. Lane: threshold-line disturbance at the
+       sampling instants 1.98 mV (tt) and 1.99 mV (ss), from the first compared bit.
    * - R9
      - Timing overdrawn: 629 ps of loop, aperture and jitter in a 625 ps UI; duty error of the
        800 MHz clock becomes phase-hop error.
      - high
      - ckbuf duty-corrected to +-1 %, ckdiv +-10 ps, 1.4 ps rms each; loop target 520 ps.
-     - ``benches/ckpath.py`` at tt, half swing: duty 50.08 %, worst hop error 0.09 ps;
-       first-cut jitter 0.16 ps (ckbuf) and 0.04 ps (ckdiv), first switching node only. Lane
-       at tt: the sampling edges lie within 16.9 ps of their targets and duty_ck is 49.3 %,
-       measured while the duty loop still settles.
+     - ``benches/ckpath.py`` at half clock swing: duty 50.08, 50.05 and 50.18 %, worst hop
+       error 0.09, 2.34 and 0.01 ps, jitter over every stage 0.58/0.12, 0.77/0.22 and 0.37/0.11
+       ps rms (ckbuf/ckdiv) at tt, ss and ff.
    * - R10
      - Offset trimmed at a VREF reset that leaves the summer pair in triode.
      - medium
      - VREF resets to code 38; residual measured at 0.70 VDDQ and +-W(15).
-     - ``offset`` bench. Not yet.
+     - ``benches/offset.py``, 30 samples at tt: residual at 0.70 VDDQ and +-W(15) 4.8 to 13.8
+       mV, 7 samples over 10 mV. Unmet and pending (design note offset-cal-tie).
    * - R11
      - Counting right after a code write books the old code's errors on the new one.
      - medium
      - Settle time plus pipeline depth before counting; addresses change on one edge;
        break-before-make tap decoders.
-     - cocotb writes during traffic. Not yet. The ladder's break-before-make is checked in
-       ``python3 benches/tb_ladder.py`` at tt, ss and ff: no two taps on
-       at once, shortest break 730, 815 and 615 ps at the reset codes; 105 ps at ff at the top
-       VREF code, a thin margin but no overlap.
+     - cocotb ``r11_writes_during_traffic`` and ``r11_latency_and_settling`` (same codes
+       42/3/10 with latency and line settling modelled and without): pass.
+       ``benches/tb_ladder.py``: one tap on at a time, 0 ps of overlap at tt, ss and ff.
    * - R12
      - Four muxes' kicks stack on the threshold lines, 2 to 4 times the 2 mV budget.
      - medium
      - R_out at most 500 ohm and at least 10 pF on each line.
-     - ``benches/tb_ladder.py``: R_out 373, 480 and 299 ohm and 16.3, 17.6
-       and 15.2 pF per line at tt, ss and ff; four kicks a cycle move a line by 1.03 mV (tt) and
-       1.24 mV (ss), 1.74 mV at ss at the top code (ladder alone, within 2 mV). Lane at tt: 46.9 mV (ss 70.9, ff 25.4),
-       unmet, because the three lines are still recovering together from the lane's
-       metastable operating point (see the design note lane-operating-point).
+     - ``benches/tb_ladder.py`` with four real mux and summer loads: R_out 450, 494 and 469
+       ohm, 17.0, 18.8 and 15.3 pF a line; kick 2.46, 2.85 and 2.49 mV on the all-ones and all-
+       zeros pattern, over the 2 mV budget (pending ladder-kick). Lane on PRBS7: 1.98 mV (tt),
+       1.99 mV (ss).
    * - R13
      - The voltage budget lacked training tolerance and corners; the offset bench was too
        costly; the trim LSB left no room for gain spread.
      - medium
      - Per-corner budget, costed compute table, trim LSB at most 4 mV, constant-gm bias.
-     - Lane at tt: trim LSB 2.09 mV and range 63.6 mV (units identical
-       without mismatch; ff gives only 20.0 mV); each bench's CPU
-       time printed by ``.ci/run`` (lane at tt: 1920 s). ``model/budget.py`` not yet.
+     - ``python3 -m model.budget`` per corner (at tt: voltage total 39.0 mV, the worst model
+       eye 1.73 times twice that; timing 578 ps). ``.ci/run`` prints each bench's and fault's
+       CPU time. Trim step 2.16, 2.38 and 1.94 mV at tt, ss and ff.
    * - R14
      - With ideal 60/40 ohm driver resistors the pull-up and pull-down first post-cursors
        differ by only about 1 mV.
      - high
      - The bench TX is a POD driver of kit transistors.
-     - Lane at tt: p_PU[1] 120.5 mV, p_PD[1] 123.9 mV, difference -3.4 mV. At ss the
-       difference is -41.2 mV and the codes come out 6 and 9. The driver
-       alone into its stand-in load gives -1.35 mV; the finding's premise (the driver's
-       non-linearity makes a large difference) does not hold on this 1 ns channel, see the
-       design note tx-pull-down-leg.
+     - Blocks bench: p_PU[1] - p_PD[1] = -9.8, -47.3 and -10.4 mV at tt, ss and ff. The tt
+       difference stays small on this 1 ns channel (design note tx-pull-down-leg).
    * - R15
      - Anchored at the centre of the repeated-bit eye, the weights come out nearly equal.
      - high
      - Anchor at V_mid = (VDDQ + VOL)/2; the model compares margins at V_mid.
-     - cocotb and the model. Not yet. The lane sets VREF at V_mid from its pulse run.
+     - cocotb and model: the trained weights sit within one code of the optimum at every corner
+       on PRBS15 (0, 1 and 1 codes), p[1]/2 printed beside it. The single-weight comparison
+       holds VREF at V_mid; its gain is 4.3 % at tt on PRBS15 and 52.9 % on PRBS7 (stretch row,
+       see the README).
 
 Second review
 -------------
@@ -151,9 +161,9 @@ Second review
      - high
      - Specify the summer and sampler down to the lowest VOL and feed their measured gain to
        the training model.
-     - ``benches/unit_tb_summer.sp``: gain with d and vth at 0.47 V is 0.14 (tt), 0.21 (ss),
-       0.08 (ff), so the case holds. Open: the sequencer and model are not built, and the
-       rule is in ``signoff/pending``.
+     - Mended with L1: a native input pair. Gain at d = vth = 0.415 VDDQ is 2.15 (tt), 1.94
+       (ss) and 2.58 (ff) (``benches/unit_tb_summer.sp``), and the blocks bench feeds the gain
+       at the long-run levels to the model.
    * - C2
      - With a square-law NMOS driver VOL lies below the ladder's lowest tap and the anchor
        search clips.
@@ -171,3 +181,112 @@ Second review
        wire for loop_ps.
      - Built that way: every wire between units sits in ``spice/dq_rx.spice`` and the loop
        deck uses the 40 fF unit-3-to-unit-0 wire. The extracted unit is not drawn yet.
+
+Review of the first transistor lane
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - L1
+     - The summer's gain at 0.47 V is 0.14 to 0.21, so the anchor search decides where a 10 mV
+       offset becomes 50 to 120 mV at D_RX.
+     - high
+     - Native input pair (nfet_03v3_nvt) on a plain copy of the bias current; gain at least 1.5
+       from 30 mV below the long-run low level to 30 mV above the long-run high level.
+     - Blocks bench: gain at the long-run low level, V_mid and the long-run high level
+       2.09/2.04/1.95 (tt), 1.94/1.88/1.66 (ss), 2.40/2.17/2.14 (ff), offsets under 0.01 mV;
+       train_w_error 0, 1 and 1 codes with the model fed those figures. Crossed corners: 0.94
+       fast and hot at low supply and 1.17 with slow devices and low passives at the high level
+       (pending crossed-summer-high).
+   * - L2
+     - Trim from a rail set by a device ratio scales with process: 0.63 mV LSB and 20 mV range
+       at ff.
+     - high
+     - Trim sinks copies of the bias current from one summer load, so its step follows the
+       summer gain.
+     - Blocks bench: trim_range 67.1, 73.3 and 60.1 mV, LSB 2.16, 2.38 and 1.94 mV at tt, ss
+       and ff (every unit).
+   * - L3
+     - At trim codes 0 and 63 the toggling trip point lies 80 to 105 mV from the slow-ramp one.
+     - high
+     - Static trim current on the summer load, nothing in the StrongARM that remembers the last
+       decision.
+     - Blocks bench (``benches/trim.py``): toggling and slow-ramp trip points agree within 0.35
+       mV (the ramp's resolution) at codes 0, 32 and 63 at every corner. The offset bench still
+       sees up to 6.9 mV between bits after a 1 and after a 0 (design note offset-cal-tie).
+   * - L4
+     - loop_ps 465 ps at tt, no figure at ss; about 600 ps expected there.
+     - high
+     - Faster reference gate and weight switches, sampler outputs pulled high as the clock
+       falls, settle step taken from the reset level.
+     - Blocks bench: loop_ps 367, 474 and 271 ps at tt, ss and ff (schematic), 26 ps inside the
+       500 ps design target at ss.
+   * - L5
+     - The lane starts from the balanced DC state, so its line disturbance (47 mV) is mostly
+       start-up.
+     - medium
+     - ``running_state`` in ``benches/ckpath.py`` gives initial conditions from a short clock-
+       path run and the ladder's operating point; the lane starts its data at t = 0.
+     - Lane: disturbance 1.98 mV (tt) and 1.99 mV (ss), phase error 6.4 and 4.7 ps, from the
+       first compared bit. The divider's own power-up phase is not fixed (pending ckdiv-phase).
+   * - L6
+     - The lane's pulse run was a quarter of its long deck and the trim run rode along.
+     - medium
+     - Pulse responses from a short deck, trim in its own deck, the long deck once for the
+       PRBS.
+     - Lane at tt: 45 CPU-minutes under ``signoff sim`` (long deck 28), 24 at ss; over the 25
+       planned (pending lane-cpu). ``.ci/run`` prints each bench's CPU time.
+   * - L7
+     - CI took 88 minutes, 37 of them the fault's rerun of the tt lane.
+     - high
+     - Faults aimed at the blocks and logic benches; the ladder leaner (716 instances from
+       1,065).
+     - The three faults run on the blocks bench (crossed_selects, summer_pair) and the logic
+       bench (logic_classes). The CI run's wall time is printed by ``.ci/run``.
+   * - L8
+     - The lane chose its codes with its own eye code while the plan puts the model in
+       ``model/``.
+     - medium
+     - One model in ``model/``; the lane, the blocks bench, the cocotb bench and the tests call
+       it, and ``benches/measure.py`` keeps only waveform measurements.
+     - Lane: model_eye_error_pct 5.9 % (tt) and 3.4 % (ss). The model tests
+       (``tests/test_model_*.py``) run the model's own functions.
+   * - L9
+     - The skin-effect tail keeps long runs far from the settled levels, so an anchor from VDDQ
+       and the highest 0 lands 6 codes high.
+     - high
+     - Step 3 searches both long-run levels; the model computes V_mid by the same rule;
+       training runs on PRBS15, whose runs meet many histories.
+     - cocotb ``l9_train_tt`` on the tt slice: both anchors printed, trained 41/7/7 against the
+       optimum 41/7/7 (model, PRBS15).
+   * - L10
+     - With V_LO stepping and W_PD at 15, the sixth 0 of a run is never classed.
+     - high
+     - Each long-run level is scanned on one selector with the other threshold held.
+     - cocotb ``l10_second_zero_above_last`` and ``l10_second_zero_below_last`` on PRBS15:
+       pass. On PRBS7 the dip case fails (``l10_second_zero_below_last_prbs7``, a listed miss,
+       design note anchor-run-dip).
+   * - L11
+     - A 10 mV residual offset at gain 3 leaves the sampler 10 mV and adds about 54 ps of
+       regeneration at ss.
+     - medium
+     - The loop deck drives the sampler with 40 mV less the gain times 10 mV at the summer
+       output.
+     - Blocks bench: overdrive 19.6, 21.2 and 18.3 mV at tt, ss and ff in the loop_ps run;
+       ``python3 -m model.budget`` gives 578 ps of timing at tt.
+   * - L12
+     - A ten-bit enumeration of the double-edge sub-eyes is 5 mV optimistic, and other cuts of
+       the history move the optimum by two codes.
+     - low
+     - Worst cases exact over the whole recorded tail by a dynamic programme over the previous
+       bit.
+     - ``tests/test_model_lane.py`` on the first lane's tt edges: exact sub-eyes 202.1/201.4 mV
+       against 207.0/206.3 mV by the ten-bit enumeration; hand-worked long-tail case in
+       ``tests/test_model_pda.py`` (pass).

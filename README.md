@@ -2,58 +2,91 @@ hookback-dq
 ===========
 
 hookback-dq is a DQ receiver slice in the style of GDDR for a memory controller's DRAM
-interface. It receives 1.6 Gb/s single-ended pseudo-open-drain (POD) data on SKY130 with a 1.8 V
-core and a 1.35 V VDDQ, so one unit interval (UI) is 625 ps. A quarter-rate one-tap decision
-feedback equaliser (DFE) with separate pull-up and pull-down weights removes the first
-post-cursor: the previous unit's decision selects VREF + W_PU or VREF - W_PD as the threshold of
-the next unit's summer. The slice is hand-written SPICE on the kit's devices, and its benches are
-plain ngspice decks driven by Python.
+interface, where read latency matters. It receives 1.6 Gb/s single-ended pseudo-open-drain (POD)
+data on SKY130 with a 1.8 V core and a 1.35 V VDDQ, so one unit interval (UI) is 625 ps. A
+quarter-rate one-tap decision feedback equaliser (DFE) with separate pull-up and pull-down
+weights removes the first post-cursor: the previous unit's decision selects VREF + W_PU or
+VREF - W_PD as the threshold of the next unit's summer. The slice trains itself. Its logic trims
+each unit's offset, anchors VREF between the two long-run levels and then sets W_PU and W_PD,
+each on its own class of bits. The receive path is hand-written SPICE on the kit's devices, the
+logic is SystemVerilog, and one peak-distortion model in `model/` turns the slice's measured
+pulse responses and block figures into eyes, margins, optimum codes and the behavioural receiver
+that the logic trains on.
 
 ```
  bench TX (POD 60/40 ohm) -> TX pad 200f -> bond 1nH -> RLGC line (10 dB @0.8 GHz) -> bond 1nH
    -> PAD --+-- term: 60 ohm res_generic_po to VDDQ      CK/CKB 800 MHz -> ckbuf (CML->CMOS, duty-corrected)
             +-- pad: ESD pair, 200 fF                                   -> ckdiv: CK0 CK90 CK180 CK270 @400 MHz
             +-- D_RX -> 4 x dfe_unit { wmux -> summer -> sampler -> srlatch } -> deser 4:8 -> word[7:0] @200 MHz
-   ladder (VDDQ string) -> V_REF, V_HI = VREF+W_PU, V_LO = VREF-W_PD  --> every wmux;  bias -> summers, ckbuf
+   ladder (VDDQ string) -> V_REF, V_HI = VREF+W_PU, V_LO = VREF-W_PD  --> every wmux;  bias -> summers, samplers, ckbuf
+   logic (SystemVerilog, 100 MHz, 16-bit): word 2:1, PRBS7/15 checker, registers, training sequencer
 ```
 
 Results
 -------
 
-The lane carries PRBS7 from the bench transmitter through the channel and the whole transistor
-receiver at every corner, with VREF, W_PU and W_PD set from its own pulse responses. Figures are
-from `signoff run signoff/dq.toml` on a clean clone of commit b729688 (the CI run of that
-commit), schematic netlists of every block, 508 bits compared at each corner.
+Every figure below is from the schematic (no block is drawn yet) unless it says model. The lane
+rows come from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL
+sequencer on the model of that corner and then runs the whole transistor deck once with the
+sequencer's codes, from the running state of the clock path and ladder. The block and model
+rows come from `benches/rx.py blocks`, the offset row from `benches/offset.py` over 30 mismatch
+samples at tt, and the logic rows from `tb/run_cases.py`. The runs that made each column are
+listed under the table.
 
 | row of the specification | limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared | at least 508 | 508 | 508 | 508 |
-| eye height at the summer output after DFE, worst unit | at least 80 mV | 319 mV | 315 mV | 473 mV |
-| pad crossing of a word's last bit to its capture | at most 6 UI | 3.41 UI | 3.44 UI | 3.24 UI |
-| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.46 pJ/bit | 3.89 pJ/bit | 5.04 pJ/bit |
-| model eye against the transistors | at most 20 % | not built | not built | not built |
+| PRBS7 bit errors at 1.6 Gb/s (`prbs7_errors`) | 0 | 0 | 0 | see CI |
+| PRBS7 bits compared | at least 508 | 508 | 508 | see CI |
+| eye height at the summer output, worst unit | at least 80 mV | 489 mV | 354 mV | see CI |
+| pad crossing of a word's last bit to its capture | at most 6 UI | 3.24 UI | 3.42 UI | see CI |
+| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.57 pJ/bit | 4.10 | see CI |
+| model eye against the transistors | at most 20 % | 5.9 % | 3.4 % | see CI |
+| trim range, smaller side, worst unit | at least 40 mV | 67.1 mV | 73.3 mV | 60.1 mV |
+| W_PU and W_PD at code 0 | at most 4 mV | 0.0 mV | 0.0 mV | 0.0 mV |
+| W_PU and W_PD at code 15, smaller | at least 120 mV | 131.6 mV | 125.0 mV | 138.2 mV |
+| smallest weight step | at least 6 mV | 8.78 mV | 8.34 mV | 9.21 mV |
+| largest weight step | at most 10 mV | 8.78 mV | 8.34 mV | 9.21 mV |
+| DFE loop, sampler clock to weight settled (schematic; the row is extracted) | at most 560 ps | 367 ps | 474 ps | 271 ps |
+| trained weights against the optimum (model) | at most 2 codes | 0 | 1 | 1 |
+| training time-outs (model) | 0 | 0 | 0 | 0 |
+| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 52.9 % | 47.8 % | 134.9 % |
+| offset after trim, 30 samples (tt only) | at most 10 mV | 13.8 mV, unmet | | |
+| logic bench failures (once) | 0 | 0 of 16 | | |
+| logic bench cases (once) | at least 5 | 16 | | |
+| flow slack and violations | | not built | | |
+| PRBS7 at 2.0 Gb/s (stretch) | 0 errors | not built | | |
 
-Beside the rows, the same runs print:
+Runs. Lane at tt: `signoff sim signoff/dq.toml lane --corner tt`; lane at ss:
+`python3 benches/rx.py lane --corner ss`. Blocks: `python3 benches/blocks.py --corner C`
+at each corner. Offset: `signoff sim signoff/dq.toml offset --corner tt`, on the DFE unit of
+commit 8996c23. Logic: `python3 tb/run_cases.py`. The CI run of the final commit repeats every
+one of them, and its figures are in `build/signoff/dq/spec/table.md` of that run.
+
+The stretch row's figure uses V_mid by the training rule over PRBS7. With PRBS15, the pattern
+that training uses, the model gives 4.3 % at tt (`python3 -m model.report --prbs 15
+tests/cases/slice_tt.json`), so the row is not met on that definition. Beside the rows, the
+same runs print these figures:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| VREF, W_PU, W_PD codes | 38, 8, 6 | 39, 6, 9 | 37, 8, 6 |
-| first post-cursor p_PU[1] / p_PD[1] at D_RX | 120.5 / 123.9 mV | 87.8 / 128.9 mV | 127.7 / 129.9 mV |
-| sampling edge's worst distance from its target | 16.9 ps | 24.4 ps | 10.5 ps |
-| threshold-line disturbance at the sampling instants | 46.9 mV | 70.9 mV | 25.4 mV |
-| trim step / range of a unit, input-referred at d | 2.09 / 63.6 mV | 2.79 / 85.7 mV | 0.63 / 20.0 mV |
-| CPU time of the lane bench | 32 min | 27 min | 39 min |
+| trained VREF, W_PU, W_PD (model, PRBS15) | 41, 7, 7 | 40, 6, 9 | 41, 6, 6 |
+| optimum VREF, W_PU, W_PD and p[1]/2 in mV (model) | 41, 7, 7; 63.3, 60.0 | 39, 7, 8; 56.7, 70.2 | 40, 6, 7; 62.8, 57.4 |
+| p_PU[1] - p_PD[1] at D_RX | -9.8 mV | -47.3 mV | -10.4 mV |
+| summer gain at the long-run low level, V_mid, long-run high level | 2.09, 2.04, 1.95 | 1.94, 1.88, 1.66 | 2.40, 2.17, 2.14 |
+| trim step, input-referred | 2.16 mV | 2.38 mV | 1.94 mV |
+| trip point, toggling data against slow ramp, codes 0, 32, 63 | within 0.35 mV | within 0.35 mV | within 0.35 mV |
+| ckbuf duty at half clock swing, worst hop error | 50.08 %, 0.09 ps | 50.05 %, 2.34 ps | 50.18 %, 0.01 ps |
+| clock jitter over every stage, ckbuf and ckdiv | 0.58, 0.12 ps rms | 0.77, 0.22 ps rms | 0.37, 0.11 ps rms |
+| threshold-line disturbance at the sampling instants, lane | 1.98 mV | 1.99 mV | |
+| input-referred noise of summer and its load (model input) | 0.68 mV rms | 0.84 mV rms | 0.53 mV rms |
 
-The other rows of the specification (weights, trim, loop delay, training, offset residual, the
-logic and its flow) have no bench yet. They stand in `signoff/pending` with the parts not built,
-so `signoff run` ends SIGNOFF OPEN. The two-unit DFE loop deck (`make loop`, a run of
-`python3 benches/loop.py --corner tt` on the DFE blocks as committed) gives loop_ps = 465 ps at
-tt, worst of trim codes 0, 32 and 63; at ss the deck stops before giving a figure.
-
-Every figure above is from the schematic (no block is drawn yet). A transient run proves only
-its own count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is
-claimed. The channel is the project's own model, and no compliance with a standard is claimed.
+The offset row is not met. Its samples give 4.8 to 13.8 mV, with 7 of 30 above 10 mV, because
+the search with `cal_en` trims against a small error of the cal tie that data does not see
+(`doc/design-notes/offset-cal-tie.md`). It stands in `signoff/pending` with every other item
+not met or not built, so `signoff run` ends SIGNOFF OPEN. A transient run proves only its own
+count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is claimed
+from the transistors. The model's BER estimate states the noise and jitter that it assumes. The
+channel is the project's own model, and no compliance with a standard is claimed.
 
 Set-up and use
 --------------
@@ -61,33 +94,52 @@ Set-up and use
 Two commands do all set-up on a fresh machine and run the work:
 
 ```
-make lane     # installs the Python packages, then runs the lane bench at tt (about 32 CPU-minutes)
-make test     # installs the Python packages, then runs the measurement tests
+make lane     # installs the Python packages, then runs the lane bench at tt (about 45 CPU-minutes)
+make test     # installs the Python packages, lints and synthesises the logic, runs the tests
 ```
 
-`make lane CORNER=ss` runs another corner, `make signoff` runs the whole sign-off, `make loop`
-runs the two-unit DFE loop deck, `make sizing` writes the gm/ID and delay tables to
-`build/sizing/`, and `make plots` redraws the channel and eye plots.
+`make lane CORNER=ss` runs another corner, `make signoff` runs the whole sign-off, `make logic`
+runs the logic bench, `make loop` runs the two-unit DFE loop deck, `make crossed` runs every
+block's shortest bench at the crossed corners (`doc/crossed-corners.md`), `make sizing` writes
+the gm/ID and delay tables to `build/sizing/`, and `make plots` redraws the plots in
+`doc/plots/`.
 
 Required tools: ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages
-in `requirements.txt`, and `signoff`, the sign-off command installed on the machine
-(`signoff help`). `signoff run signoff/dq.toml` judges every row of the specification, and only
-its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list `signoff/pending`, which CI prints.
+in `requirements.txt` (cocotb among them), Icarus Verilog, Verilator, Yosys with `read_slang`,
+and `signoff`, the sign-off command installed on the machine (`signoff help`).
+`signoff run signoff/dq.toml` judges every row of the specification, and only its last line
+decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list `signoff/pending`, which CI prints. signoff's own `.spiceinit` turns on
+HSPICE compatibility. `signoff/dq.toml` turns it off, because it made the block decks about
+twice as slow and changed only the native summer devices' current, by 0.3 %
+(`doc/design-notes/signoff-hsa-speed.md`).
 
-How the lane was built
-----------------------
+How the slice trains
+--------------------
 
-The lane was first closed on behavioural views of every block (`spice/behav/`), then the
-blocks were swapped for transistors in groups and the lane rerun at tt after each: the clock
-path (bias, ckbuf, ckdiv), then the termination, pad and deserialiser, then the four DFE units,
-and last the ladder. Each step ended with no error in 508 bits. The runs, their figures and the
-failures met on the way are in `doc/design-notes/`. CI (`.ci/run`) installs the Python packages,
-runs `make test`, prints `signoff/pending`, runs `signoff run` on every configuration in
-`signoff/` and prints each bench's CPU time. On a clean clone of commit b729688 it took 76
-minutes of wall time and 135 CPU-minutes, the fault's rerun of the tt lane included. The lane's fault, crossed weight-mux selects
-(`signoff/faults/crossed_selects.patch`), is planted in a copy by `signoff run` and must fail
-`prbs7_errors_tt`. In that run it did, with 1 error in 508 bits and a worst eye of 41 mV.
+The sequencer in `rtl/train.sv` runs six steps, each with a cycle budget and a time-out flag.
+It trims each unit's offset by a binary search with the summer's cal gate, locks the PRBS
+checker at an open setting, then scans V_LO down until zeros after five zeros fail and V_HI up
+until ones after five ones fail, each with the other threshold held, and sets VREF half-way. For
+W_PU and W_PD it keeps the code that gives the widest error-free range centred on that anchor,
+counted on bits after a 1 and after a 0, with the other threshold held. A last VREF scan reports
+the open range. The registers are in `doc/registers.md`.
+
+Training must run on PRBS15 (CONTROL bit 0). PRBS7 has one run of six 0s, straight after its
+run of seven 1s, so its long-run levels set the anchor high and the high search clips at ff.
+Both cases are kept in the logic bench as listed misses (`r4_train_ff_prbs7`,
+`l10_second_zero_below_last_prbs7`), printed by the bench and not counted in its failures. The
+lane itself still sends PRBS7, as the specification's rows ask.
+
+CI
+--
+
+`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run`
+on every configuration in `signoff/`, and prints the wall time and each bench's and fault's CPU
+time (`benches/cpu_report.py`). Three faults are planted in copies by `signoff run`, each aimed
+at a short bench: crossed weight-mux selects must fail `w_step_min` in the blocks bench, a
+summer pair device left at an old size must fail `train_timeouts` through the model, and run
+classes taken from the received bits must fail `logic_failures`.
 
 Layout of the project
 ---------------------
@@ -95,8 +147,13 @@ Layout of the project
 | folder | contents |
 |---|---|
 | `spice/` | one file per block, the parents `dfe_unit` and `dq_rx`, and behavioural views in `spice/behav/` |
-| `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, the lane bench `rx.py` and its measurement code |
+| `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks` and `lane`), the offset and crossed-corner benches and the waveform measurements |
+| `model/` | peak-distortion model, margins, BER estimate, budgets (`python3 -m model.budget`), behavioural receiver |
+| `rtl/`, `tb/` | the logic, its cocotb bench on the model and the Icarus reset test |
 | `sizing/` | gm/ID, fT and delay sweeps of the kit's devices |
-| `signoff/` | `dq.toml`, the locked `dq.limits.toml`, `pending`, fault patches |
-| `tests/` | measurement tests, inputs in `tests/cases/` |
-| `doc/` | design notes (`doc/design-notes/`), the design review table (`doc/design_review.rst`), plots |
+| `signoff/` | `dq.toml`, the locked limits files, `pending`, fault patches |
+| `tests/` | measurement, model and logic-tool tests, inputs in `tests/cases/` |
+| `doc/` | design notes (`doc/design-notes/`), the design review table (`doc/design_review.rst`), crossed corners, registers, plots |
+
+The sampler's port list ends in `nbias`, because its trim now sinks copies of the bias current
+from one summer load so that the trim step follows the summer gain.

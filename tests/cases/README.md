@@ -14,3 +14,13 @@ resistor whose body repeats as its thermal part, and one device of another stage
 the first two transistors integrates to exactly 1.3 mV. `ckpath_noise_empty.txt` has no
 output-noise entry, which the clock bench must refuse.
 `offset_garbled.dat` is a hand-written wrdata file cut short with a `nan`, which the offset bench must refuse.
+`slice_example.json` and `slice_swapped.json` are hand-made slices for the model and the logic
+bench (source `model-test`): one asymmetric channel with a slow tail, and one with its first
+post-cursors in the other order; `python3 tests/test_model_cases.py` writes them.
+`model_hand_pulse.json` and `model_long_tail.json` hold edge responses whose eyes are worked by
+hand inside the file. `model_lane_tt_edges.json` holds the first transistor lane's tt edge
+responses at D_RX (schematic), kept for the L12 comparison.
+The `logic_*.json` slices are hand-made for the logic bench by `python3 tb/make_cases.py`; each
+says in `about` what it tests.
+The three corner slices were written on the circuits of commit 90575b9, before the last summer,
+bias and divider changes; the blocks bench in CI measures its own slice at each corner.
