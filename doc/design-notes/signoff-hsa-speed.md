@@ -11,6 +11,8 @@ same file with `unset ngbehavior` after the `hsa` line gave 5.1 s. HSPICE mode a
 maximum time step unbounded by the print step.
 
 **Fix.** Every transient of the blocks bench now names its maximum step, so both modes take the
-same steps (the pulse deck's edge responses then agree within 1 mV). The run time needs a
-`[spice] init = ["unset ngbehavior"]` line in `signoff/dq.toml`, which has not been tried under
-signoff yet.
+same steps (the pulse deck's edge responses then agree within 1 mV). `signoff/dq.toml` now carries
+`[spice] init = ["unset ngbehavior"]`. With it, `signoff sim signoff/dq.toml blocks --corner ss`
+took 3 min 56 s of wall time and 363 CPU-s of user time. The mode changes no figure that we
+compared except the native summer devices' current, which is 0.3 % higher in HSPICE mode (an
+operating point of one nfet_03v3_nvt at tt; nfet_01v8 and res_high_po agree exactly).
