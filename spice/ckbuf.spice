@@ -9,18 +9,20 @@ xlp vdd op vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm, 0.6 V full swing per 
 xln vdd on vss sky130_fd_pr__res_high_po w=1 l=5 ; matches xlp
 
 * converter for ck
+* The first inverter is lvt. With standard devices it stopped short of the rails at
+* 1.71 V and -40 C on ss, and the duty loop then oscillated.
 xacp op xp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, about 40 x the inverter gate
 xrbp vbp xp vss sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; 34 kohm, bias corner near 23 MHz
-xi1np x1p xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the coupling cap
-xi1pp x1p xp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 x nfet
+xi1np x1p xp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, light load on the coupling cap
+xi1pp x1p xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; lvt at its shortest length
 xi2np ck x1p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives both ckdiv latches
 xi2pp ck x1p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 2.5 x nfet
 
 * converter for ckb
 xacn on xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; matches xacp
 xrbn vbn xn vss sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; matches xrbp
-xi1nn x1n xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xi1np
-xi1pn x1n xn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; matches xi1pp
+xi1nn x1n xn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xi1np
+xi1pn x1n xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; matches xi1pp
 xi2nn ckb x1n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xi2np
 xi2pn ckb x1n vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; matches xi2pp
 
