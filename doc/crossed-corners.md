@@ -237,3 +237,28 @@ ff devices, VDD 1.89 V, VDDQ 1.4175 V, -40 C, resistors and capacitors high.
 | bench TX | tb_tx.sp | r_pd_ohm | 37.31 | bench part, 40 ohm at 0.7 VDDQ | - |
 | bench TX | tb_tx.sp | t_rise_ps | 84.73 | bench part, 120 ps | - |
 | bench TX | tb_tx.sp | t_fall_ps | 61.74 | bench part, 80 ps | - |
+
+## After the mends at slow and cold
+
+Two of the failures above were mended and run again at slow and cold (schematic). The bias
+block's start-up device now pulls `nx` to ground instead of shorting the two sides of the core,
+and the core settles at 31.5 uA there, its own constant-gm current (design note
+bias-cold-start). The divider's slips came from the clock it receives: the first inverter of
+ckbuf's converter swung only 0.22 to 1.33 V when cold and its duty loop oscillated, so that
+inverter is now lvt (design note ckbuf-cold-converter). With both mends, at slow and cold:
+
+| block | figure | value | limit or budget | result |
+|---|---|---|---|---|
+| bias | reference current after the supply ramp | 31.5 uA | starts | pass |
+| ckbuf, ckdiv | duty of ck and ckb | 49.96, 50.00 % | 50 +- 1 % | pass |
+| ckbuf, ckdiv | worst hop error | 1.51 ps | 10 ps | pass |
+| ckbuf, ckdiv | jitter, ckbuf and ckdiv | 0.54, 0.07 ps rms | 1.4 ps rms each | pass |
+| summer | gain at the long-run low level, V_mid, long-run high level | 2.59, 2.23, 2.05 | 1.5 to 3 | pass |
+| summer | time constant, worst level | 47.7 ps | 65 ps | pass |
+| wmux, loop | loop_ps, worst trim code | 508.5 ps | 560 ps row (520 ps design target) | pass, over the target |
+
+The runs were `python3 benches/crossed.py --dir build/crossfix/crossed --crossing slow_cold
+--block bias "ckbuf, ckdiv" summer --jobs 2` and `python3 benches/crossed.py --dir
+build/crossfix/crossed_loop --crossing slow_cold --block "wmux, loop" --jobs 1`. The bias
+block also starts at the other three crossings (81.7, 87.0 and 30.6 uA). The ladder, summer
+high-level gain and pad ESD failures above were not mended and stand in `signoff/pending`.
