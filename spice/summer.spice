@@ -10,8 +10,12 @@ XMsdn dg calb d vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64
 XMsdp dg cal d vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ carries the upper data levels where the nmos fades
 
 * cal tie of the d gate to vth
-XMctn dg cal vth vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ DC only during cal
-XMctp dg calb vth vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ DC only during cal
+* In cal the d gate must recover from each clock kick onto vth about as fast as it recovers
+* onto d through the series gate with data, so the trim absorbs the residue data sees. A 0.84 um
+* tie left it 6 mV below vth at the sampling edge. The drains sit on vth, which sets the loop
+* speed, so the nmos half is short and the pmos half is kept to a third of XMsdp.
+XMctn vth cal dg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=0.58 ps=6.58 $ short lvt channel, near the drive of XMsdn with a third of its drain on vth
+XMctp vth calb dg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 pd=0.58 ps=12.58 $ upper cal levels, a third of XMsdp to spare vth
 
 * input pair
 * Native devices carry 150 uA near zero Vgs, so the tail follows the inputs down (0.60 V
