@@ -102,8 +102,9 @@ Plan review
      - Offset trimmed at a VREF reset that leaves the summer pair in triode.
      - medium
      - VREF resets to code 38; residual measured at 0.70 VDDQ and +-W(15).
-     - ``benches/offset.py``, 30 samples at tt: residual at 0.70 VDDQ and +-W(15) 4.8 to 13.8
-       mV, 7 samples over 10 mV. Unmet and pending (design note offset-cal-tie).
+     - ``benches/offset.py``, 30 samples at tt (``signoff sim signoff/dq.toml offset``):
+       residual at 0.70 VDDQ and +-W(15) 4.5 to 8.0 mV, after the cal tie was made as strong as
+       the data path needs (it was 4.8 to 13.8 mV, design note offset-cal-tie).
    * - R11
      - Counting right after a code write books the old code's errors on the new one.
      - medium

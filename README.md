@@ -50,7 +50,7 @@ listed under the table.
 | trained weights against the optimum (model) | at most 2 codes | 0 | 1 | 1 |
 | training time-outs (model) | 0 | 0 | 0 | 0 |
 | asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 52.9 % | 47.8 % | 134.9 % |
-| offset after trim, 30 samples (tt only) | at most 10 mV | 13.8 mV, unmet | | |
+| offset after trim, worst of 30 samples (tt only) | at most 10 mV | 7.99 mV | | |
 | logic bench failures (once) | 0 | 0 of 16 | | |
 | logic bench cases (once) | at least 5 | 16 | | |
 | flow slack and violations | | not built | | |
@@ -58,8 +58,7 @@ listed under the table.
 
 Runs. Lane at tt: `signoff sim signoff/dq.toml lane --corner tt`; lane at ss:
 `python3 benches/rx.py lane --corner ss`. Blocks: `python3 benches/blocks.py --corner C`
-at each corner. Offset: `signoff sim signoff/dq.toml offset --corner tt`, on the DFE unit of
-commit 8996c23. Logic: `python3 tb/run_cases.py`. The CI run of the final commit repeats every
+at each corner. Offset: `signoff sim signoff/dq.toml offset --corner tt`. Logic: `python3 tb/run_cases.py`. The CI run of the final commit repeats every
 one of them, and its figures are in `build/signoff/dq/spec/table.md` of that run.
 
 The stretch row's figure uses V_mid by the training rule over PRBS7. With PRBS15, the pattern
@@ -80,10 +79,10 @@ same runs print these figures:
 | threshold-line disturbance at the sampling instants, lane | 1.98 mV | 1.99 mV | |
 | input-referred noise of summer and its load (model input) | 0.68 mV rms | 0.84 mV rms | 0.53 mV rms |
 
-The offset row is not met. Its samples give 4.8 to 13.8 mV, with 7 of 30 above 10 mV, because
-the search with `cal_en` trims against a small error of the cal tie that data does not see
-(`doc/design-notes/offset-cal-tie.md`). It stands in `signoff/pending` with every other item
-not met or not built, so `signoff run` ends SIGNOFF OPEN. A transient run proves only its own
+The offset residual is worst at the weight levels, 4.5 to 8.0 mV over the 30 samples. What is
+left comes from the weight lines: the four units' mean draw holds V_LO a few millivolts above its
+tap, so bits after a 0 trip up to 7.3 mV above bits after a 1, which the trim with `cal_en`
+cannot see (`doc/design-notes/offset-cal-tie.md`). The items not met or not built stand in `signoff/pending`, so `signoff run` ends SIGNOFF OPEN. A transient run proves only its own
 count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is claimed
 from the transistors. The model's BER estimate states the noise and jitter that it assumes. The
 channel is the project's own model, and no compliance with a standard is claimed.

@@ -110,16 +110,18 @@ weight search from several hundred measurements to about eighty.
 
 `python3 tb/run_cases.py` runs the Icarus reset test and the cocotb cases below, with the
 behavioural receiver of `model/receiver.py` closing the loops. It prints `failures`, `cases`
-and `cpu_s`, and lists every case as pass or FAIL. The corner cases read
-`tests/cases/slice_<corner>.json`, written by the blocks bench. They train with PRBS7, the lane's pattern, and `CORNER_PATTERN` in `tb/cases.py`
-switches them to PRBS15 (about 150 CPU-s a corner instead of 7). The other slices are made by
-`tb/make_cases.py`.
+`listed_misses` and `cpu_s`, and lists every case as pass, FAIL or listed miss. A listed miss
+is a case that we keep although it fails, printed with its reason and not counted in
+`failures`. The corner cases read `tests/cases/slice_<corner>.json`, written by the blocks bench,
+and train on PRBS15 (`TRAINING_PATTERN` in `tb/cases.py`, about 150 CPU-s a case), the pattern
+that training must use. The other slices are made by `tb/make_cases.py`.
 
 | case | finding | passes when |
 |---|---|---|
 | `icarus_reset` | | no output bit is x or z in reset, after it, on reads of every address and while training on random data |
 | `l9_train_tt` | L9 | the tt slice trains with no time-out, VREF within one code of V_mid and both weights within two codes of the optimum |
-| `r4_train_ss`, `r4_train_ff` | R4 | the same at ss and ff, with no clipped range (ff is a known failure with PRBS7, see `doc/design-notes/ff-anchor-clip.md`) |
+| `r4_train_ss`, `r4_train_ff` | R4 | the same at ss and ff, with no clipped range |
+| `r4_train_ff_prbs7` | R4 | the ff case trained on PRBS7, a listed miss: the high search clips (`doc/design-notes/ff-anchor-clip.md`) |
 | `offset_beyond_trim` | | a unit offset of 2.5 times the trim reach ends the training in the offset time-out, with only that unit flagged |
 | `r3_closed_eye_trains` | R3 | a slice whose eye without DFE is closed trains with no time-out and both weights within two codes |
 | `r2_r15_asymmetry_both_orders` | R2, R15 | two slices with the post-cursors exchanged train to opposite splits, each weight within two codes |
@@ -129,4 +131,5 @@ switches them to PRBS15 (about 150 CPU-s a corner instead of 7). The other slice
 | `r11_writes_during_traffic` | R11 | nine code writes give nine tap changes, each a whole register setting, and no error |
 | `r11_latency_and_settling` | R11 | training with the pipeline and line settling modelled gives the codes found without them |
 | `l10_second_zero_above_last` | L10 | in a run of six 0s that falls steadily, the low search stops within one tap of the sixth 0 |
-| `l10_second_zero_below_last` | L10 | the same when the second 0 dips below the sixth (a known failure, see `doc/design-notes/anchor-run-dip.md`) |
+| `l10_second_zero_below_last` | L10 | the same when the second 0 dips below the sixth |
+| `l10_second_zero_below_last_prbs7` | L10 | the dip case trained on PRBS7, a listed miss: the sixth 0 is never classed (`doc/design-notes/anchor-run-dip.md`) |

@@ -25,6 +25,7 @@ classed 0s after five 0s over 1016 bits at each tap.
 | V_LO down from tap 45, V_HI held at the top tap 93 | 20 | 22.97 |
 | V_LO up from tap 0 with V_HI at 61, first tap with no failure | 21 | 22.97 |
 
-No held threshold above the run changes the order of wrong bits, so the case stays a listed
-failure of the logic bench. The bench channel's falling edge has no such dip, and on
+No held threshold above the run changes the order of wrong bits. On PRBS15, the pattern that
+training now uses, the same slice passes (`l10_second_zero_below_last`), and the PRBS7 case stays
+in the bench as the listed miss `l10_second_zero_below_last_prbs7`. The bench channel's falling edge has no such dip, and on
 `logic_plain.json` the same search stops on the expected tap.

@@ -19,4 +19,5 @@ what was trained.
 PRBS15 (one period per measurement), the long-run levels of every corner lie between taps 21
 and 88, and ff trains to VREF 41, W_PU 6 and W_PD 6 against PRBS15's optimum of 40, 6 and 7,
 with no clipped range (`python3 tb/train.py --slice tests/cases/slice_ff.json --prbs 15`,
-113 CPU-s). Until the pattern of the training is chosen, the case stays a listed failure.
+113 CPU-s). Training therefore runs on PRBS15, and the corner cases of the logic bench train on it. The
+PRBS7 case stays in the bench as the listed miss `r4_train_ff_prbs7`.
