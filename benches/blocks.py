@@ -617,15 +617,24 @@ def pulse_chain(setup, figures):
     figures["noise_mv_rms"] = summer["noise_mv_rms"]
     figures["noise_out_mv_rms"] = summer["noise_out_mv"]
 
-    loop = call("loop", lambda: loop_module().loop_figures(
-        setup.header, setup.netlist, setup.folder / "loop", setup.vdd, setup.vddq,
-        summer["gain"]["mid"]))
-    figures["loop_ps"] = loop["loop_ps"]
-    for code, value in sorted(loop["by_code"].items()):
-        figures[f"loop_ps_trim{code}"] = value
-    figures["select_overlap_ps"] = loop["select_overlap_ps"]
-    if "overdrive_mv" in loop:
-        figures["loop_overdrive_mv"] = loop["overdrive_mv"]
+    # A loop deck that runs but finds no settled step is a result of the circuit, not a broken
+    # bench: loop_ps is then left out, so its row fails for want of a figure, and the other
+    # rows of this run still print.
+    try:
+        loop = call("loop", lambda: loop_module().loop_figures(
+            setup.header, setup.netlist, setup.folder / "loop", setup.vdd, setup.vddq,
+            summer["gain"]["mid"]))
+    except BenchError as error:
+        figures["loop_measured"] = 0
+        print(f"blocks.py: no loop_ps, {error}", file=sys.stderr)
+    else:
+        figures["loop_measured"] = 1
+        figures["loop_ps"] = loop["loop_ps"]
+        for code, value in sorted(loop["by_code"].items()):
+            figures[f"loop_ps_trim{code}"] = value
+        figures["select_overlap_ps"] = loop["select_overlap_ps"]
+        if "overdrive_mv" in loop:
+            figures["loop_overdrive_mv"] = loop["overdrive_mv"]
     return {"pulses": pulses, "edges": edges, "phase": phase, "summer": summer}
 
 
