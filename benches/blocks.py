@@ -819,7 +819,18 @@ def measure(setup, figures=None, model_rows=True):
     analog, ladder = analog.result(), ladder.result()
     slice_data = build_slice(setup, analog, ladder)
     if model_rows:
-        model_figures(setup, slice_data, figures)
+        from model import ModelError
+
+        # Parameters outside the model's range (a weight table that falls, for one) are a
+        # result of the circuit: the block figures still print, and the model's rows, left
+        # without a figure, fail.
+        try:
+            model_figures(setup, slice_data, figures)
+        except ModelError as error:
+            figures["model_run"] = 0
+            print(f"blocks.py: no model rows, {error}", file=sys.stderr)
+        else:
+            figures["model_run"] = 1
     else:
         from model.slice import load
         (setup.folder / "slice.json").write_text(json.dumps(slice_data, indent=1))
