@@ -25,67 +25,68 @@ that the logic trains on.
 Results
 -------
 
-Every figure below is from the schematic (no block is drawn yet) unless it says model. The lane
-rows come from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL
-sequencer on the model of that corner and then runs the whole transistor deck once with the
-sequencer's codes, from the running state of the clock path and ladder. The block and model
-rows come from `benches/rx.py blocks`, the offset row from `benches/offset.py` over 30 mismatch
-samples at tt, and the logic rows from `tb/run_cases.py`. The runs that made each column are
-listed under the table.
+Every figure below is from the schematic (no block is drawn yet) unless it says model, and
+comes from `signoff run signoff/dq.toml` in the CI run of commit 648b7d9 on a clean clone, the
+circuits and benches of the final commit (later commits changed only documents, the blocks
+bench's handling of a loop deck that finds no step, and a fault patch). The lane rows come
+from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL sequencer on
+the model of that corner and then runs the whole transistor deck once with the sequencer's
+codes, from the running state of the clock path and ladder. The block and model rows come from
+`benches/rx.py blocks`, the offset row from `benches/offset.py` over 30 mismatch samples at tt,
+and the logic rows from `tb/run_cases.py`.
 
 | row of the specification | limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s (`prbs7_errors`) | 0 | 0 | 0 | see CI |
-| PRBS7 bits compared | at least 508 | 508 | 508 | see CI |
-| eye height at the summer output, worst unit | at least 80 mV | 489 mV | 354 mV | see CI |
-| pad crossing of a word's last bit to its capture | at most 6 UI | 3.24 UI | 3.42 UI | see CI |
-| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.57 pJ/bit | 4.10 | see CI |
-| model eye against the transistors | at most 20 % | 5.9 % | 3.4 % | see CI |
-| trim range, smaller side, worst unit | at least 40 mV | 67.1 mV | 73.3 mV | 60.1 mV |
+| PRBS7 bit errors at 1.6 Gb/s | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared | at least 508 | 508 | 508 | 508 |
+| eye height at the summer output, worst unit | at least 80 mV | 474 mV | 352 mV | 544 mV |
+| pad crossing of a word's last bit to its capture | at most 6 UI | 3.32 UI | 3.42 UI | 3.12 UI |
+| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.60 pJ/bit | 4.12 | 5.18 |
+| model eye against the transistors | at most 20 % | 4.7 % | 3.6 % | 14.6 % |
+| trim range, smaller side, worst unit | at least 40 mV | 67.1 mV | 74.0 mV | 59.4 mV |
 | W_PU and W_PD at code 0 | at most 4 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 | W_PU and W_PD at code 15, smaller | at least 120 mV | 131.6 mV | 125.0 mV | 138.2 mV |
-| smallest weight step | at least 6 mV | 8.78 mV | 8.34 mV | 9.21 mV |
-| largest weight step | at most 10 mV | 8.78 mV | 8.34 mV | 9.21 mV |
-| DFE loop, sampler clock to weight settled (schematic; the row is extracted) | at most 560 ps | 367 ps | 474 ps | 271 ps |
-| trained weights against the optimum (model) | at most 2 codes | 0 | 1 | 1 |
+| smallest weight step | at least 6 mV | 8.77 mV | 8.34 mV | 9.21 mV |
+| largest weight step | at most 10 mV | 8.77 mV | 8.34 mV | 9.21 mV |
+| DFE loop, sampler clock to weight settled (schematic; the row is extracted) | at most 560 ps | 376 ps | 488 ps | 277 ps |
+| trained weights against the optimum (model) | at most 2 codes | 1 | 1 | 0 |
 | training time-outs (model) | 0 | 0 | 0 | 0 |
-| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 52.9 % | 47.8 % | 134.9 % |
+| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 31.2 % | 47.3 % | 135.5 % |
 | offset after trim, worst of 30 samples (tt only) | at most 10 mV | 7.99 mV | | |
-| logic bench failures (once) | 0 | 0 of 16 | | |
+| logic bench failures (once) | 0 | 0 of 16 cases | | |
 | logic bench cases (once) | at least 5 | 16 | | |
 | flow slack and violations | | not built | | |
 | PRBS7 at 2.0 Gb/s (stretch) | 0 errors | not built | | |
 
-Runs. Lane at tt: `signoff sim signoff/dq.toml lane --corner tt`; lane at ss:
-`python3 benches/rx.py lane --corner ss`. Blocks: `python3 benches/blocks.py --corner C`
-at each corner. Offset: `signoff sim signoff/dq.toml offset --corner tt`. Logic: `python3 tb/run_cases.py`. The CI run of the final commit repeats every
-one of them, and its figures are in `build/signoff/dq/spec/table.md` of that run.
-
-The stretch row's figure uses V_mid by the training rule over PRBS7. With PRBS15, the pattern
-that training uses, the model gives 4.3 % at tt (`python3 -m model.report --prbs 15
-tests/cases/slice_tt.json`), so the row is not met on that definition. Beside the rows, the
-same runs print these figures:
+The stretch row's figure takes V_mid by the training rule over PRBS7, the lane's pattern. With
+PRBS15, the pattern that training uses, the model gives 4.3 % at tt (`python3 -m model.report
+--prbs 15 tests/cases/slice_tt.json`), so on that reading the row is not met. Beside the rows,
+the same runs print these figures:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained VREF, W_PU, W_PD (model, PRBS15) | 41, 7, 7 | 40, 6, 9 | 41, 6, 6 |
-| optimum VREF, W_PU, W_PD and p[1]/2 in mV (model) | 41, 7, 7; 63.3, 60.0 | 39, 7, 8; 56.7, 70.2 | 40, 6, 7; 62.8, 57.4 |
-| p_PU[1] - p_PD[1] at D_RX | -9.8 mV | -47.3 mV | -10.4 mV |
-| summer gain at the long-run low level, V_mid, long-run high level | 2.09, 2.04, 1.95 | 1.94, 1.88, 1.66 | 2.40, 2.17, 2.14 |
-| trim step, input-referred | 2.16 mV | 2.38 mV | 1.94 mV |
-| trip point, toggling data against slow ramp, codes 0, 32, 63 | within 0.35 mV | within 0.35 mV | within 0.35 mV |
-| ckbuf duty at half clock swing, worst hop error | 50.08 %, 0.09 ps | 50.05 %, 2.34 ps | 50.18 %, 0.01 ps |
-| clock jitter over every stage, ckbuf and ckdiv | 0.58, 0.12 ps rms | 0.77, 0.22 ps rms | 0.37, 0.11 ps rms |
-| threshold-line disturbance at the sampling instants, lane | 1.98 mV | 1.99 mV | |
-| input-referred noise of summer and its load (model input) | 0.68 mV rms | 0.84 mV rms | 0.53 mV rms |
+| trained VREF, W_PU, W_PD (model, PRBS15) | 41, 6, 7 | 40, 6, 9 | 41, 6, 7 |
+| optimum VREF, W_PU, W_PD (model) | 40, 7, 6 | 39, 7, 8 | 40, 6, 7 |
+| p_PU[1]/2 and p_PD[1]/2 (model, beside the optimum) | 58.8, 55.5 mV | 56.1, 69.5 mV | 62.8, 57.5 mV |
+| p_PU[1] - p_PD[1] at D_RX | -9.9 mV | -46.9 mV | -10.5 mV |
+| summer gain at the long-run low level, V_mid, long-run high level | 2.09, 2.04, 1.96 | 1.94, 1.88, 1.66 | 2.40, 2.17, 2.14 |
+| trim step, input-referred | 2.15 mV | 2.38 mV | 1.93 mV |
+| ckbuf duty at half clock swing, worst hop error | 50.07 %, 0.25 ps | 49.94 %, 0.91 ps | 50.15 %, 0.05 ps |
+| clock jitter, ckbuf over every stage | 0.39 ps rms | 0.57 ps rms | 0.26 ps rms |
+| input-referred noise of the summer and its load (model input) | 0.68 mV rms | 0.84 mV rms | 0.53 mV rms |
+| threshold-line disturbance at the sampling instants, lane | 2.21 mV | 1.92 mV | 2.49 mV |
+| sampling-phase error from the first compared bit, lane | 3.5 ps | 4.6 ps | 4.2 ps |
+| lane CPU time (blocks, training and long deck) | 24.9 min | 22.4 min | 29.0 min |
 
 The offset residual is worst at the weight levels, 4.5 to 8.0 mV over the 30 samples. What is
 left comes from the weight lines: the four units' mean draw holds V_LO a few millivolts above its
 tap, so bits after a 0 trip up to 7.3 mV above bits after a 1, which the trim with `cal_en`
-cannot see (`doc/design-notes/offset-cal-tie.md`). The items not met or not built stand in `signoff/pending`, so `signoff run` ends SIGNOFF OPEN. A transient run proves only its own
-count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is claimed
-from the transistors. The model's BER estimate states the noise and jitter that it assumes. The
-channel is the project's own model, and no compliance with a standard is claimed.
+cannot see (`doc/design-notes/offset-cal-tie.md`). The threshold-line disturbance is over its
+2 mV budget at tt and ff. Every item not met or not built stands in `signoff/pending`, so
+`signoff run` ends SIGNOFF OPEN. A transient run proves only its own count of bits, and
+ngspice's devices are noiseless in transient, so no bit error rate is claimed from the
+transistors. The model's BER estimate states the noise and jitter that it assumes. The channel
+is the project's own model, and no compliance with a standard is claimed.
 
 Set-up and use
 --------------
@@ -93,7 +94,7 @@ Set-up and use
 Two commands do all set-up on a fresh machine and run the work:
 
 ```
-make lane     # installs the Python packages, then runs the lane bench at tt (about 45 CPU-minutes)
+make lane     # installs the Python packages, then runs the lane bench at tt (about 25 CPU-minutes)
 make test     # installs the Python packages, lints and synthesises the logic, runs the tests
 ```
 
@@ -139,6 +140,15 @@ time (`benches/cpu_report.py`). Three faults are planted in copies by `signoff r
 at a short bench: crossed weight-mux selects must fail `w_step_min` in the blocks bench, a
 summer pair device left at an old size must fail `train_timeouts` through the model, and run
 classes taken from the received bits must fail `logic_failures`.
+
+The CI run of commit 648b7d9 took 41.7 minutes of wall time (29 for the main run, 12 for the
+faults) and 154 CPU-minutes. It ended SIGNOFF FAIL on its faults check. The logic fault was
+caught (8 failed cases). The two circuit faults were not counted, because the blocks bench
+stopped on them: the loop deck finds no settled step with the selects crossed, and the model
+refuses a weight table that falls. The bench now prints its block figures in both cases and
+leaves the loop and model rows without a figure, so those rows fail. The summer pair fault
+still stops the bench at ss, where the offset lies beyond the trim deck's +-250 mV sweep, so it
+stands in `signoff/pending`. At tt and ff it gave `train_timeouts` 1 and `train_w_error` 7 codes.
 
 Layout of the project
 ---------------------
