@@ -78,6 +78,11 @@ the same runs print these figures:
 | sampling-phase error from the first compared bit, lane | 3.5 ps | 4.6 ps | 4.2 ps |
 | lane CPU time (blocks, training and long deck) | 24.9 min | 22.4 min | 29.0 min |
 
+The eye plot `doc/plots/lane_eye_tt.png` comes from an earlier `signoff sim signoff/dq.toml lane
+--corner tt` run (codes 41/7/7, worst unit 489 mV), made before the summer's cal tie was
+strengthened, and was not redrawn from the CI run. The training trace and the bathtub come from
+`tests/cases/slice_tt.json` through `make plots`.
+
 The offset residual is worst at the weight levels, 4.5 to 8.0 mV over the 30 samples. What is
 left comes from the weight lines: the four units' mean draw holds V_LO a few millivolts above its
 tap, so bits after a 0 trip up to 7.3 mV above bits after a 1, which the trim with `cal_en`
