@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: deps lane test signoff sizing channel loop plots clean lint synth logic crossed
+.PHONY: deps lane test signoff sizing channel layout loop plots clean lint synth logic crossed
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -27,8 +27,12 @@ sizing: deps
 channel: deps
 	$(PYTHON) benches/tb_channel.py
 
-loop: deps
-	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+layout: deps
+	$(PYTHON) layout/dfe_unit.py
+
+# the two-unit loop on the extracted DFE unit
+loop: layout
+	signoff sim signoff/dfe_unit.toml loop --corner $(CORNER)
 
 crossed: deps
 	$(PYTHON) benches/crossed.py --dir build/crossed

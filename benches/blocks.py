@@ -576,7 +576,7 @@ def weight_figures_at(setup, lines):
 
 MODEL_NOTE = ("the edge eyes, sampling phase, V_mid and anchors, the *_optimum, *_trained, "
               "train_*, self_test_* and trim_trained_* figures and asym_margin_gain_pct are "
-              "model figures; every other figure is the schematic's")
+              "model figures; every other figure is from the circuit ({source})")
 
 def pulse_chain(setup, figures):
     from model.pda import EdgeResponses, best_phase
@@ -702,7 +702,7 @@ def build_slice(setup, analog, ladder):
     unit_offset = -trimmed["trip_mv"][TRIM_MID]
     return {
         "corner": setup.corner,
-        "source": "schematic" if setup.source == "sign-off netlist" else setup.source,
+        "source": setup.source,
         "vdd": setup.vdd,
         "vddq": setup.vddq,
         "ui": UI,
@@ -873,7 +873,7 @@ def main(argv=None):
         print(f"note: slice written to {target}", file=sys.stderr)
     print(f"note: {setup.source}, corner {setup.corner}, run folder {setup.folder}",
           file=sys.stderr)
-    print(f"note: {MODEL_NOTE}", file=sys.stderr)
+    print(f"note: {MODEL_NOTE.format(source=setup.source)}", file=sys.stderr)
     return 0
 
 

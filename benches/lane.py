@@ -365,6 +365,11 @@ def run(setup, emit):
 
     folder = Path(setup.folder)
 
+    # the summer outputs are nets of the unit itself, named alike in the schematic and the
+    # extracted unit
+    for net in SUMMER_OUT:
+        setup.unit_nets.net(net)
+
     # block figures and the slice parameters of this corner
     block_figures, parameters = blocks.measure(setup)
     slice_path = folder / "slice.json"

@@ -10,11 +10,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corner import ROOT, corners, header_text  # noqa: E402
+from corner import corners, header_text  # noqa: E402
 from run_deck import cell_text  # noqa: E402
+from setup import UNIT_BLOCKS, UNIT_FILE, BenchError, UnitNets, bench_netlist  # noqa: E402
 from trim import TrimError, ramp_trips  # noqa: E402
 
-LEAVES = ("bias", "wmux", "summer", "sampler", "srlatch")
+LEAVES = ("bias", *UNIT_BLOCKS)
+
+# The bias block is not part of the drawn unit, so signoff/dfe_unit.toml supplies only
+# dfe_unit and the deck takes the real bias from spice/bias.spice itself.
+OWN_PARTS = ("spice/bias.spice", UNIT_FILE)
+
 PERIOD = 2.5e-9
 UI = PERIOD / 4
 CYCLES = 6
@@ -37,8 +43,17 @@ SAMPLE_DELAY = 1.1e-9
 VT_ON = 0.4
 
 BREAKDOWN = ("sampler_ps", "select_switch_ps", "vth_settle_ps", "summer_settle_ps")
-WAVES = ("ckk", "ckn", "kp", "kn", "np", "nn", "hi_on", "lo_on", "ref_on", "ref_pg",
-         "v_ref", "v_hi", "v_lo", "opk", "onk", "vth", "hi_pg")
+
+# waveforms: name, the unit's instance in the deck (none for a deck net) and the net in the
+# schematic unit
+PROBES = (("ckk", None, "ckk"), ("ckn", None, "ckn"),
+          ("kp", "xk", "sump"), ("kn", "xk", "sumn"), ("np", "xn", "sump"), ("nn", "xn", "sumn"),
+          ("hi_on", "xn", "xmux.hi_on"), ("lo_on", "xn", "xmux.lo_on"),
+          ("ref_on", "xn", "xmux.ref_on"), ("ref_pg", "xn", "xmux.ref_pg"),
+          ("v_ref", None, "v_ref"), ("v_hi", None, "v_hi"), ("v_lo", None, "v_lo"),
+          ("opk", None, "opk"), ("onk", None, "onk"), ("vth", "xn", "vth"),
+          ("hi_pg", "xn", "xmux.hi_pg"))
+WAVES = tuple(name for name, _, _ in PROBES)
 
 # ladder taps at the reset VREF and both weights at code 15
 TAP_REF = 0.3525 + 0.0065 * 53
@@ -47,7 +62,6 @@ TAP_LO = 0.3525 + 0.0065 * 38
 
 COMMON = """.include {header}
 .include {netlist}
-.include {unit}
 .option num_threads=1 klu
 
 Vdd vdd 0 {{vdd}}
@@ -86,7 +100,7 @@ let centre = {ref} * vq
 let low = centre - 0.02
 let high = centre + 0.02
 dc vd $&low $&high 0.001
-let diff = v(xu.sump) - v(xu.sumn)
+let diff = v(xu.{sump}) - v(xu.{sumn})
 let slope = deriv(diff)
 let gain = -1
 meas dc gain find slope at=$&centre
@@ -132,7 +146,7 @@ Cw_onn onn 0 {wire} $ est. wire to the next unit
 .control
 set num_threads=1
 tran 2p {stop}
-wrdata {data} v(ckk) v(ckn) v(xk.sump) v(xk.sumn) v(xn.sump) v(xn.sumn) v(xn.xmux.hi_on) v(xn.xmux.lo_on) v(xn.xmux.ref_on) v(xn.xmux.ref_pg) v(v_ref) v(v_hi) v(v_lo) v(opk) v(onk) v(xn.vth) v(xn.xmux.hi_pg)
+wrdata {data} {vectors}
 .endc
 .end
 """
@@ -140,6 +154,28 @@ wrdata {data} v(ckk) v(ckn) v(xk.sump) v(xk.sumn) v(xn.sump) v(xn.sumn) v(xn.xmu
 
 def bits(code):
     return " ".join("high" if code >> i & 1 else "low" for i in range(6))
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def deck_cells(netlist, folder):
+    """The netlist with the bench's own copies of what it lacks, and the unit's net names."""
+    try:
+        cells = bench_netlist(netlist, OWN_PARTS, Path(folder) / "loop_cells.spice")
+        return cells, UnitNets(cells)
+    except BenchError as error:
+        raise LoopError(str(error)) from error
+
+
+def vectors(nets):
+    """The wrdata list in the order of WAVES. A net that the netlist lacks stops the bench."""
+    try:
+        return " ".join(f"v({instance}.{nets.net(net)})" if instance else f"v({net})"
+                        for _, instance, net in PROBES)
+    except BenchError as error:
+        raise LoopError(f"cannot probe the loop: {error}") from error
 
 
 def run_ngspice(folder, deck_name):
@@ -173,10 +209,6 @@ def first_crossing(time, wave, level, rising, start, stop):
     found = crossings(time, wave, level, rising)
     found = found[(found > start) & (found < stop)]
     return found[0] if len(found) else None
-
-
-class LoopError(RuntimeError):
-    pass
 
 
 def analyse(folder, vdd, vddq):
@@ -281,13 +313,14 @@ def loop_figures(header, netlist, folder, vdd, vddq, summer_gain, codes=TRIM_COD
     overdrive = HALF_EYE - summer_gain * RESIDUAL
     if overdrive <= 0:
         raise LoopError(f"no overdrive left at summer gain {summer_gain}")
-    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                           unit=ROOT / "spice" / "dfe_unit.spice",
+    cells, nets = deck_cells(netlist, folder)
+    probes = vectors(nets)
+    common = COMMON.format(header=Path(header).resolve(), netlist=cells,
                            ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
 
     # unit k is driven about its own slow-ramp trip point at each code
     try:
-        trip = ramp_trips(header, netlist, folder / "trips", codes, TAP_REF)
+        trip = ramp_trips(header, cells, folder / "trips", codes, TAP_REF)
     except TrimError as error:
         raise LoopError(f"trip points: {error}")
 
@@ -300,7 +333,7 @@ def loop_figures(header, netlist, folder, vdd, vddq, summer_gain, codes=TRIM_COD
             centre=trip[code], data_delay=0, data_width=PERIOD - 60e-12,
             data_period=2 * PERIOD, delay_k=PERIOD / 2, delay_n=PERIOD / 2 + SAMPLE_DELAY,
             width=PERIOD / 2 - 50e-12, period=PERIOD, wire=FEEDBACK_WIRE,
-            stop=CYCLES * PERIOD + PERIOD / 2, data=run_folder / "loop.dat")
+            stop=CYCLES * PERIOD + PERIOD / 2, data=run_folder / "loop.dat", vectors=probes)
         (run_folder / "loop.sp").write_text(deck)
         run_ngspice(run_folder, "loop.sp")
         figures = analyse(run_folder, vdd, vddq)
@@ -317,7 +350,7 @@ def loop_figures(header, netlist, folder, vdd, vddq, summer_gain, codes=TRIM_COD
                 worst[name] = max(worst.get(name, value), value)
     worst["loop_ps"] = max(by_code.values())
     worst["overdrive_mv"] = 1000 * overdrive
-    return {"loop_ps": worst["loop_ps"], "by_code": by_code,
+    return {"loop_ps": worst["loop_ps"], "by_code": by_code, "source": nets.source,
             "select_overlap_ps": worst["select_overlap_ps"],
             "trip_mv": {code: 1000 * value for code, value in trip.items()},
             **{name: value for name, value in worst.items()
@@ -326,10 +359,14 @@ def loop_figures(header, netlist, folder, vdd, vddq, summer_gain, codes=TRIM_COD
 
 def summer_gain_at_anchor(folder, header, netlist):
     """DC slope of summer k's output at the anchor, for the command line."""
-    common = COMMON.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                           unit=ROOT / "spice" / "dfe_unit.spice",
+    cells, nets = deck_cells(netlist, folder)
+    try:
+        outputs = {"sump": nets.net("sump"), "sumn": nets.net("sumn")}
+    except BenchError as error:
+        raise LoopError(str(error)) from error
+    common = COMMON.format(header=Path(header).resolve(), netlist=cells,
                            ref=TAP_REF, hi=TAP_HI, lo=TAP_LO)
-    (folder / "loop_gain.sp").write_text(GAIN_DECK.format(common=common, ref=TAP_REF))
+    (folder / "loop_gain.sp").write_text(GAIN_DECK.format(common=common, ref=TAP_REF, **outputs))
     text = run_ngspice(folder, "loop_gain.sp")
     gains = [line.split("=")[1] for line in text.splitlines() if line.startswith("gain = ")]
     try:
@@ -376,6 +413,7 @@ def main():
                  "line_disturbance_mv", "reset_residue_mv", "overdrive_mv", "summer_k_mv", "step_mv",
                  "mux_switches"):
         print(f"{name} = {figures[name]:.2f}")
+    print(f"note: {figures['source']}, corner {args.corner}, run folder {folder}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -15,13 +15,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner import ROOT, corners, header_text  # noqa: E402
+from setup import UNIT_BLOCKS, UNIT_FILE, BenchError, UnitNets, own_copies  # noqa: E402
 
 UNITS = 4
 PERIOD = 2.5e-9
 PHASE = PERIOD / UNITS
 FIRST_EDGE = 1.25e-9
 READ_DELAY = 0.7e-9
-CELLS = ("bias", "wmux", "summer", "sampler", "srlatch")
+CELLS = ("bias", *UNIT_BLOCKS)
 
 # levels as fractions of VDDQ: the reset VREF, +-W(15) around it, and both long-run levels
 VREF_RESET = 0.70
@@ -51,7 +52,7 @@ MAX_STEP = "50p"
 DECK = """* offset: four DFE units, trim search with cal and residual offset with toggling data
 .include {header}
 .include {netlist}
-.include {unit}
+{unit}
 .option num_threads=1 klu bypass=1
 
 Vdd vdd 0 {{vdd}}
@@ -253,6 +254,15 @@ class Pipe:
 # deck
 
 def write_deck(folder, header_path, netlist_path):
+    # the summer outputs are nets of the unit itself, named alike in the schematic and the
+    # extracted unit
+    try:
+        unit = "\n".join(own_copies(netlist_path, [UNIT_FILE]))
+        nets = UnitNets(netlist_path)
+        for name in ("sump", "sumn"):
+            nets.net(name)
+    except BenchError as error:
+        raise OffsetError(str(error)) from error
     units = []
     for k in range(UNITS):
         trims = "\n".join(f"Vt{k}_{i} t{k}_{i} 0 {{{bit} * vdd}}"
@@ -261,8 +271,7 @@ def write_deck(folder, header_path, netlist_path):
                                  width=PERIOD / 2 - 50e-12, period=PERIOD, trims=trims,
                                  bits=" ".join(f"t{k}_{i}" for i in range(6)),
                                  track_r=LINE_R / 10, track_c=LINE_C * 10))
-    text = DECK.format(header=header_path, netlist=netlist_path,
-                       unit=ROOT / "spice" / "dfe_unit.spice", vref=VREF_RESET,
+    text = DECK.format(header=header_path, netlist=netlist_path, unit=unit, vref=VREF_RESET,
                        line_r=LINE_R, line_c=LINE_C,
                        units="".join(units))
     deck = folder / "offset.sp"

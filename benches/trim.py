@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner import ROOT, header_text  # noqa: E402
+import setup  # noqa: E402
 
 CODES = (0, 31, 32, 63)
 TIMED_CODES = (0, 32, 63)
@@ -30,7 +31,7 @@ LEVEL = 0.70
 
 COMMON = """.include {header}
 .include {netlist}
-.include {unit}
+{unit}
 .option num_threads=1 klu
 .csparam vq = {{vddq}}
 
@@ -210,31 +211,46 @@ def timed_trips(folder, common, centres, window, modes=("ramp", "toggle"), level
         outn = np.interp(edges + DECIDE, time, data[:, 5 + 4 * index])
         ones = outp < swing / 2
         zeros = outn < swing / 2
-        if np.any(ones & zeros) or not np.all(ones | zeros):
-            raise TrimError(f"code {code} {mode}: undecided cycle in {folder}")
-        if mode == "ramp":
-            trips.setdefault(code, {})["ramp"] = step_trip(values, ones, rising=True)
-        else:
-            # even cycles rise through the trip after a 1, odd cycles fall through it after a 0
-            trips[code]["after1"] = step_trip(values[0::2], ones[0::2], rising=True)
-            trips[code]["after0"] = step_trip(values[1::2], ones[1::2], rising=False)
+        if np.any(ones & zeros):
+            raise TrimError(f"code {code} {mode}: both outputs low in {folder}")
+        # A cycle whose input lands within the regeneration's reach of the trip may still be
+        # undecided at the read-out; step_trip accepts that only at the transition itself.
+        settled = ones | zeros
+        try:
+            if mode == "ramp":
+                trips.setdefault(code, {})["ramp"] = step_trip(values, ones, True, settled)
+            else:
+                # even cycles rise through the trip after a 1, odd cycles fall through it after a 0
+                trips[code]["after1"] = step_trip(values[0::2], ones[0::2], True, settled[0::2])
+                trips[code]["after0"] = step_trip(values[1::2], ones[1::2], False, settled[1::2])
+        except TrimError as error:
+            raise TrimError(f"code {code} {mode}: {error} in {folder}")
     return trips
 
 
-def step_trip(values, ones, rising):
-    """Mid-point between the last level on one side and the first on the other."""
-    decided = ones if rising else ~ones
-    if decided[0] or not decided[-1]:
+def step_trip(values, ones, rising, settled=None):
+    """Mid-point between the last settled level on one side and the first on the other; at most
+    one unsettled cycle, between them."""
+    settled = np.ones(len(values), bool) if settled is None else np.asarray(settled, bool)
+    if np.count_nonzero(~settled) > 1:
+        raise TrimError("more than one undecided cycle")
+    decided = (ones if rising else ~ones) & settled
+    if decided[0] or not decided[-1] or not settled[0]:
         raise TrimError("trip point outside the window")
     first = int(np.argmax(decided))
     if not np.all(decided[first:]):
         raise TrimError("decisions flip more than once along the ramp")
-    return (values[first - 1] + values[first]) / 2
+    last = first - 1 if settled[first - 1] else first - 2
+    unsettled = np.nonzero(~settled)[0]
+    if last < 0 or not settled[last] or decided[last] or np.any((unsettled <= last) | (unsettled >= first)):
+        raise TrimError("undecided cycle away from the trip")
+    return (values[last] + values[first]) / 2
 
 
 def common_text(header_path, netlist_path, level):
+    unit = "\n".join(setup.own_copies(Path(netlist_path).resolve(), [setup.UNIT_FILE]))
     return COMMON.format(header=Path(header_path).resolve(), netlist=Path(netlist_path).resolve(),
-                         unit=ROOT / "spice" / "dfe_unit.spice", level=level)
+                         unit=unit, level=level)
 
 
 def searched_trips(folder, common, codes, modes, level):

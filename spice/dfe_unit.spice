@@ -4,8 +4,4 @@ Xmux v_ref v_hi v_lo selp seln vth vdd vss wmux
 Xsum d vth cal sump sumn vdd vss nbias summer
 Xsamp sump sumn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss nbias sampler
 Xlatch outp outn q qb vdd vss srlatch
-
-Cw_vth vth vss 3f $ est. wire, 20 um M2 from mux to summer
-Cw_sum sump vss 2f $ est. wire, 15 um M1 from summer to sampler
-Cw_sumn sumn vss 2f $ est. wire, 15 um M1 from summer to sampler
 .ends dfe_unit

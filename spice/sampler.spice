@@ -5,8 +5,11 @@
 XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ about 1.5 mA at the edge, integration in 40 ps
 
 * input pair
-XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 12 fF on the summer output, 15 ps less loop than W = 4
-XM2 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XM1
+* Each side is two 3 um fingers, drawn ABBA, with the junctions of a two-finger device.
+* They are written as m = 2 because the kit's W = 6, nf = 2 bin is broken. It stops
+* ngspice at ff and carries a seventh of the current at tt.
+XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 m=2 ad=0.435 as=0.87 pd=0.29 ps=3.58 $ about 12 fF on the summer output, 15 ps less loop than W = 4
+XM2 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 m=2 ad=0.435 as=0.87 pd=0.29 ps=3.58 $ matched to XM1
 
 * cross-coupled latch
 XM3 latp latn xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration gm, tau near 30 ps
@@ -75,7 +78,4 @@ XMb2nn outn bn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 
 * precharge and two inverters, so the next mux is back on V_REF well before its next step.
 XMcr1 outp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ outputs back above half supply 360 ps after the clock falls at ss
 XMcr2 outn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMcr1
-
-Cw_latp latp vss 1f $ est. wire, 8 um M1
-Cw_latn latn vss 1f $ est. wire, 8 um M1
 .ends sampler

@@ -12,6 +12,4 @@ XMbp1 qb r vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 p
 XMbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the q side
 XMbn1 qb r qbx vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the q side
 XMbn2 qbx q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the q side
-
-Cw_cross q vss 1f $ est. wire, 8 um M1
 .ends srlatch

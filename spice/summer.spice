@@ -29,9 +29,4 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=6 ad=1.16 as=1.
 * loads
 XRp vdd outp vss sky130_fd_pr__res_high_po w=1 l=4.2 $ about 1.75 kohm, gain 1.6 to 2.6 over corners and levels
 XRn vdd outn vss sky130_fd_pr__res_high_po w=1 l=4.2 $ matched to XRp
-
-Cw_outp outp vss 2f $ est. wire, 15 um M1
-Cw_outn outn vss 2f $ est. wire, 15 um M1
-Cw_dg dg vss 1f $ est. wire, 8 um M1
-Cw_tail tail vss 1f $ est. wire, 8 um M1
 .ends summer

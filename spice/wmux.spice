@@ -36,6 +36,4 @@ XMwhi_n vth hi_on v_hi vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 
 XMwhi_p vth hi_pg v_hi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ equal half, on below the tap minus |Vtp|
 XMwlo_n vth lo_on v_lo vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ about 400 ohm with the pmos at mid taps
 XMwlo_p vth seln v_lo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ equal half, on below the tap minus |Vtp|
-
-Cw_vth vth vss 2f $ est. wire, 15 um M2
 .ends wmux

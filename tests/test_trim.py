@@ -82,3 +82,23 @@ def test_load_rejects_missing_short_and_garbled(tmp_path):
     np.savetxt(wrong, np.column_stack([np.linspace(0, 1e-9, 20)] * 6))
     with pytest.raises(trim.TrimError):
         trim.load(wrong, 2, "time", 1e-9)
+
+
+def test_step_trip_one_undecided_cycle_at_the_trip():
+    values = np.linspace(0.0, 0.007, 8)
+    ones = np.array([0, 0, 0, 0, 0, 1, 1, 1], bool)
+    settled = np.array([1, 1, 1, 1, 0, 1, 1, 1], bool)
+    assert trim.step_trip(values, ones, True, settled) == pytest.approx(0.004)
+    falling = values[::-1]
+    assert trim.step_trip(falling, ones[::-1], False, settled[::-1]) == pytest.approx(0.004)
+
+
+def test_step_trip_refuses_undecided_cycles_elsewhere():
+    values = np.linspace(0.0, 0.007, 8)
+    ones = np.array([0, 0, 0, 0, 0, 1, 1, 1], bool)
+    with pytest.raises(trim.TrimError):
+        trim.step_trip(values, ones, True, np.array([1, 0, 1, 1, 1, 1, 1, 1], bool))
+    with pytest.raises(trim.TrimError):
+        trim.step_trip(values, ones, True, np.array([1, 1, 1, 0, 0, 1, 1, 1], bool))
+    with pytest.raises(trim.TrimError):
+        trim.step_trip(values, ones, True, np.array([1, 1, 1, 1, 1, 1, 0, 1], bool))
