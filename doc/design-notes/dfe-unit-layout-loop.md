@@ -1,0 +1,39 @@
+# DFE loop on the drawn unit
+
+**What failed.** On the first extracted unit the loop row missed by far: 579 ps at tt against
+the 560 ps row, which binds at ss (`benches/loop.py --codes 32` on the netlist that
+`signoff extract` wrote, schematic of the other blocks). The same deck on a copy of that netlist
+with every capacitor removed gives 367.7 ps at tt and 474.5 ps at ss. The devices alone leave
+85 ps for the wires at ss; the first layout spent about 210 ps at tt.
+
+**Cause.** Every node in the loop is small, so a few femtofarads of wire are a large part of its
+load. The first layout (one row of devices with one channel above it, every terminal wired up
+into the channel) put 26 fF of wire on vth, 14 to 21 fF on the summer outputs and 15 to 17 fF on
+the latch nodes, against 1 to 3 fF of estimated wire in the schematic. Removing the wire
+capacitance of one group of nets at a time (the layout of 17:30, tt, 514 ps) showed where the
+time goes:
+
+| nets with their wire removed | loop at tt (ps) | saved (ps) |
+|---|---|---|
+| none | 514.3 | |
+| summer outputs and tail (sump, sumn, tail) | 471.5 | 43 |
+| vth | 477.3 | 37 |
+| latch and integrating nodes, clock | 476.7 | 37 |
+| sampler buffers and outputs | 492.5 | 22 |
+| mux gate nets and selects | 497.8 | 16 |
+| summer data gate (dg) | 502.3 | 12 |
+
+**Fix.** Four layouts were tried (loop at code 32, extracted, `benches/loop.py`):
+
+| layout | vth / sump / latp (fF) | tt (ps) | ss (ps) |
+|---|---|---|---|
+| rows with one channel above each, all terminals up | 26.3 / 13.7 / 14.5 | 579.0 | not run |
+| row pairs facing one channel, supplies on tap rails, gate heads toward the channel | 21.6 / 12.4 / 9.9 | 531.2 | 693.8 |
+| 0.14 um wires between pads, tighter strips, summer pair under the mux | 22.8 / 14.6 / 8.8 | 514.3 | 671.0 |
+| short fingers strapped in li, summer outputs symmetric | 20.0 / 12.2 / 8.5 | 509.3 | 669.1 |
+
+Putting the summer pair in the mux row (no vth spine) gave 518.5 ps at tt, and putting the whole
+summer in the sampler row doubled the latch nodes' wire, so both were dropped. Most of what is
+left sits beside the devices: the S/D straps of the multi-finger switches couple vth to V_HI and
+V_LO, the cal tie's columns couple vth to dg, and the interdigitated pair couples its two gates.
+The loop row stays in `signoff/pending` with its best figure.
