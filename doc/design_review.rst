@@ -7,7 +7,7 @@ table gives, for each, the failing case, its severity, the fix, and the test or 
 it with its latest result. "Not yet" means that the part the run needs is not built; such a
 finding also stands in ``signoff/pending``.
 
-All results are from the schematic unless the row says model. Lane figures come from
+All results are from the schematic unless the row says model or extracted. Lane figures come from
 ``signoff sim signoff/dq.toml lane --corner tt`` and ``python3 benches/rx.py lane --corner ss``,
 block figures from ``python3 benches/blocks.py --corner C`` at each corner (the bench that
 ``signoff run`` calls as ``benches/rx.py blocks``), logic figures from ``python3
@@ -181,7 +181,9 @@ Second review
      - Keep the inter-unit wire loads in ``dq_rx`` and the loop deck; use the unit 3 to unit 0
        wire for loop_ps.
      - Built that way: every wire between units sits in ``spice/dq_rx.spice`` and the loop
-       deck uses the 40 fF unit-3-to-unit-0 wire. The extracted unit is not drawn yet.
+       deck uses the 40 fF unit-3-to-unit-0 wire between two extracted units (``signoff run
+       signoff/dfe_unit.toml``): loop_ps 514.8, 669.1 and 386.1 ps at tt, ss and ff, over the
+       row at ss (pending, design note dfe-unit-layout-loop).
 
 Review of the first transistor lane
 -----------------------------------
@@ -228,7 +230,9 @@ Review of the first transistor lane
      - Faster reference gate and weight switches, sampler outputs pulled high as the clock
        falls, settle step taken from the reset level.
      - Blocks bench: loop_ps 367, 474 and 271 ps at tt, ss and ff (schematic), 26 ps inside the
-       500 ps design target at ss.
+       500 ps design target at ss. On the drawn unit the wires add 147 ps at tt and 195 ps at
+       ss: 514.8, 669.1 and 386.1 ps (extracted, ``signoff run signoff/dfe_unit.toml``), so the
+       row is missed at ss after four layouts (pending, design note dfe-unit-layout-loop).
    * - L5
      - The lane starts from the balanced DC state, so its line disturbance (47 mV) is mostly
        start-up.
@@ -249,8 +253,10 @@ Review of the first transistor lane
      - high
      - Faults aimed at the blocks and logic benches; the ladder leaner (716 instances from
        1,065).
-     - The three faults run on the blocks bench (crossed_selects, summer_pair) and the logic
-       bench (logic_classes). The CI run's wall time is printed by ``.ci/run``.
+     - The circuit faults run on the blocks bench (crossed_selects, summer_load, each drawn
+       again into the unit before the benches run), the logic fault on the logic bench
+       (logic_classes) and the layout fault (select_via) on the unit's LVS. The CI run's wall
+       time is printed by ``.ci/run``.
    * - L8
      - The lane chose its codes with its own eye code while the plan puts the model in
        ``model/``.

@@ -11,7 +11,8 @@ each unit's offset, anchors VREF between the two long-run levels and then sets W
 each on its own class of bits. The receive path is hand-written SPICE on the kit's devices, the
 logic is SystemVerilog, and one peak-distortion model in `model/` turns the slice's measured
 pulse responses and block figures into eyes, margins, optimum codes and the behavioural receiver
-that the logic trains on.
+that the logic trains on. The DFE unit, the block whose wiring sits inside the DFE loop, is
+drawn (`layout/dfe_unit.py`), and its extracted netlist stands in all four units of every bench.
 
 ```
  bench TX (POD 60/40 ohm) -> TX pad 200f -> bond 1nH -> RLGC line (10 dB @0.8 GHz) -> bond 1nH
@@ -104,15 +105,18 @@ make test     # installs the Python packages, lints and synthesises the logic, r
 ```
 
 `make lane CORNER=ss` runs another corner, `make signoff` runs the whole sign-off, `make logic`
-runs the logic bench, `make loop` runs the two-unit DFE loop deck, `make crossed` runs every
+runs the logic bench, `make layout` writes the DFE unit's GDS to `build/gds/dfe_unit.gds`,
+`make loop` runs the two-unit DFE loop deck on the extracted unit, `make crossed` runs every
 block's shortest bench at the crossed corners (`doc/crossed-corners.md`), `make sizing` writes
 the gm/ID and delay tables to `build/sizing/`, and `make plots` redraws the plots in
 `doc/plots/`.
 
 Required tools: ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages
-in `requirements.txt` (cocotb among them), Icarus Verilog, Verilator, Yosys with `read_slang`,
-and `signoff`, the sign-off command installed on the machine (`signoff help`).
-`signoff run signoff/dq.toml` judges every row of the specification, and only its last line
+in `requirements.txt` (cocotb and gdstk among them), Icarus Verilog, Verilator, Yosys with
+`read_slang`, Magic and netgen (which `signoff` calls for DRC, LVS and extraction), KLayout's
+Python module for the layout plot, and `signoff`, the sign-off command installed on the machine
+(`signoff help`). `signoff run signoff/dq.toml` judges every row of the specification and
+`signoff run signoff/dfe_unit.toml` the drawn unit alone, and only the last line of each
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list `signoff/pending`, which CI prints. signoff's own `.spiceinit` turns on
 HSPICE compatibility. `signoff/dq.toml` turns it off, because it made the block decks about
@@ -161,11 +165,12 @@ Layout of the project
 | folder | contents |
 |---|---|
 | `spice/` | one file per block, the parents `dfe_unit` and `dq_rx`, and behavioural views in `spice/behav/` |
+| `layout/` | the DFE unit's layout script (`dfe_unit.py`) and the kit's layers and rule values it draws to (`kit.py`) |
 | `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks` and `lane`), the offset and crossed-corner benches and the waveform measurements |
 | `model/` | peak-distortion model, margins, BER estimate, budgets (`python3 -m model.budget`), behavioural receiver |
 | `rtl/`, `tb/` | the logic, its cocotb bench on the model and the Icarus reset test |
 | `sizing/` | gm/ID, fT and delay sweeps of the kit's devices |
-| `signoff/` | `dq.toml`, the locked limits files, `pending`, fault patches |
+| `signoff/` | `dq.toml`, `dfe_unit.toml`, the locked limits files, `pending`, fault patches |
 | `tests/` | measurement, model and logic-tool tests, inputs in `tests/cases/` |
 | `doc/` | design notes (`doc/design-notes/`), the design review table (`doc/design_review.rst`), crossed corners, registers, plots |
 

@@ -24,3 +24,5 @@ The `logic_*.json` slices are hand-made for the logic bench by `python3 tb/make_
 says in `about` what it tests.
 The three corner slices were written on the circuits of commit 90575b9, before the last summer,
 bias and divider changes; the blocks bench in CI measures its own slice at each corner.
+`dfe_unit_flat.spice` is a hand-written flat DFE unit in the form that `signoff extract` writes
+(net names such as `xmux_hi_on`), for the benches' handling of an extracted netlist.
