@@ -12,13 +12,14 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-lane: deps
+lane: layout
 	signoff sim signoff/dq.toml lane --corner $(CORNER)
 
 test: deps lint synth
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: layout
+	signoff run signoff/dfe_unit.toml
 	signoff run signoff/dq.toml
 
 sizing: deps
@@ -37,7 +38,10 @@ loop: layout
 crossed: deps
 	$(PYTHON) benches/crossed.py --dir build/crossed
 
-plots: deps
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py build/gds/dfe_unit.gds doc/plots/dfe_unit_layout.png --width 600
 	$(PYTHON) benches/tb_channel.py
 	$(PYTHON) doc/plots/lane_eye.py build/signoff/dq.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png
 	$(PYTHON) doc/plots/bathtub.py --prbs 15 tests/cases/slice_tt.json doc/plots/bathtub_tt.png

@@ -182,8 +182,8 @@ Second review
        wire for loop_ps.
      - Built that way: every wire between units sits in ``spice/dq_rx.spice`` and the loop
        deck uses the 40 fF unit-3-to-unit-0 wire between two extracted units (``signoff run
-       signoff/dfe_unit.toml``): loop_ps 514.8, 669.1 and 386.1 ps at tt, ss and ff, over the
-       row at ss (pending, design note dfe-unit-layout-loop).
+       signoff/dfe_unit.toml``): loop_ps 428.9, 542.9 and 318.7 ps at tt, ss and ff (design
+       notes dfe-unit-layout-loop and dfe-loop-extracted).
 
 Review of the first transistor lane
 -----------------------------------
@@ -230,9 +230,11 @@ Review of the first transistor lane
      - Faster reference gate and weight switches, sampler outputs pulled high as the clock
        falls, settle step taken from the reset level.
      - Blocks bench: loop_ps 367, 474 and 271 ps at tt, ss and ff (schematic), 26 ps inside the
-       500 ps design target at ss. On the drawn unit the wires add 147 ps at tt and 195 ps at
-       ss: 514.8, 669.1 and 386.1 ps (extracted, ``signoff run signoff/dfe_unit.toml``), so the
-       row is missed at ss after four layouts (pending, design note dfe-unit-layout-loop).
+       500 ps design target at ss. The first drawn units added 147 to 220 ps of wire at ss
+       (669.1 ps at ss after four layouts), so the switches, their gates and the sampler core
+       were made faster: 428.9, 542.9 and 318.7 ps at tt, ss and ff on the extracted unit
+       (``signoff run signoff/dfe_unit.toml``; design notes dfe-unit-layout-loop and
+       dfe-loop-extracted).
    * - L5
      - The lane starts from the balanced DC state, so its line disturbance (47 mV) is mostly
        start-up.

@@ -2,26 +2,27 @@
 .subckt sampler inp inn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss nbias
 
 * clocked tail
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ about 1.5 mA at the edge, integration in 40 ps
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=2 ad=2.175 as=4.35 pd=0.58 ps=16.16 $ scaled with the latch, so the wire on tail and the integrating nodes costs less
 
 * input pair
-* Each side is two 3 um fingers, drawn ABBA, with the junctions of a two-finger device.
-* They are written as m = 2 because the kit's W = 6, nf = 2 bin is broken. It stops
-* ngspice at ff and carries a seventh of the current at tt.
-XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 m=2 ad=0.435 as=0.87 pd=0.29 ps=3.58 $ about 12 fF on the summer output, 15 ps less loop than W = 4
-XM2 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 m=2 ad=0.435 as=0.87 pd=0.29 ps=3.58 $ matched to XM1
+* Each side is two 4.5 um fingers, drawn ABBA, with the junctions of a two-finger device.
+* They are written as m = 2, as single fingers like the extracted unit, because the kit's
+* two-finger bins at these widths do not match single fingers (W = 6, nf = 2 stops ngspice
+* at ff, W = 9, nf = 2 is 12 % off at ss and ff).
+XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 m=2 ad=0.6525 as=1.305 pd=0.29 ps=5.08 $ 1.5 times the first cut with the latch, about 1 fF more on the summer output
+XM2 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 m=2 ad=0.6525 as=1.305 pd=0.29 ps=5.08 $ matched to XM1
 
 * cross-coupled latch
-XM3 latp latn xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration gm, tau near 30 ps
-XM4 latn latp xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration gm, tau near 30 ps
-XM5 latp latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the winning side to vdd
-XM6 latn latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the winning side to vdd
+XM3 latp latn xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 times the first cut, so the wire on the latch nodes costs less
+XM4 latn latp xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 times the first cut, so the wire on the latch nodes costs less
+XM5 latp latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the winning side, half the nmos as before
+XM6 latn latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the winning side, half the nmos as before
 
 * reset
-XMr1 latp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast precharge, the next mux resets behind it
-XMr2 latn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast precharge, the next mux resets behind it
-XMr3 xp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the integrating node, no memory
-XMr4 xn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the integrating node, no memory
+XMr1 latp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast precharge, scaled with the latch
+XMr2 latn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast precharge, scaled with the latch
+XMr3 xp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears the integrating node, scaled with the latch
+XMr4 xn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears the integrating node, scaled with the latch
 
 * trim bit inverters
 XMi0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control
@@ -63,11 +64,12 @@ XMux dacp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145
 
 * output buffers
 * The first inverter is skewed to a high trip point, so a falling latch node flips it
-* early. The losing output still dips less than 30 mV in the common-mode dip at tt.
-XMb1pp bp latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed rise into the output stage
-XMb1pn bp latp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset only
-XMb1np bn latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed rise into the output stage
-XMb1nn bn latn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset only
+* early. The losing output still dips only 25 mV in the common-mode dip at tt (36 mV on
+* the extracted unit).
+XMb1pp bp latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ timed rise into the output stage, 6 um at the high trip
+XMb1pn bp latp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, keeps the trip below the common-mode dip
+XMb1np bn latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ timed rise into the output stage, 6 um at the high trip
+XMb1nn bn latn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only, keeps the trip below the common-mode dip
 XMb2pp outp bp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the output high between decisions
 XMb2pn outp bp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ fast fall into 40 fF of wire and the mux pmos
 XMb2np outn bn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the output high between decisions

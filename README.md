@@ -94,13 +94,51 @@ ngspice's devices are noiseless in transient, so no bit error rate is claimed fr
 transistors. The model's BER estimate states the noise and jitter that it assumes. The channel
 is the project's own model, and no compliance with a standard is claimed.
 
+The drawn DFE unit
+------------------
+
+![DFE unit layout](doc/plots/dfe_unit_layout.png)
+
+`layout/dfe_unit.py` draws the DFE unit (weight mux, summer, sampler and SR latch) with gdstk
+and writes `build/gds/dfe_unit.gds` (`make layout`). It reads every device, size and net from
+`spice/`, so the schematic stays the hand-written source that LVS compares against, and places
+the devices by its own floorplan table. Devices sit in row pairs: an nmos row with its vss rail
+below, a pmos row with its vdd rail above, both over continuous tap strips, and one channel of
+met2 tracks between them. Gate heads face the channel, supplies go straight to the rails, and a
+net used in more than one channel climbs on a met3 spine. The summer's native input pair is
+common-centroid (AABBBBAA, equal drain columns) and the sampler's input pair interdigitated
+(ABBA), each with field poly at both ends. Fingers up to 3 um wide are strapped in li, as the
+kit's standard cells do. Every port is labelled on its metal in the top cell.
+
+`signoff run signoff/dfe_unit.toml` checks the unit alone: DRC in the kit's KLayout deck and in
+Magic, LVS by Magic and netgen, extraction (capacitance only), and the loop row on two extracted
+units with the 40 fF wire between them. The plot shows diffusion, poly, li, met1 (blue), met2
+(magenta) and met3 (cyan).
+
+| figure of the drawn unit | value | run |
+|---|---|---|
+| area | @@area@@ um2 | `signoff run signoff/dfe_unit.toml`, CI |
+| wiring capacitance, all nets | @@wiring@@ fF | same run |
+| devices and ports matched by LVS | @@lvs@@ | same run |
+| DFE loop at tt, ss and ff (extracted) | @@loop@@ ps | same run |
+
+Extracted against schematic, for the figures that the wiring moves (schematic: the CI run of
+commit 648b7d9, with the first-cut loop sizes; extracted: this CI run, with the sizes of
+`doc/design-notes/dfe-loop-extracted.md`):
+
+| figure | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|
+| DFE loop | 376 / 488 / 277 ps | @@loop_blocks@@ ps |
+| worst eye at the summer output | 474 / 352 / 544 mV | @@eye@@ mV |
+| receiver energy | 4.60 / 4.12 / 5.18 pJ/bit | @@energy@@ pJ/bit |
+
 Set-up and use
 --------------
 
 Two commands do all set-up on a fresh machine and run the work:
 
 ```
-make lane     # installs the Python packages, then runs the lane bench at tt (about 25 CPU-minutes)
+make lane     # installs the Python packages, draws the DFE unit, runs the lane bench at tt (about 25 CPU-minutes)
 make test     # installs the Python packages, lints and synthesises the logic, runs the tests
 ```
 

@@ -31,9 +31,17 @@ time goes:
 | row pairs facing one channel, supplies on tap rails, gate heads toward the channel | 21.6 / 12.4 / 9.9 | 531.2 | 693.8 |
 | 0.14 um wires between pads, tighter strips, summer pair under the mux | 22.8 / 14.6 / 8.8 | 514.3 | 671.0 |
 | short fingers strapped in li, summer outputs symmetric | 20.0 / 12.2 / 8.5 | 509.3 | 669.1 |
+| the sampler's input pair and tail beside the summer pair | 20.3 / 8.8 / 7.2 | 501.6 | not run |
 
-Putting the summer pair in the mux row (no vth spine) gave 518.5 ps at tt, and putting the whole
-summer in the sampler row doubled the latch nodes' wire, so both were dropped. Most of what is
+The ss figure of the fourth layout is from `signoff run signoff/dfe_unit.toml` (worst of trim
+codes 0, 32 and 63). Putting the summer pair in the mux row (no vth spine) gave 518.5 ps at tt,
+putting the whole summer in the sampler row doubled the latch nodes' wire, and moving the whole
+StrongARM core beside the summer gave 558.0 ps at tt, so all three were dropped. Most of what is
 left sits beside the devices: the S/D straps of the multi-finger switches couple vth to V_HI and
 V_LO, the cal tie's columns couple vth to dg, and the interdigitated pair couples its two gates.
-The loop row stays in `signoff/pending` with its best figure.
+
+The layout alone could not close the row, so the circuit was made faster around the wire
+(dfe-loop-extracted.md): short nmos halves in the weight switches, stronger gates in front of
+them and a larger sampler core. With those sizes, drawn by the last floorplan above, the row is
+met: 428.9, 542.9 and 318.7 ps at tt, ss and ff (`signoff run signoff/dfe_unit.toml`, worst of
+the three trim codes, extracted).
