@@ -103,8 +103,10 @@ Plan review
      - medium
      - VREF resets to code 38; residual measured at 0.70 VDDQ and +-W(15).
      - ``benches/offset.py``, 30 samples at tt (``signoff sim signoff/dq.toml offset``):
-       residual at 0.70 VDDQ and +-W(15) 4.5 to 8.0 mV, after the cal tie was made as strong as
-       the data path needs (it was 4.8 to 13.8 mV, design note offset-cal-tie).
+       residual at 0.70 VDDQ and +-W(15) 4.5 to 8.0 mV on the schematic, after the cal tie was
+       made as strong as the data path needs (it was 4.8 to 13.8 mV, design note
+       offset-cal-tie). On the extracted unit 6.3 to 15.3 mV, 10 samples over the row (CI run of
+       commit 50fe1e1; pending, design note offset-extracted).
    * - R11
      - Counting right after a code write books the old code's errors on the new one.
      - medium
@@ -249,7 +251,8 @@ Review of the first transistor lane
      - Pulse responses from a short deck, trim in its own deck, the long deck once for the
        PRBS.
      - Lane at tt: 45 CPU-minutes under ``signoff sim`` (long deck 28), 24 at ss; over the 25
-       planned (pending lane-cpu). ``.ci/run`` prints each bench's CPU time.
+       planned (pending lane-cpu). On the extracted unit 37.1, 35.9 and 40.9 CPU-minutes at tt,
+       ss and ff (CI run of commit 50fe1e1). ``.ci/run`` prints each bench's CPU time.
    * - L7
      - CI took 88 minutes, 37 of them the fault's rerun of the tt lane.
      - high

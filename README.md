@@ -26,69 +26,65 @@ drawn (`layout/dfe_unit.py`), and its extracted netlist stands in all four units
 Results
 -------
 
-Every figure below is from the schematic (no block is drawn yet) unless it says model, and
-comes from `signoff run signoff/dq.toml` in the CI run of commit 648b7d9 on a clean clone, the
-circuits and benches of the final commit (later commits changed only documents, the blocks
-bench's handling of a loop deck that finds no step, and a fault patch). The lane rows come
-from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL sequencer on
-the model of that corner and then runs the whole transistor deck once with the sequencer's
-codes, from the running state of the clock path and ladder. The block and model rows come from
-`benches/rx.py blocks`, the offset row from `benches/offset.py` over 30 mismatch samples at tt,
-and the logic rows from `tb/run_cases.py`.
+Every figure below comes from the CI run of commit 50fe1e1 on a clean clone (`bash .ci/run`,
+empty HOME), with the drawn DFE unit extracted in all four units and every other block from its
+schematic, unless it says model. The lane rows come from `benches/rx.py lane`, which measures
+the blocks at its corner, trains the RTL sequencer on the model of that corner and then runs the
+whole transistor deck once with the sequencer's codes, from the running state of the clock path
+and ladder. The block and model rows come from `benches/rx.py blocks`, the offset row from
+`benches/offset.py` over 30 mismatch samples at tt, and the logic rows from `tb/run_cases.py`.
 
 | row of the specification | limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | at least 508 | 508 | 508 | 508 |
-| eye height at the summer output, worst unit | at least 80 mV | 474 mV | 352 mV | 544 mV |
-| pad crossing of a word's last bit to its capture | at most 6 UI | 3.32 UI | 3.42 UI | 3.12 UI |
-| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 4.60 pJ/bit | 4.12 | 5.18 |
-| model eye against the transistors | at most 20 % | 4.7 % | 3.6 % | 14.6 % |
-| trim range, smaller side, worst unit | at least 40 mV | 67.1 mV | 74.0 mV | 59.4 mV |
+| eye height at the summer output, worst unit | at least 80 mV | 461 mV | 337 mV | 540 mV |
+| pad crossing of a word's last bit to its capture | at most 6 UI | 3.33 UI | 3.47 UI | 3.14 UI |
+| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 5.30 pJ/bit | 4.76 | 5.93 |
+| model eye against the transistors | at most 20 % | 3.5 % | 4.9 % | 14.9 % |
+| trim range, smaller side, worst unit | at least 40 mV | 66.5 mV | 73.9 mV | 59.5 mV |
 | W_PU and W_PD at code 0 | at most 4 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 | W_PU and W_PD at code 15, smaller | at least 120 mV | 131.6 mV | 125.0 mV | 138.2 mV |
 | smallest weight step | at least 6 mV | 8.77 mV | 8.34 mV | 9.21 mV |
 | largest weight step | at most 10 mV | 8.77 mV | 8.34 mV | 9.21 mV |
-| DFE loop, sampler clock to weight settled (schematic; the row is extracted) | at most 560 ps | 376 ps | 488 ps | 277 ps |
+| DFE loop, sampler clock to weight settled, worst trim code | at most 560 ps | 428 ps | 543 ps | 318 ps |
 | trained weights against the optimum (model) | at most 2 codes | 1 | 1 | 0 |
 | training time-outs (model) | 0 | 0 | 0 | 0 |
-| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 31.2 % | 47.3 % | 135.5 % |
-| offset after trim, worst of 30 samples (tt only) | at most 10 mV | 7.99 mV | | |
+| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 32.1 % | 51.3 % | 138.4 % |
+| offset after trim, worst of 30 samples (tt only) | at most 10 mV | 15.3 mV, missed | | |
 | logic bench failures (once) | 0 | 0 of 16 cases | | |
 | logic bench cases (once) | at least 5 | 16 | | |
 | flow slack and violations | | not built | | |
 | PRBS7 at 2.0 Gb/s (stretch) | 0 errors | not built | | |
 
 The stretch row's figure takes V_mid by the training rule over PRBS7, the lane's pattern. With
-PRBS15, the pattern that training uses, the model gives 4.3 % at tt (`python3 -m model.report
---prbs 15 tests/cases/slice_tt.json`), so on that reading the row is not met. Beside the rows,
-the same runs print these figures:
+PRBS15, the pattern that training uses, the model gave 4.3 % at tt on the earlier schematic
+slice (`python3 -m model.report --prbs 15 tests/cases/slice_tt.json`), so on that reading the
+row is not met. Beside the rows, the same runs print these figures:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | trained VREF, W_PU, W_PD (model, PRBS15) | 41, 6, 7 | 40, 6, 9 | 41, 6, 7 |
-| optimum VREF, W_PU, W_PD (model) | 40, 7, 6 | 39, 7, 8 | 40, 6, 7 |
-| p_PU[1]/2 and p_PD[1]/2 (model, beside the optimum) | 58.8, 55.5 mV | 56.1, 69.5 mV | 62.8, 57.5 mV |
-| p_PU[1] - p_PD[1] at D_RX | -9.9 mV | -46.9 mV | -10.5 mV |
-| summer gain at the long-run low level, V_mid, long-run high level | 2.09, 2.04, 1.96 | 1.94, 1.88, 1.66 | 2.40, 2.17, 2.14 |
-| trim step, input-referred | 2.15 mV | 2.38 mV | 1.93 mV |
+| p_PU[1]/2 and p_PD[1]/2 (model, beside the optimum) | 59.2, 55.9 mV | 56.6, 69.9 mV | 63.2, 57.8 mV |
+| summer gain at the long-run low level, V_mid, long-run high level | 2.09, 2.04, 1.96 | 1.94, 1.89, 1.66 | 2.41, 2.16, 2.13 |
 | ckbuf duty at half clock swing, worst hop error | 50.07 %, 0.25 ps | 49.94 %, 0.91 ps | 50.15 %, 0.05 ps |
 | clock jitter, ckbuf over every stage | 0.39 ps rms | 0.57 ps rms | 0.26 ps rms |
-| input-referred noise of the summer and its load (model input) | 0.68 mV rms | 0.84 mV rms | 0.53 mV rms |
-| threshold-line disturbance at the sampling instants, lane | 2.21 mV | 1.92 mV | 2.49 mV |
-| sampling-phase error from the first compared bit, lane | 3.5 ps | 4.6 ps | 4.2 ps |
-| lane CPU time (blocks, training and long deck) | 24.9 min | 22.4 min | 29.0 min |
+| input-referred noise of the summer and its load (model input) | 0.54 mV rms | 0.67 mV rms | 0.42 mV rms |
+| threshold-line disturbance at the sampling instants, lane | 3.74 mV | 3.71 mV | 4.26 mV |
+| sampling-phase error from the first compared bit, lane | 12.7 ps | 16.6 ps | 13.5 ps |
+| lane CPU time (blocks, training and long deck) | 37.1 min | 35.9 min | 40.9 min |
+| blocks bench CPU time | 12.9 min | 15.2 min | 13.8 min |
 
-The eye plot `doc/plots/lane_eye_tt.png` comes from an earlier `signoff sim signoff/dq.toml lane
---corner tt` run (codes 41/7/7, worst unit 489 mV), made before the summer's cal tie was
-strengthened, and was not redrawn from the CI run. The training trace and the bathtub come from
-`tests/cases/slice_tt.json` through `make plots`.
+The eye plot `doc/plots/lane_eye_tt.png` comes from an earlier schematic `signoff sim
+signoff/dq.toml lane --corner tt` run (codes 41/7/7, worst unit 489 mV) and was not redrawn
+from this run. The training trace and the bathtub come from `tests/cases/slice_tt.json`
+(schematic, first-cut sizes) through `make plots`.
 
-The offset residual is worst at the weight levels, 4.5 to 8.0 mV over the 30 samples. What is
-left comes from the weight lines: the four units' mean draw holds V_LO a few millivolts above its
-tap, so bits after a 0 trip up to 7.3 mV above bits after a 1, which the trim with `cal_en`
-cannot see (`doc/design-notes/offset-cal-tie.md`). The threshold-line disturbance is over its
-2 mV budget at tt and ff. Every item not met or not built stands in `signoff/pending`, so
+The offset row is met on the schematic (4.5 to 8.0 mV over the 30 samples with the first-cut
+sizes) and missed on the drawn unit: 6.3 to 15.3 mV, 10 samples over 10 mV. With no mismatch
+at all the extracted unit already sits 9.6 mV off at the long-run low level, where the trim
+found with `cal_en` cannot reach (`doc/design-notes/offset-extracted.md`). The threshold-line
+disturbance is over its 2 mV budget at every corner. Every item not met or not built stands in `signoff/pending`, so
 `signoff run` ends SIGNOFF OPEN. A transient run proves only its own count of bits, and
 ngspice's devices are noiseless in transient, so no bit error rate is claimed from the
 transistors. The model's BER estimate states the noise and jitter that it assumes. The channel
@@ -112,25 +108,25 @@ kit's standard cells do. Every port is labelled on its metal in the top cell.
 
 `signoff run signoff/dfe_unit.toml` checks the unit alone: DRC in the kit's KLayout deck and in
 Magic, LVS by Magic and netgen, extraction (capacitance only), and the loop row on two extracted
-units with the 40 fF wire between them. The plot shows diffusion, poly, li, met1 (blue), met2
+units with the 40 fF wire between them. The plot (the GDS of commit 50fe1e1, `make plots`) shows diffusion, poly, li, met1 (blue), met2
 (magenta) and met3 (cyan).
 
 | figure of the drawn unit | value | run |
 |---|---|---|
-| area | @@area@@ um2 | `signoff run signoff/dfe_unit.toml`, CI |
-| wiring capacitance, all nets | @@wiring@@ fF | same run |
-| devices and ports matched by LVS | @@lvs@@ | same run |
-| DFE loop at tt, ss and ff (extracted) | @@loop@@ ps | same run |
+| area | 4825 um2 (49.8 x 96.9 um) | `signoff run signoff/dfe_unit.toml`, CI run of commit 50fe1e1 |
+| wiring capacitance, all nets | 511 fF | same run |
+| devices and ports matched by LVS | 92 devices (parallel fingers merged) and 21 ports | same run |
+| DFE loop at tt, ss and ff (extracted) | 428.9, 542.9 and 318.7 ps | same run |
 
 Extracted against schematic, for the figures that the wiring moves (schematic: the CI run of
-commit 648b7d9, with the first-cut loop sizes; extracted: this CI run, with the sizes of
+commit 648b7d9, with the first-cut loop sizes; extracted: the CI run of commit 50fe1e1, with the sizes of
 `doc/design-notes/dfe-loop-extracted.md`):
 
 | figure | schematic tt / ss / ff | extracted tt / ss / ff |
 |---|---|---|
-| DFE loop | 376 / 488 / 277 ps | @@loop_blocks@@ ps |
-| worst eye at the summer output | 474 / 352 / 544 mV | @@eye@@ mV |
-| receiver energy | 4.60 / 4.12 / 5.18 pJ/bit | @@energy@@ pJ/bit |
+| DFE loop | 376 / 488 / 277 ps | 428 / 543 / 318 ps |
+| worst eye at the summer output | 474 / 352 / 544 mV | 461 / 337 / 540 mV |
+| receiver energy | 4.60 / 4.12 / 5.18 pJ/bit | 5.30 / 4.76 / 5.93 pJ/bit |
 
 Set-up and use
 --------------
@@ -181,21 +177,26 @@ lane itself still sends PRBS7, as the specification's rows ask.
 CI
 --
 
-`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run`
-on every configuration in `signoff/`, and prints the wall time and each bench's and fault's CPU
-time (`benches/cpu_report.py`). Three faults are planted in copies by `signoff run`, each aimed
-at a short bench: crossed weight-mux selects must fail `w_step_min` in the blocks bench, a
-summer pair device left at an old size must fail `train_timeouts` through the model, and run
-classes taken from the received bits must fail `logic_failures`.
+`.ci/run` installs what it uses (Magic and netgen among the tools), runs `make test`, prints
+`signoff/pending`, draws the DFE unit (`make layout`), runs `signoff run` on every configuration
+in `signoff/` (`dfe_unit.toml` first, it is short) and prints the wall time and each bench's and
+fault's CPU time (`benches/cpu_report.py`). The loop bench prints no CPU time of its own, so the
+report lists its runs as "no figure". Four faults are planted in copies by `signoff run`, each
+aimed at a short check: crossed weight-mux selects must fail `w_step_min` in the blocks bench, a
+summer load resistor left at an old length must fail `train_timeouts` through the model, run
+classes taken from the received bits must fail `logic_failures`, and a via1 left out where the
+seln wires meet their track must fail the unit's LVS. The two circuit faults patch `spice/`,
+and their build step draws the unit again from the patched schematic before the benches run.
 
-The CI run of commit 648b7d9 took 41.7 minutes of wall time (29 for the main run, 12 for the
-faults) and 154 CPU-minutes. It ended SIGNOFF FAIL on its faults check. The logic fault was
-caught (8 failed cases). The two circuit faults were not counted, because the blocks bench
-stopped on them: the loop deck finds no settled step with the selects crossed, and the model
-refuses a weight table that falls. The bench now prints its block figures in both cases and
-leaves the loop and model rows without a figure, so those rows fail. The summer pair fault
-still stops the bench at ss, where the offset lies beyond the trim deck's +-250 mV sweep, so it
-stands in `signoff/pending`. At tt and ff it gave `train_timeouts` 1 and `train_w_error` 7 codes.
+The CI run of commit 50fe1e1 (clean clone, empty HOME) took 58.2 minutes of wall time: 2.5 for
+the unit's configuration (SIGNOFF PASS), 46 for the main run of `dq.toml` and 9 for its
+faults, 278 CPU-minutes in all. Two ngspice runs of another job shared the machine for the
+first half of the main run. It ended SIGNOFF FAIL: the selects and logic faults were caught, and
+the summer load fault stopped the blocks bench in its trim deck at every corner, so it gave no
+`train_timeouts` figure. That fault now stands in `signoff/pending`, so the next CI run is expected to end SIGNOFF OPEN;
+it has not been run with that row. The lane on the extracted unit costs
+36 to 41 CPU-minutes a corner and the offset bench 89 CPU-minutes, so the 60 minute limit has
+little room left.
 
 Layout of the project
 ---------------------

@@ -10,9 +10,9 @@ wires is recorded in dfe-unit-layout-loop.md. This note covers the circuit.
 
 - On a step to V_HI (1.02 V at ss) the weight nmos has 0.69 V of gate drive and is nearly off,
   so the 10 um weight pmos alone settles vth: 954 ohm against 50 fF, a 48 ps time constant.
-  Its gate arrives two gates after selp, and when it falls it kicks vth 70 mV below V_REF, so
-  vth sets off from further away. The step to V_LO is carried by the nmos and was 15 ps
-  faster.
+  Its gate arrives two gates after selp, and the gate swings first kick vth 70 mV up and then
+  back to V_REF, so vth sets off only 90 ps after the select. The step to V_LO is carried by
+  the nmos and was 15 ps faster.
 - The summer output pole (the load resistor against 10 fF, 26 fF with the first layout's wire)
   follows vth, so every picosecond of vth time constant shows up again at the summer.
 - Wire lands where the device nodes are small. With the wire of the 17:24 layout lumped on
@@ -48,14 +48,14 @@ edge of each direction; schematic, and the same with the 17:24 wire lumped on ea
 | 5 | weight-high nmos 48 um at 0.15 um, pmos 32 um, gates and sampler core scaled | 377 | 381 | 530 | offset sample 3 at 8.4 mV, dropped |
 | 6 | from 0: first cut's gate areas, weight-high nmos 24 um at 0.15 um, weight-low nmos 10 um at 0.15 um, gates, sampler core | 364 | 382 | 557 | C_vth 58 fF, offset sample 3 at 4.9 mV |
 | 7 | 6 with the weight-high nmos at 32 um (more gate area than its pmos) | 368 | 468 | | kicks V_HI up, vth overshoots its final value |
-| 8 | 6 with the weight-high nmos at 32 um and the pmos at 14 um, stronger weight gates (kept) | 364 | 364 | 512 | offset samples 3 and 18 at 4.7 and 5.3 mV (first cut 4.9 and 5.9) |
+| 8 | 6 with the weight-high nmos at 32 um and the pmos at 14 um, stronger weight gates (kept) | 364 | 364 | 512 | C_vth 71 fF, offset row met on the schematic (below) |
 
 A sampler core 1.5 times larger with the old 3 um input fingers failed the trip deck at ss
-(both outputs low near the trip point), so the
-input fingers went to 4.5 um. The reference gate's stacked nmos went from 1 to 2 um and the
-weight-high reset devices were doubled, which brought the reset residue at ss back to 1.5 mV
-with no wire and 12 mV on the extracted unit (first layout 43 mV), and cut the time that
-the reference and the weight-high switch both conduct in reset from 204 to 75 ps.
+(both outputs low near the trip point), so the input fingers went to 4.5 um. The reference
+gate's stacked nmos went from 1 to 2 um and the weight-high reset devices were doubled. That
+brought the reset residue at ss back to 1.5 mV with no wire and 12 mV on the extracted unit
+(first layout 43 mV), and cut the time that the reference and the weight-high switch both
+conduct in reset from 204 to 75 ps.
 
 Loop at code 32 with the kept sizes, on the layout that `layout/dfe_unit.py` drew from them
 (18:55), extracted and with every capacitor removed:
@@ -69,5 +69,26 @@ Loop at code 32 with the kept sizes, on the layout that `layout/dfe_unit.py` dre
 The blocks bench gives 520.4, 542.9 and 525.5 ps at codes 32, 0 and 63 at ss on the same
 extracted unit (`signoff sim signoff/dq.toml blocks --corner ss`), so the row holds with 17 ps
 to spare. Code 0 is the slowest because its trim current pulls one summer output 0.2 V lower,
-and sampler k then takes 14 ps longer. The other rows of that run keep their figures: trim
-range 73.9 mV, weights 125.0 mV at code 15 with steps of 8.34 mV, and 0.67 mV rms of noise.
+and sampler k then takes 14 ps longer. The other rows of that run are met: trim range 73.9 mV,
+weights 125.0 mV at code 15 with steps of 8.34 mV, and 0.67 mV rms of noise.
+
+On the schematic the kept sizes hold the offset row: 4.0 to 6.8 mV over the first 14 mismatch
+samples (`signoff sim signoff/dq.toml offset --corner tt --schematic`), where the first cut gave
+4.5 to 8.0 mV over 30.
+
+**What is left.** On the extracted unit the offset row is missed (offset-extracted.md), and it
+was missed before these sizes too. `signoff sim signoff/dq.toml offset --corner tt` on the kept
+sizes gives 6.3 to 15.3 mV over the 30 samples (median 8.5 mV, 10 above the 10 mV row). The
+same bench on the first-cut sizes, drawn and extracted by the same script, gives the same
+picture, so the layout rather than the sizing sets it:
+
+| sizes, layout | samples | residual, median / worst (mV) | above 10 mV | unit offset at the reset level, mean / sd (mV) |
+|---|---|---|---|---|
+| first cut, layout of 17:24 | 30 | 9.7 / 14.7 | 13 | 1.8 / 4.8 |
+| first cut, layout of 18:55 | 6 | 9.3 / 11.9 | 2 | 5.7 / 1.8 |
+| kept sizes, layout of 18:55 | 30 | 8.5 / 15.3 | 10 | 5.2 / 2.3 |
+
+Samples other than the signoff run come from `python3 benches/offset.py --seed N` with signoff's
+header and cells for that sample and the named extracted unit. The drawn unit trips about 5 mV
+high in data mode at every level, which the trim found with cal asserted does not see, so the
+cause lies in what the layout couples onto vth and the d gate differently in the two modes.

@@ -24,3 +24,8 @@ The summer's cal tie XMctn (nfet_01v8_lvt, L = 0.15, W = 6, nf = 2) sits in the 
 bin. It does not stop ngspice, but at Vgs = 0.9 V, Vds = 1.2 V it draws 409 uA at tt and
 395 uA at ff, while two single 3 um fingers draw 603 and 878 uA. The extracted unit, whose
 fingers are single devices, therefore has a stronger cal tie than the schematic.
+
+The pair was later enlarged with the rest of the sampler core, to two single 4.5 um fingers a
+side (`W=4.5 nf=1 m=2`), for the loop on the drawn unit (dfe-loop-extracted.md). W = 9 with
+nf = 2 was 12 % off two single fingers at ss and ff, so the pair stays in single fingers.
+
