@@ -22,7 +22,7 @@ DRIVER = ROOT / "benches" / "tx.spice"
 TARGETS = {"tx_pu_ohm": 60.0, "tx_pd_ohm": 40.0, "tx_rise_ps": 120.0, "tx_fall_ps": 80.0}
 WIDTHS = ("wpu", "wpd", "wpre_n", "wpre_p", "wbuf_p")
 
-# Output and pre-driver widths in um, from `python3 benches/txcal.py CORNER --calibrate`
+# Output, pre-driver and buffer widths in um, from `python3 benches/txcal.py CORNER --calibrate`
 # (schematic). The pull-down's poly leg widens with wpd.
 CALIBRATION = {
     "tt": {"wpu": 133.39, "wpd": 140.5, "wpre_n": 2.24, "wpre_p": 17.05, "wbuf_p": 16.8},
@@ -50,12 +50,16 @@ def placement(widths, din, dq, vddq, vss, name):
     return f"{name} {din} {dq} {vddq} {vss} pod_tx {sizes}"
 
 
-def tx_instance(corner, din, dq, vddq, vss, name="xtx"):
-    """SPICE line(s) that place the bench driver, calibrated for this corner."""
+def calibration(corner):
     if corner not in CALIBRATION:
         known = ", ".join(CALIBRATION)
         raise BenchError(f"the bench driver has no calibration for corner {corner} ({known})")
-    return placement(CALIBRATION[corner], din, dq, vddq, vss, name)
+    return CALIBRATION[corner]
+
+
+def tx_instance(corner, din, dq, vddq, vss, name="xtx"):
+    """SPICE line(s) that place the bench driver, calibrated for this corner."""
+    return placement(calibration(corner), din, dq, vddq, vss, name)
 
 
 # Measurement
@@ -98,7 +102,8 @@ def drive_resistance(drop, current, what):
         raise BenchError(f"{what}: a non-finite voltage or current")
     if np.any(drop <= 0) or np.any(current <= 0):
         raise BenchError(f"{what}: the driver does not drive the held dq (current "
-                         f"{float(np.median(current)) * 1e3:.3f} mA across {float(np.median(drop)):.3f} V)")
+                         f"{float(np.median(current)) * 1e3:.3f} mA across "
+                         f"{float(np.median(drop)):.3f} V)")
     resistance = drop / current
     if np.ptp(resistance) > 1e-3 * np.median(resistance):
         raise BenchError(f"{what}: the resistance moves during the run")
@@ -197,8 +202,7 @@ def read_run(raw):
 def tx_figures(setup):
     """Pull-up and pull-down resistance at 0.7 VDDQ and 20 to 80 % edges into 60 ohm:
     tx_pu_ohm, tx_pd_ohm, tx_rise_ps, tx_fall_ps, with VOL, VOH and the delays beside."""
-    tx_instance(setup.corner, "din", "dq", "vddq", "vss")
-    return run_driver(Path(setup.folder) / "tx", setup.header, CALIBRATION[setup.corner])
+    return run_driver(Path(setup.folder) / "tx", setup.header, calibration(setup.corner))
 
 
 # Calibration search
@@ -248,13 +252,16 @@ def calibrate(corner, folder, header, start, tolerance=0.5, skew_ps=2.0, rounds=
         outputs = (widths["wpu"], widths["wpd"])
         for key, figure in figure_of.items():
             history = histories[key]
-            if history and any(abs(now / then - 1) > 0.01 for now, then in zip(outputs, history[-1][0])):
+            if history and any(abs(now / then - 1) > 0.01
+                               for now, then in zip(outputs, history[-1][0])):
                 history.clear()
             history.append((outputs, (widths[key], figures[figure])))
             exponent = power_from([point for _, point in history], power[key])
-            widths[key] = round(widths[key] * (figures[figure] / TARGETS[figure]) ** (1 / exponent), 2)
+            ratio = figures[figure] / TARGETS[figure]
+            widths[key] = round(widths[key] * ratio ** (1 / exponent), 2)
         histories["wbuf_p"].append((widths["wbuf_p"], skew))
-        widths["wbuf_p"] = round(next_skew_width(widths["wbuf_p"], skew, histories["wbuf_p"], 100.0), 2)
+        width = next_skew_width(widths["wbuf_p"], skew, histories["wbuf_p"], 100.0)
+        widths["wbuf_p"] = round(width, 2)
     raise BenchError(f"no calibration within {tolerance} % and {skew_ps} ps at {corner} "
                      f"after {rounds} rounds")
 
@@ -280,8 +287,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=[*corners(), *CROSSED])
     parser.add_argument("--dir", help="run folder (default build/tx/CORNER)")
-    parser.add_argument("--calibrate", action="store_true",
-                        help="search the widths from the corner's table entry (or its process corner's)")
+    parser.add_argument("--calibrate", action="store_true", help="search the widths from the "
+                        "corner's table entry (or its process corner's)")
     args = parser.parse_args()
     try:
         setup = Corner(args.corner, args.dir or ROOT / "build" / "tx" / args.corner)
