@@ -132,7 +132,13 @@ def deser(folder, header, corner):
 
 
 def tx(folder, header, corner):
-    return run_deck(BENCHES / "tb_tx.sp", folder, header, [str(BENCHES / "tx.spice")])
+    # the driver is calibrated for the crossing, as a DRAM's ZQ calibration would do there
+    import txcal
+
+    name = next(key for key, value in CROSSED.items() if value is corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(header)
+    return txcal.run_driver(folder, folder / "corner.spice", txcal.calibration(name))
 
 
 # block: (bench, runner, checks). A check is (figure, low, high, budget); None leaves a side open.
@@ -185,11 +191,11 @@ BLOCKS = {
         ("nibble_hold_slack_ps", 0.0, None, "nibble capture hold"),
         ("deser_latency_ps", None, 1875.0, "deserialiser 3 UI (latency budget)"),
     ]),
-    "bench TX": ("tb_tx.sp", tx, [
-        ("r_pu_ohm", None, None, "bench part, 60 ohm at 0.7 VDDQ"),
-        ("r_pd_ohm", None, None, "bench part, 40 ohm at 0.7 VDDQ"),
-        ("t_rise_ps", None, None, "bench part, 120 ps"),
-        ("t_fall_ps", None, None, "bench part, 80 ps"),
+    "bench TX": ("txcal.py (tb_tx.sp)", tx, [
+        ("tx_pu_ohm", 57.0, 63.0, "bench part, 60 ohm +- 5 % at 0.7 VDDQ"),
+        ("tx_pd_ohm", 38.0, 42.0, "bench part, 40 ohm +- 5 % at 0.7 VDDQ"),
+        ("tx_rise_ps", 108.0, 132.0, "bench part, 120 ps +- 10 %"),
+        ("tx_fall_ps", 72.0, 88.0, "bench part, 80 ps +- 10 %"),
     ]),
 }
 
