@@ -30,6 +30,7 @@ def weight_step_mv(slice):
 
 
 def voltage(slice):
+    """Voltage budget per side beside the worst DFE eye at the sampler, input-referred."""
     step = weight_step_mv(slice)
     terms = {
         "offset_mv": OFFSET_MV,
@@ -46,7 +47,7 @@ def voltage(slice):
     worst = levels(edges, slice.ui, phase)
     eye = min(worst["l1"] - worst["h1"], worst["l0"] - worst["h0"]) * 1e3
     return dict(terms, total_mv=total, total_row_training_mv=row_total,
-                model_worst_eye_mv=eye, eye_over_twice_total=eye / (2 * total),
+                sampler_worst_eye_mv=eye, eye_over_twice_total=eye / (2 * total),
                 eye_over_twice_row_total=eye / (2 * row_total))
 
 

@@ -107,6 +107,8 @@ def _lowest(base, costs, fixed):
     stream whose newest bit so far is b.
     """
     best = base.copy()
+    if 0 in fixed:
+        best[1 - fixed[0]] = np.inf
     for k in range(1, costs.shape[0]):
         best = np.min(best[:, None] + costs[k], axis=0)
         if k in fixed:
@@ -132,6 +134,25 @@ def worst_eyes(edges, ui, phase):
         result[name] = {"low_one": low_one, "high_zero": high_zero,
                         "eye": low_one - high_zero, "centre": 0.5 * (low_one + high_zero)}
     return result
+
+
+def run_levels(edges, ui, phase, run):
+    """Highest 0 after run or more 0s and lowest 1 after run or more 1s over every bit
+    stream, exact over the recorded tail: (high zero, low one).
+
+    Bits older than the window do not move the level, so a run longer than the window holds
+    every older bit of it.
+    """
+    if run < 0:
+        raise ModelError(f"a run of {run} bits")
+    offsets, delays = _window(edges, ui, phase)
+    costs = _edge_costs(edges, delays)
+    base = np.array([edges.vol, edges.voh])
+    sampled = int(np.nonzero(offsets == 0)[0][0])
+    held = range(max(sampled - run, 0), sampled + 1)
+    high_zero = -_lowest(-base, -costs, {k: 0 for k in held})
+    low_one = _lowest(base, costs, {k: 1 for k in held})
+    return high_zero, low_one
 
 
 def pattern_levels(edges, bits, ui, phase):

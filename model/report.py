@@ -8,34 +8,46 @@ import numpy as np
 from . import ModelError
 from .ber import estimate
 from .eye import pattern_eye
-from .margin import gain_pct, margins, timing_margins
+from .margin import free_timing_margins, gain_pct, margins, timing_margins
 from .prbs import period
+from .sampler import decision_view, levels
 from .slice import load
-from .train_target import optimum
+from .train_target import TRAINING_PRBS, optimum
 
-PATTERN_PERIODS = 4
+# the lane sends PRBS7, four periods so that every unit sees every history
+LANE_PRBS = 7
+LANE_PERIODS = 4
 
 
-def figures(slice, bits):
-    best = optimum(slice, bits)
-    eyes = best["eyes"]
-    voltage = margins(slice, bits)
-    rate = estimate(slice, bits)
-    timing = timing_margins(slice, bits)
-    lane = pattern_eye(slice, best, list(bits) * (PATTERN_PERIODS if len(bits) % 4 else 1))
+def figures(slice):
+    """Every figure on the training pattern, but the pattern eye on the lane's own."""
+    best = optimum(slice)
+    pad = best["eyes"]
+    edges, instant = decision_view(slice)
+    sampler = levels(edges, slice.ui, instant)
+    voltage = margins(slice)
+    rate = estimate(slice)
+    timing = timing_margins(slice)
+    free = free_timing_margins(slice)
+    lane = pattern_eye(slice, best, period(LANE_PRBS) * LANE_PERIODS)
     p_pu = slice.edges.pulse("up", slice.ui, slice.phase, 3)
     p_pd = slice.edges.pulse("down", slice.ui, slice.phase, 3)
     return {
         "phase_ps": slice.phase * 1e12,
-        "eye_after1_mv": eyes["after1"]["eye"] * 1e3,
-        "eye_after0_mv": eyes["after0"]["eye"] * 1e3,
-        "centre_after1_v": eyes["after1"]["centre"],
-        "centre_after0_v": eyes["after0"]["centre"],
+        "pad_eye_after1_mv": pad["after1"]["eye"] * 1e3,
+        "pad_eye_after0_mv": pad["after0"]["eye"] * 1e3,
+        "pad_centre_after1_v": pad["after1"]["centre"],
+        "pad_centre_after0_v": pad["after0"]["centre"],
+        "sampler_eye_after1_mv": (sampler["l1"] - sampler["h1"]) * 1e3,
+        "sampler_eye_after0_mv": (sampler["l0"] - sampler["h0"]) * 1e3,
         "p_pu0_mv": p_pu[0] * 1e3, "p_pu1_mv": p_pu[1] * 1e3, "p_pu2_mv": p_pu[2] * 1e3,
         "p_pd0_mv": p_pd[0] * 1e3, "p_pd1_mv": p_pd[1] * 1e3, "p_pd2_mv": p_pd[2] * 1e3,
         "v_mid_v": best["v_mid"],
         "low_anchor_v": best["low_anchor"],
         "high_anchor_v": best["high_anchor"],
+        "anchor_low_tap": best["low_tap"],
+        "anchor_high_tap": best["high_tap"],
+        "anchor_clipped": int(best["anchor_clipped"]),
         "optimum_vref": best["vref"],
         "optimum_w_pu": best["w_pu"],
         "optimum_w_pd": best["w_pd"],
@@ -49,7 +61,7 @@ def figures(slice, bits):
         "p_pd1_half_mv": best["p_pd1_half_mv"],
         "p_pu1_half_code": best["w_pu_half_code"],
         "p_pd1_half_code": best["w_pd_half_code"],
-        "pattern_eye_mv": lane["eye_mv"],
+        "summer_out_eye_prbs7_mv": lane["eye_mv"],
         "margin_asym_mv": voltage["asymmetric"] * 1e3,
         "margin_single_mv": voltage["single"] * 1e3,
         "margin_single_weight_mv": voltage["single_w"] * 1e3,
@@ -66,18 +78,25 @@ def figures(slice, bits):
         "timing_margin_single_code": timing["single_code"],
         "asym_margin_gain_pct": gain_pct(timing),
         "asym_margin_gain_optimum_pct": gain_pct(dict(timing, asymmetric_s=timing["optimum_s"])),
+        "free_timing_margin_asym_ps": free["asymmetric_s"] * 1e12,
+        "free_timing_margin_asym_vref": free["asymmetric_codes"][0],
+        "free_timing_margin_single_ps": free["single_s"] * 1e12,
+        "free_timing_margin_single_vref": free["single_codes"][0],
+        "free_timing_margin_single_code": free["single_codes"][1],
+        "asym_margin_gain_free_pct": gain_pct(free),
     }
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.report")
     parser.add_argument("slice", help="slice.json of one corner")
-    parser.add_argument("--prbs", type=int, choices=(7, 15), default=7,
-                        help="pattern for V_mid and the pattern eye")
     args = parser.parse_args(argv)
     slice = load(args.slice)
-    print(f"# model figures at {slice.corner} ({slice.source}), PRBS{args.prbs}")
-    for name, value in figures(slice, period(args.prbs)).items():
+    print(f"# model figures at {slice.corner} ({slice.source}): V_mid and VREF by the anchor "
+          f"step on PRBS{TRAINING_PRBS}, pattern eye on PRBS{LANE_PRBS}; pad_* at D_RX, "
+          f"sampler_* and the margins at the sampler (input-referred), summer_out_* "
+          f"differential")
+    for name, value in figures(slice).items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")
         else:

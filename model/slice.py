@@ -126,13 +126,6 @@ class Slice:
             raise ModelError(f"tap {address} is off the string (0 to {self.taps - 1})")
         return self.vddq * (self.tap_base + self.tap_step * address)
 
-    def vref_code(self, voltage):
-        """Nearest VREF code to a voltage, which must lie on the VREF range."""
-        code = int(round((voltage / self.vddq - self.tap_base) / self.tap_step)) - self.tap_offset
-        if not 0 <= code <= 63:
-            raise ModelError(f"{voltage:.3f} V is outside the VREF range")
-        return code
-
     def summer_at(self, table, level):
         """A summer figure at a data level, linear between the three measured levels."""
         points = [self.summer_levels[name] for name in LEVELS]

@@ -65,7 +65,7 @@ def test_prbs15_anchor_lands_near_half_cursor_on_the_first_lane():
     # PRBS15 has long runs after many different histories, so both long-run levels see
     # their worst tail and V_mid moves only 11 mV
     case = lane_slice()
-    best = train_target.optimum(case, prbs.period(15))
+    best = train_target.optimum(case)
     assert best["v_mid"] - 0.5 * (LANE["vol"] + LANE["voh"]) == pytest.approx(0.0107, abs=1e-3)
     assert abs(best["w_pu"] - best["w_pu_half_code"]) <= 1
     assert abs(best["w_pd"] - best["w_pd_half_code"]) <= 1

@@ -62,7 +62,7 @@ def test_distance_picks_the_nearest_level():
 
 
 def test_example_single_weight_loses_margin():
-    figures = margin.margins(EXAMPLE, PRBS7)
+    figures = margin.margins(EXAMPLE)
     assert figures["single"] < figures["asymmetric"] - 0.01
     assert figures["codes"] <= figures["asymmetric"] + 1e-12
 
@@ -107,7 +107,7 @@ def test_closed_and_uncovered_bathtubs():
 
 
 def test_estimate_states_its_sigmas():
-    rate = ber.estimate(EXAMPLE, PRBS7)
+    rate = ber.estimate(EXAMPLE)
     assert rate["sigma_noise_v"] == pytest.approx(1e-3)
     assert rate["sigma_jitter_s"] == pytest.approx(2.8e-12)
     assert rate["ber_log10"] < -12 and 0 < rate["timing_margin_s"] < EXAMPLE.ui
@@ -145,7 +145,7 @@ def test_pattern_eye_without_isi_by_hand():
 
 
 def test_pattern_eye_holds_the_worst_case_bound():
-    best = train_target.optimum(EXAMPLE, PRBS7)
+    best = train_target.optimum(EXAMPLE)
     result = eye.pattern_eye(EXAMPLE, best, PRBS7 * 4)
     edges, phase = sampler.decision_view(EXAMPLE)
     worst = sampler.levels(edges, EXAMPLE.ui, phase)
@@ -183,7 +183,7 @@ def test_pattern_eye_of_one_tap_by_hand():
 
 def test_pattern_eye_depends_on_the_weight_sum():
     # the inner eye sees only W_PU + W_PD, which is why the margins, not this eye, pick the split
-    best = train_target.optimum(EXAMPLE, PRBS7)
+    best = train_target.optimum(EXAMPLE)
     swapped = dict(best, w_pu=best["w_pd"], w_pd=best["w_pu"])
     wider = dict(best, w_pu=best["w_pu"] + 4)
     right = eye.pattern_eye(EXAMPLE, best, PRBS7 * 4)["eye_mv"]
@@ -193,7 +193,7 @@ def test_pattern_eye_depends_on_the_weight_sum():
 
 def test_pattern_eye_worst_unit_both_orders():
     # PRBS7 twice over 254 bits gives each unit its own half of the histories
-    best = train_target.optimum(EXAMPLE, PRBS7)
+    best = train_target.optimum(EXAMPLE)
     bits = PRBS7 * 2 + [0, 1]
     first = eye.pattern_eye(EXAMPLE, best, bits)
     second = eye.pattern_eye(EXAMPLE, best, bits[-1:] + bits[:-1])
@@ -246,9 +246,23 @@ def test_report_prints_numbers():
         figures[name] = float(value)
     for name in ("margin_asym_mv", "margin_single_mv", "optimum_w_pu", "p_pu1_half_mv",
                  "low_anchor_v", "high_anchor_v", "sigma_noise_mv", "sigma_jitter_ps",
-                 "ber_log10", "asym_margin_gain_pct", "pattern_eye_mv"):
+                 "ber_log10", "asym_margin_gain_pct", "asym_margin_gain_free_pct",
+                 "summer_out_eye_prbs7_mv", "pad_eye_after1_mv", "sampler_eye_after1_mv"):
         assert name in figures
-    assert figures["optimum_w_pd"] == 8 and figures["p_pd1_half_mv"] == pytest.approx(70, abs=0.1)
+    best = train_target.optimum(EXAMPLE)
+    assert figures["p_pd1_half_mv"] == pytest.approx(70, abs=0.1)
+    assert [figures[f"optimum_{key}"] for key in ("vref", "w_pu", "w_pd")] == [
+        best["vref"], best["w_pu"], best["w_pd"]]
+
+    # each eye at its own node: the summer's pole closes the sampler's below the pad's
+    edges, instant = sampler.decision_view(EXAMPLE)
+    worst = sampler.levels(edges, EXAMPLE.ui, instant)
+    assert figures["sampler_eye_after1_mv"] == pytest.approx(
+        (worst["l1"] - worst["h1"]) * 1e3, abs=1e-3)
+    assert figures["pad_eye_after1_mv"] == pytest.approx(best["eyes"]["after1"]["eye"] * 1e3,
+                                                         abs=1e-3)
+    for side in ("after1", "after0"):
+        assert figures[f"sampler_eye_{side}_mv"] < figures[f"pad_eye_{side}_mv"] - 5
 
 
 @pytest.mark.parametrize("module", ["model.report", "model.budget"])

@@ -130,6 +130,29 @@ def test_dynamic_programme_equals_brute_force_with_precursors():
             assert eyes[name]["high_zero"] == pytest.approx(max(zeros), abs=1e-12)
 
 
+def test_run_levels_equal_brute_force():
+    rng = np.random.default_rng(7)
+    ui = 1.0
+    rise = np.cumsum(rng.uniform(0.0, 0.2, 8))
+    fall = np.cumsum(rng.uniform(0.0, 0.2, 8))
+    fall = fall * rise[-1] / fall[-1]
+    edges = pda.EdgeResponses(ui, rise, fall, 0.4, 0.4 + rise[-1])
+    for run, phase in ((2, 1.3), (3, 2.0)):
+        later = int(np.floor(phase / ui))
+        older = int(np.ceil((edges.span - phase) / ui)) + 3
+        zeros, ones = [], []
+        for pattern in itertools.product((0, 1), repeat=older - run + later):
+            for bit in (0, 1):
+                bits = list(pattern[:older - run]) + [bit] * (run + 1) + list(
+                    pattern[older - run:])
+                value = edges.level(bits, phase, ui, index=older)
+                (ones if bit else zeros).append(value)
+        high_zero, low_one = pda.run_levels(edges, ui, phase, run)
+        assert high_zero == pytest.approx(max(zeros), abs=1e-12)
+        assert low_one == pytest.approx(min(ones), abs=1e-12)
+        assert max(zeros) > 0.4 + 1e-3 and min(ones) < 0.4 + rise[-1] - 1e-3
+
+
 # periodic patterns
 
 def test_pattern_levels_match_a_repeated_stream():

@@ -16,7 +16,7 @@ from model.receiver import Line, Receiver  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 PRBS7 = prbs.period(7)
 EXAMPLE = slice_model.load(CASES / "slice_example.json")
-OPTIMUM = train_target.optimum(EXAMPLE, PRBS7)
+OPTIMUM = train_target.optimum(EXAMPLE)
 A_REF = 15 + OPTIMUM["vref"]
 
 

@@ -26,7 +26,6 @@ def test_example_loads():
     assert case.corner == "tt" and case.source == "model-test"
     assert case.tap(15 + 38) == pytest.approx(0.697 * 1.35, abs=1e-9)
     assert case.weight_step == pytest.approx(8.775e-3)
-    assert case.vref_code(0.697 * 1.35 + 0.004) == 38
     assert case.summer_at(case.summer_offset_mv, 0.7925) == pytest.approx(0.5)
 
 
@@ -86,4 +85,4 @@ def test_off_string_tap_fails():
     with pytest.raises(ModelError):
         case.tap(94)
     with pytest.raises(ModelError):
-        case.vref_code(0.3)
+        case.tap(-1)

@@ -112,7 +112,7 @@ def test_prbs7_sub_eyes_lie_inside_the_worst_case():
 
 def test_optimum_beside_half_cursor():
     case = slice_model.load(CASES / "slice_example.json")
-    best = train_target.optimum(case, PRBS7)
+    best = train_target.optimum(case)
     print(f"\nW_PU optimum {best['w_pu_mv']:.1f} mV code {best['w_pu']}, "
           f"p_PU[1]/2 {best['p_pu1_half_mv']:.1f} mV code {best['w_pu_half_code']}")
     print(f"W_PD optimum {best['w_pd_mv']:.1f} mV code {best['w_pd']}, "
@@ -121,30 +121,35 @@ def test_optimum_beside_half_cursor():
     assert best["p_pd1_half_mv"] == pytest.approx(70.0, abs=0.5)
     assert abs(best["w_pu"] - best["w_pu_half_code"]) <= 1
     assert abs(best["w_pd"] - best["w_pd_half_code"]) <= 1
-    assert best["w_pd"] - best["w_pu"] >= 4
+    assert (best["w_pu_half_code"], best["w_pd_half_code"]) == (4, 8)
+    assert (best["w_pu"], best["w_pd"]) == (4, 7)
 
 
 def test_linear_slow_tail_centres_on_half_cursor():
     # equal edges make the channel linear, where each sub-eye centre lies p[1]/2 from the
-    # midpoint of VOL and VOH, and the anchor rule only moves V_mid (upwards, because PRBS7's
-    # run of six 0s follows its run of seven 1s)
+    # midpoint of VOL and VOH, and the anchor rule only moves V_mid (upwards on PRBS7, whose
+    # run of six 0s follows its run of seven 1s, and by 1.9 mV on PRBS15)
     data = json.loads((CASES / "slice_example.json").read_text())
     data["edges"]["fall"] = data["edges"]["rise"]
     case = slice_model.load(data)
-    best = train_target.optimum(case, PRBS7)
     middle = 0.5 * (case.edges.vol + case.edges.voh)
-    shift_mv = (best["v_mid"] - middle) * 1e3
-    assert best["p_pu1_half_mv"] == pytest.approx(best["p_pd1_half_mv"])
-    assert best["w_pu_mv"] == pytest.approx(best["p_pu1_half_mv"] - shift_mv, abs=1e-6)
-    assert best["w_pd_mv"] == pytest.approx(best["p_pd1_half_mv"] + shift_mv, abs=1e-6)
-    assert shift_mv > 5.0
+    for bits, shift in ((PRBS7, None), (train_target.training_pattern(), 1.93)):
+        best = train_target.optimum(case, bits)
+        shift_mv = (best["v_mid"] - middle) * 1e3
+        assert best["p_pu1_half_mv"] == pytest.approx(best["p_pd1_half_mv"])
+        assert best["w_pu_mv"] == pytest.approx(best["p_pu1_half_mv"] - shift_mv, abs=1e-6)
+        assert best["w_pd_mv"] == pytest.approx(best["p_pd1_half_mv"] + shift_mv, abs=1e-6)
+        if shift is None:
+            assert shift_mv > 5.0
+        else:
+            assert shift_mv == pytest.approx(shift, abs=0.01)
 
 
 def test_optimum_codes_follow_the_weight_table():
     data = json.loads((CASES / "slice_example.json").read_text())
-    plain = train_target.optimum(slice_model.load(data), PRBS7)
+    plain = train_target.optimum(slice_model.load(data))
     data["weights"]["pd_mv"] = [2 * w for w in data["weights"]["pd_mv"]]
-    doubled = train_target.optimum(slice_model.load(data), PRBS7)
+    doubled = train_target.optimum(slice_model.load(data))
     assert doubled["w_pd_mv"] == pytest.approx(plain["w_pd_mv"])
     assert doubled["w_pd"] == round(plain["w_pd_mv"] / 17.6)
     assert doubled["w_pu"] == plain["w_pu"]
@@ -153,10 +158,13 @@ def test_optimum_codes_follow_the_weight_table():
 # asymmetric post-cursors in both orders
 
 def test_swapped_slice_swaps_the_codes():
-    example = train_target.optimum(slice_model.load(CASES / "slice_example.json"), PRBS7)
-    swapped = train_target.optimum(slice_model.load(CASES / "slice_swapped.json"), PRBS7)
-    assert (example["w_pu"], example["w_pd"]) == (4, 8)
-    assert (swapped["w_pu"], swapped["w_pd"]) == (8, 4)
+    example = train_target.optimum(slice_model.load(CASES / "slice_example.json"))
+    swapped = train_target.optimum(slice_model.load(CASES / "slice_swapped.json"))
+    assert (example["w_pu"], example["w_pd"]) == (4, 7)
+    assert (swapped["w_pu"], swapped["w_pd"]) == (9, 3)
+    for best in (example, swapped):
+        assert abs(best["w_pu"] - best["w_pu_half_code"]) <= 1
+        assert abs(best["w_pd"] - best["w_pd_half_code"]) <= 1
     assert swapped["p_pu1_half_mv"] == pytest.approx(example["p_pd1_half_mv"], abs=0.5)
     assert swapped["p_pd1_half_mv"] == pytest.approx(example["p_pu1_half_mv"], abs=0.5)
 
@@ -166,7 +174,8 @@ def test_exchanged_edges_swap_codes_exactly():
     # pattern followed by its complement reflects V_mid too
     data = json.loads((CASES / "slice_example.json").read_text())
     data["edges"]["rise"], data["edges"]["fall"] = data["edges"]["fall"], data["edges"]["rise"]
-    bits = PRBS7 + [1 - b for b in PRBS7]
+    training = train_target.training_pattern()
+    bits = training + [1 - b for b in training]
     example = train_target.optimum(slice_model.load(CASES / "slice_example.json"), bits)
     exchanged = train_target.optimum(slice_model.load(data), bits)
     assert exchanged["w_pu_mv"] == pytest.approx(example["w_pd_mv"], abs=1e-6)
