@@ -69,3 +69,31 @@ def test_template_names_only_known_groups():
     groups = {key.rpartition(".")[0].split(".")[0] for key, _ in datasheet.FIELD.findall(template)}
     assert groups <= {"", "lane", "blocks", "model", "lane2g", "flow", "logic", "offset", "unit", "table"}
     assert "{{run}}" in template
+
+
+def test_model_rows_are_printed_by_the_report():
+    template = (ROOT / "doc" / "datasheet.in.md").read_text()
+    wanted = {key.split(".", 2)[2] for key, _ in datasheet.FIELD.findall(template)
+              if key.startswith("model.")}
+    printed = datasheet.model_figures(ROOT / "tests" / "cases" / "slice_example.json")
+    assert wanted and wanted <= set(printed)
+    for name in ("eye_after1_mv", "eye_after0_mv"):
+        assert name not in printed
+
+
+def test_model_rows_name_their_node_and_pattern():
+    template = (ROOT / "doc" / "datasheet.in.md").read_text()
+    rows = [line for line in template.splitlines() if "{{model." in line]
+    for line in rows:
+        if "_eye_" in line:
+            node = "at the sampler" if "sampler_eye" in line else "at D_RX"
+            assert node in line.split("|")[1], line
+    assert "PRBS7 here" not in template
+    assert "PRBS15" in template.split("### Margins (model)")[1].split("###")[0]
+
+
+def test_model_figures_fail_on_a_garbled_slice(tmp_path):
+    broken = tmp_path / "slice.json"
+    broken.write_text('{"corner": "tt"')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_figures(broken)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bathtub at the sampler for the optimum codes and the best single weight."""
+"""Model bathtub at the sampler for the optimum codes, the widest pair and the best single
+weight, all at the VREF that the sequencer trains to."""
 
 import argparse
 import sys
@@ -14,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from model import ModelError, ber, eye, train_target  # noqa: E402
 from model.margin import timing_margins  # noqa: E402
 from model.sampler import decision_view  # noqa: E402
-from model.prbs import period  # noqa: E402
 from model.slice import load  # noqa: E402
 
 
@@ -22,14 +22,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("slice", help="slice.json of one corner")
     parser.add_argument("output", nargs="?", help="PNG (default doc/plots/bathtub_CORNER.png)")
-    parser.add_argument("--prbs", type=int, choices=(7, 15), default=7)
     args = parser.parse_args()
     slice = load(args.slice)
     output = (Path(args.output) if args.output
               else ROOT / "doc" / "plots" / f"bathtub_{slice.corner}.png")
-    bits = period(args.prbs)
-    codes = train_target.optimum(slice, bits)
-    margins = timing_margins(slice, bits)
+    codes = train_target.optimum(slice)
+    margins = timing_margins(slice)
     w_pu, w_pd = margins["asymmetric_codes"]
     pair = dict(codes, w_pu=w_pu, w_pd=w_pd)
     single = dict(codes, w_pu=margins["single_code"], w_pd=margins["single_code"])
@@ -48,8 +46,9 @@ def main():
     axis.set_xlim(-slice.ui * 0.8e12, slice.ui * 0.8e12)
     axis.set_xlabel("sampling phase from the model's centre (ps)")
     axis.set_ylabel("log10 BER estimate")
-    axis.set_title(f"Bathtub, model, {slice.corner} ({slice.source}), PRBS{args.prbs}\n"
-                   f"VREF {codes['vref']}, noise {slice.noise * 1e3:.1f} mV rms, "
+    axis.set_title(f"Bathtub at the sampler, model, {slice.corner} ({slice.source})\n"
+                   f"VREF {codes['vref']}, trained anchor on PRBS{train_target.TRAINING_PRBS}, "
+                   f"noise {slice.noise * 1e3:.1f} mV rms, "
                    f"jitter {slice.jitter * 1e12:.1f} ps rms", fontsize=8)
     axis.legend(fontsize=7, loc="upper center")
     axis.grid(alpha=0.3)

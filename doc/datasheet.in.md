@@ -88,7 +88,7 @@ Results
 | weight step, smallest and largest | extracted | 6 to 10 mV | {{blocks.tt.w_step_min_mv:.2f}} to {{blocks.tt.w_step_max_mv:.2f}} mV | {{blocks.ss.w_step_min_mv:.2f}} to {{blocks.ss.w_step_max_mv:.2f}} mV | {{blocks.ff.w_step_min_mv:.2f}} to {{blocks.ff.w_step_max_mv:.2f}} mV |
 | trained weights against the optimum | model | at most 2 codes | {{blocks.tt.train_w_error_codes:.0f}} | {{blocks.ss.train_w_error_codes:.0f}} | {{blocks.ff.train_w_error_codes:.0f}} |
 | training time-outs | model | 0 | {{blocks.tt.train_timeouts:.0f}} | {{blocks.ss.train_timeouts:.0f}} | {{blocks.ff.train_timeouts:.0f}} |
-| asymmetric over single-weight timing margin (stretch) | model | at least 25 % | {{blocks.tt.asym_margin_gain_pct:.1f}} % | {{blocks.ss.asym_margin_gain_pct:.1f}} % | {{blocks.ff.asym_margin_gain_pct:.1f}} % |
+| timing margin at 1e-12, best weight pair over best single weight, both at the trained VREF (stretch) | model | at least 25 % | {{blocks.tt.asym_margin_gain_pct:.1f}} % | {{blocks.ss.asym_margin_gain_pct:.1f}} % | {{blocks.ff.asym_margin_gain_pct:.1f}} % |
 
 The weight rows are read on the ladder and weight mux at the summer's input, which the lane
 runs with the drawn unit. The offset after trim is judged at tt over 30 mismatch samples
@@ -111,28 +111,36 @@ the checker) behind that edge.
 
 ### Margins (model)
 
-The model judges the slice at the sampler with the optimum codes, and states the noise and
-jitter it assumes: the input-referred noise of the summer with the sampler as its load and, in
-quadrature, the sampler's own noise over its integration time, and the clock path's jitter, all
-measured by the same run.
+The model judges the slice at the sampler, where the summer's pole and its delay have already
+acted on the data, and states the noise and jitter it assumes: the input-referred noise of the
+summer with the sampler as its load and, in quadrature, the sampler's own noise over its
+integration time, and the clock path's jitter, all measured by the same run. VREF sits where
+the sequencer trains it, at the midpoint of the two long-run levels of PRBS15 that the
+training's anchor step finds, rounded as the sequencer rounds it. The optimum weights centre the worst-case sub-eyes at
+D_RX (the pad), as the training row takes them. Every eye below names its node.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| optimum VREF, W_PU, W_PD (codes) | {{model.tt.optimum_vref:.0f}}, {{model.tt.optimum_w_pu:.0f}}, {{model.tt.optimum_w_pd:.0f}} | {{model.ss.optimum_vref:.0f}}, {{model.ss.optimum_w_pu:.0f}}, {{model.ss.optimum_w_pd:.0f}} | {{model.ff.optimum_vref:.0f}}, {{model.ff.optimum_w_pu:.0f}}, {{model.ff.optimum_w_pd:.0f}} |
+| VREF at the trained anchor, optimum W_PU, W_PD (codes) | {{model.tt.optimum_vref:.0f}}, {{model.tt.optimum_w_pu:.0f}}, {{model.tt.optimum_w_pd:.0f}} | {{model.ss.optimum_vref:.0f}}, {{model.ss.optimum_w_pu:.0f}}, {{model.ss.optimum_w_pd:.0f}} | {{model.ff.optimum_vref:.0f}}, {{model.ff.optimum_w_pu:.0f}}, {{model.ff.optimum_w_pd:.0f}} |
 | trained VREF, W_PU, W_PD (codes, PRBS15) | {{blocks.tt.vref_trained:.0f}}, {{blocks.tt.w_pu_trained:.0f}}, {{blocks.tt.w_pd_trained:.0f}} | {{blocks.ss.vref_trained:.0f}}, {{blocks.ss.w_pu_trained:.0f}}, {{blocks.ss.w_pd_trained:.0f}} | {{blocks.ff.vref_trained:.0f}}, {{blocks.ff.w_pu_trained:.0f}}, {{blocks.ff.w_pd_trained:.0f}} |
-| first post-cursor p_PU[1], p_PD[1] | {{model.tt.p_pu1_mv:.1f}}, {{model.tt.p_pd1_mv:.1f}} mV | {{model.ss.p_pu1_mv:.1f}}, {{model.ss.p_pd1_mv:.1f}} mV | {{model.ff.p_pu1_mv:.1f}}, {{model.ff.p_pd1_mv:.1f}} mV |
-| eye at the sampler after a 1, after a 0 | {{model.tt.eye_after1_mv:.0f}}, {{model.tt.eye_after0_mv:.0f}} mV | {{model.ss.eye_after1_mv:.0f}}, {{model.ss.eye_after0_mv:.0f}} mV | {{model.ff.eye_after1_mv:.0f}}, {{model.ff.eye_after0_mv:.0f}} mV |
-| voltage margin, asymmetric and best single weight | {{model.tt.margin_asym_mv:.0f}}, {{model.tt.margin_single_mv:.0f}} mV | {{model.ss.margin_asym_mv:.0f}}, {{model.ss.margin_single_mv:.0f}} mV | {{model.ff.margin_asym_mv:.0f}}, {{model.ff.margin_single_mv:.0f}} mV |
+| first post-cursor p_PU[1], p_PD[1] at D_RX | {{model.tt.p_pu1_mv:.1f}}, {{model.tt.p_pd1_mv:.1f}} mV | {{model.ss.p_pu1_mv:.1f}}, {{model.ss.p_pd1_mv:.1f}} mV | {{model.ff.p_pu1_mv:.1f}}, {{model.ff.p_pd1_mv:.1f}} mV |
+| worst DFE eye at D_RX after a 1, after a 0 | {{model.tt.pad_eye_after1_mv:.0f}}, {{model.tt.pad_eye_after0_mv:.0f}} mV | {{model.ss.pad_eye_after1_mv:.0f}}, {{model.ss.pad_eye_after0_mv:.0f}} mV | {{model.ff.pad_eye_after1_mv:.0f}}, {{model.ff.pad_eye_after0_mv:.0f}} mV |
+| worst DFE eye at the sampler after a 1, after a 0, input-referred | {{model.tt.sampler_eye_after1_mv:.0f}}, {{model.tt.sampler_eye_after0_mv:.0f}} mV | {{model.ss.sampler_eye_after1_mv:.0f}}, {{model.ss.sampler_eye_after0_mv:.0f}} mV | {{model.ff.sampler_eye_after1_mv:.0f}}, {{model.ff.sampler_eye_after0_mv:.0f}} mV |
+| voltage margin at the sampler, weight pair and best single weight | {{model.tt.margin_asym_mv:.0f}}, {{model.tt.margin_single_mv:.0f}} mV | {{model.ss.margin_asym_mv:.0f}}, {{model.ss.margin_single_mv:.0f}} mV | {{model.ff.margin_asym_mv:.0f}}, {{model.ff.margin_single_mv:.0f}} mV |
 | timing margin at 1e-12, optimum codes | {{model.tt.timing_margin_optimum_ps:.0f}} ps | {{model.ss.timing_margin_optimum_ps:.0f}} ps | {{model.ff.timing_margin_optimum_ps:.0f}} ps |
 | timing margin at 1e-12, widest pair and best single weight | {{model.tt.timing_margin_asym_ps:.0f}}, {{model.tt.timing_margin_single_ps:.0f}} ps | {{model.ss.timing_margin_asym_ps:.0f}}, {{model.ss.timing_margin_single_ps:.0f}} ps | {{model.ff.timing_margin_asym_ps:.0f}}, {{model.ff.timing_margin_single_ps:.0f}} ps |
+| the same with VREF free for each | {{model.tt.free_timing_margin_asym_ps:.0f}}, {{model.tt.free_timing_margin_single_ps:.0f}} ps | {{model.ss.free_timing_margin_asym_ps:.0f}}, {{model.ss.free_timing_margin_single_ps:.0f}} ps | {{model.ff.free_timing_margin_asym_ps:.0f}}, {{model.ff.free_timing_margin_single_ps:.0f}} ps |
+| pair over single weight, trained VREF and VREF free | {{model.tt.asym_margin_gain_pct:.1f}}, {{model.tt.asym_margin_gain_free_pct:.1f}} % | {{model.ss.asym_margin_gain_pct:.1f}}, {{model.ss.asym_margin_gain_free_pct:.1f}} % | {{model.ff.asym_margin_gain_pct:.1f}}, {{model.ff.asym_margin_gain_free_pct:.1f}} % |
 | log10 BER estimate at the sampling phase | {{model.tt.ber_log10:.0f}} | {{model.ss.ber_log10:.0f}} | {{model.ff.ber_log10:.0f}} |
 | noise assumed (rms, input-referred) | {{model.tt.sigma_noise_mv:.2f}} mV | {{model.ss.sigma_noise_mv:.2f}} mV | {{model.ff.sigma_noise_mv:.2f}} mV |
 | jitter assumed (rms) | {{model.tt.sigma_jitter_ps:.2f}} ps | {{model.ss.sigma_jitter_ps:.2f}} ps | {{model.ff.sigma_jitter_ps:.2f}} ps |
 
-The model takes V_mid over PRBS7 here, the lane's pattern, so these margins and the stretch row
-above describe the lane's data. The BER estimate is Gaussian in both noise and jitter and far
-below any count a simulation could confirm, so it only shows that the margin is set by
-intersymbol interference and offset, not by noise.
+The weights and VREF share one ladder step, so a weight pair is a single weight with VREF moved
+to within one tap. With VREF free the pair gains only that tap's parity, and at the trained
+VREF the gain mostly measures how far the anchor sits from the single weight's own best VREF
+(`doc/design-notes/asym-margin-anchor.md`). The BER estimate is Gaussian in both noise and
+jitter and far below any count a simulation could confirm, so it only shows that the margin is
+set by intersymbol interference and offset, not by noise.
 
 ### Trim and weights
 
@@ -182,7 +190,7 @@ Plots
 |---|---|
 | ![channel loss](plots/channel_loss.png) | channel model (`make channel`) |
 | ![eye tt](plots/lane_eye_tt.png) ![eye ss](plots/lane_eye_ss.png) ![eye ff](plots/lane_eye_ff.png) | summer-output eyes of the lane at tt, ss and ff, extracted |
-| ![bathtub](plots/bathtub_tt.png) | model bathtub at tt from the same run's slice |
+| ![bathtub](plots/bathtub_tt.png) | model bathtub at the sampler at tt from the same run's slice, VREF at the trained anchor |
 | ![training trace](plots/training_trace_tt.png) | the sequencer's codes over the training at tt, model |
 | ![layout](plots/dfe_unit_layout.png) | the DFE unit's layout |
 
@@ -192,7 +200,9 @@ folders.
 What is not claimed
 -------------------
 
-The offset after trim meets its limit with little room: its worst sample is
+The stretch row for the timing margin is not claimed. Its figure comes from the model at the
+VREF that the sequencer trains to and stands in `signoff/pending` with the analysis of its
+design note. The offset after trim meets its limit with little room: its worst sample is
 {{offset.max_mv:.2f}} mV against 10 mV. The termination moves outside 60 ohm +-15 % at ss and ff,
 the pad's ESD capacitance outside 200 fF +-10 %, and the threshold lines' disturbance is above
 the 2 mV budget of the plan at every corner. The crossed corners (slow and cold, fast and hot at
