@@ -22,7 +22,7 @@ LANE_PERIODS = 4
 def figures(slice):
     """Every figure on the training pattern, but the pattern eye on the lane's own."""
     best = optimum(slice)
-    pad = best["eyes"]
+    pad = best["pad_eyes"]
     edges, instant = decision_view(slice)
     sampler = levels(edges, slice.ui, instant)
     voltage = margins(slice)

@@ -134,5 +134,5 @@ def optimum(slice, bits=None):
         "w_pd_pattern_mv": (middle - pattern["after0"]["centre"]) * 1e3,
         "w_pu_clipped": not slice.w_pu_mv.min() <= w_pu_mv <= slice.w_pu_mv.max(),
         "w_pd_clipped": not slice.w_pd_mv.min() <= w_pd_mv <= slice.w_pd_mv.max(),
-        "eyes": eyes,
+        "pad_eyes": eyes,
     }

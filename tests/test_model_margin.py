@@ -259,8 +259,8 @@ def test_report_prints_numbers():
     worst = sampler.levels(edges, EXAMPLE.ui, instant)
     assert figures["sampler_eye_after1_mv"] == pytest.approx(
         (worst["l1"] - worst["h1"]) * 1e3, abs=1e-3)
-    assert figures["pad_eye_after1_mv"] == pytest.approx(best["eyes"]["after1"]["eye"] * 1e3,
-                                                         abs=1e-3)
+    assert figures["pad_eye_after1_mv"] == pytest.approx(
+        best["pad_eyes"]["after1"]["eye"] * 1e3, abs=1e-3)
     for side in ("after1", "after0"):
         assert figures[f"sampler_eye_{side}_mv"] < figures[f"pad_eye_{side}_mv"] - 5
 
