@@ -51,7 +51,7 @@ plots: layout
 	for corner in tt ss ff; do \
 		$(PYTHON) doc/plots/lane_eye.py $(RUN)/spec/lane/$$corner doc/plots/lane_eye_$$corner.png || exit 1; \
 	done
-	$(PYTHON) doc/plots/bathtub.py --prbs 7 $(RUN)/spec/blocks/tt/slice.json doc/plots/bathtub_tt.png
+	$(PYTHON) doc/plots/bathtub.py $(RUN)/spec/blocks/tt/slice.json doc/plots/bathtub_tt.png
 	$(PYTHON) tb/train.py --slice $(RUN)/spec/blocks/tt/slice.json --out build/plots/train_tt.json \
 		--trace build/plots/trace_tt.csv --dir build/plots/train
 	$(PYTHON) doc/plots/training_trace.py build/plots/trace_tt.csv doc/plots/training_trace_tt.png \
