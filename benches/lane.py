@@ -3,10 +3,14 @@
 1.6 Gb/s or at the 2.0 Gb/s stretch rate."""
 
 import argparse
+import contextlib
 import json
+import os
+import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +25,8 @@ import measure  # noqa: E402
 from model import ModelError  # noqa: E402
 import prbs  # noqa: E402
 import setup as bench_setup  # noqa: E402
+import spiceraw  # noqa: E402
+import txcal  # noqa: E402
 
 UI = 625e-12
 EDGE = 40e-12
@@ -170,7 +176,7 @@ def lane_deck(setup, title, bits, codes, delay, initial, tstop, ui=UI):
         "* data: PRBS source, POD transmitter and the link",
         f"Vdata data_src 0 PWL({pwl})",
         "Rdata data_src din 50",
-        "xtx din txdie vddq_tx vss pod_tx",
+        txcal.tx_instance(setup.corner, "din", "txdie", "vddq_tx", "vss"),
         "xlink txdie pad vss link",
         "",
         "* forwarded clock",
@@ -420,7 +426,7 @@ def edge_crossing(edges, level, direction):
     return float((k - 1 + fraction) * edges["step"])
 
 
-# Main
+# Progress
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -428,13 +434,178 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(setup, emit, rate=RATES["1.6"]):
+def process_stat(text):
+    """(pid, parent, state, CPU seconds) from the text of /proc/PID/stat."""
+    # the command name may hold spaces and brackets, so the fields are counted from its end
+    head, _, tail = text.rpartition(")")
+    fields = tail.split()
+    if not head or len(fields) < 13:
+        raise ValueError(f"not a process status line: {text[:80]!r}")
+    ticks = os.sysconf("SC_CLK_TCK")
+    return int(head.split("(", 1)[0]), int(fields[1]), fields[0], \
+        (int(fields[11]) + int(fields[12])) / ticks
+
+
+def running_children(root=None):
+    """{pid: (CPU seconds, command line)} of the live processes below root (default: this one)."""
+    root = os.getpid() if root is None else root
+    table = {}
+    for entry in Path("/proc").glob("[0-9]*"):
+        with contextlib.suppress(OSError, ValueError):
+            pid, parent, state, cpu = process_stat((entry / "stat").read_text())
+            if state != "Z":
+                table[pid] = (parent, cpu, entry)
+    found, frontier = {}, [root]
+    while frontier:
+        parent = frontier.pop()
+        for pid, (above, cpu, entry) in table.items():
+            if above == parent and pid not in found:
+                command = ""
+                with contextlib.suppress(OSError):
+                    command = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode(
+                        errors="replace").strip()
+                found[pid] = (cpu, command)
+                frontier.append(pid)
+    return found
+
+
+def process_cpu(pid):
+    """CPU seconds of one live process, or None once it is gone."""
+    try:
+        return process_stat(Path(f"/proc/{pid}/stat").read_text())[3]
+    except (OSError, ValueError):
+        return None
+
+
+def cpu_so_far():
+    """CPU seconds of this process and of its children, finished or still running."""
+    return cpu_seconds() + sum(cpu for cpu, _ in running_children().values())
+
+
+def running_decks():
+    decks = []
+    for _, command in running_children().values():
+        words = command.split()
+        if words and Path(words[0]).name == "ngspice":
+            decks.append(words[-1])
+    return sorted(decks)
+
+
+class Progress:
+    """Each step's start and end on stderr with the CPU spent so far, and a line every
+    heartbeat seconds while a step runs. stdout is left to the figures."""
+
+    def __init__(self, label, stream=None, heartbeat=60.0, cpu=cpu_so_far):
+        self.label = label
+        self.stream = stream
+        self.heartbeat = heartbeat
+        self.cpu = cpu
+        self.lock = threading.Lock()
+
+    def say(self, text):
+        with self.lock:
+            print(f"{self.label}: {text}", file=self.stream or sys.stderr, flush=True)
+
+    @contextlib.contextmanager
+    def step(self, name, heartbeat=True):
+        start = self.cpu()
+        self.say(f"{name} started, {start:.0f} CPU-s so far")
+        stop = threading.Event()
+
+        def beat():
+            while not stop.wait(self.heartbeat):
+                decks = running_decks()
+                self.say(f"{name} running, {self.cpu() - start:.0f} CPU-s in it"
+                         + (f", decks {' '.join(decks)}" if decks else ""))
+
+        thread = threading.Thread(target=beat, daemon=True)
+        if heartbeat and self.heartbeat:
+            thread.start()
+        try:
+            yield
+        except BaseException:
+            self.say(f"{name} failed after {self.cpu() - start:.0f} CPU-s")
+            raise
+        else:
+            now = self.cpu()
+            self.say(f"{name} done in {now - start:.0f} CPU-s, {now:.0f} so far")
+        finally:
+            stop.set()
+            if thread.is_alive():
+                thread.join()
+
+
+class TransientWatch:
+    """Follows the time that ngspice reaches in a transient from its 'Reference value'
+    lines, and calls report(time, fraction) once at the start and once for each mark
+    (every tenth of tstop by default) that the run passes."""
+
+    VALUE = re.compile(rb"Reference value\s*:\s*(\S+)")
+
+    def __init__(self, tstop, report, marks=10):
+        self.tstop = tstop
+        self.report = report
+        self.marks = marks
+        self.passed = -1
+        self.reached = None
+        self.pending = b""
+        self.pid = None
+
+    def feed(self, chunk):
+        self.pending += chunk
+        *pieces, self.pending = re.split(rb"[\r\n]", self.pending)
+        for piece in pieces:
+            match = self.VALUE.search(piece)
+            if not match:
+                continue
+            try:
+                time = float(match[1])
+            except ValueError:
+                continue
+            self.reached = time if self.reached is None else max(self.reached, time)
+            mark = min(self.marks, int(self.reached / self.tstop * self.marks + 1e-9))
+            if mark > self.passed:
+                self.passed = mark
+                self.report(self.reached, mark / self.marks)
+
+
+def simulate_watched(folder, name, deck, watch):
+    """Run a deck with a .tran line in batch mode, feeding its output to watch as it comes,
+    and read its raw file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    with open(log, "wb") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), f"{name}.sp"], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        watch.pid = process.pid
+        while chunk := process.stdout.read1(1 << 16):
+            handle.write(chunk)
+            watch.feed(chunk)
+        returncode = process.wait()
+    bench_setup.check_log(log, name, folder, returncode)
+    if not raw.exists():
+        raise bench_setup.BenchError(f"ngspice run {name} wrote no raw file in {folder}")
+    try:
+        return spiceraw.read(raw)
+    except spiceraw.RawError as error:
+        raise bench_setup.BenchError(f"run {name} in {folder}: {error}") from error
+
+
+# Main
+
+def run(setup, emit, rate=RATES["1.6"], progress=None):
     import blocks  # noqa: E402
     from model import eye as model_eye  # noqa: E402
     from model import pda  # noqa: E402
     from model import slice as model_slice  # noqa: E402
 
     folder = Path(setup.folder)
+    progress = progress or Progress(f"{rate.bench} {setup.corner}")
 
     # the summer outputs are nets of the unit itself, named alike in the schematic and the
     # extracted unit
@@ -444,7 +615,9 @@ def run(setup, emit, rate=RATES["1.6"]):
     # block figures and the slice parameters of this corner and rate; the model's own rows
     # and the loop decks belong to the blocks bench
     cpu = {"start": cpu_seconds()}
-    block_figures, parameters = blocks.measure(setup, model_rows=False, ui=rate.ui, loop=False)
+    with progress.step("block decks"):
+        block_figures, parameters = blocks.measure(setup, model_rows=False, ui=rate.ui,
+                                                   loop=False)
     cpu["blocks"] = cpu_seconds()
     slice_path = folder / "slice.json"
     slice_path.write_text(json.dumps(parameters, indent=1))
@@ -452,7 +625,8 @@ def run(setup, emit, rate=RATES["1.6"]):
     ladder = parameters["ladder"]
 
     # codes from the sequencer, trained on the model
-    trained = train(slice_path, folder / "codes")
+    with progress.step("training on the model"):
+        trained = train(slice_path, folder / "codes")
     codes = lane_codes(trained, ladder)
     raised = sorted(name for name, on in trained["flags"].items() if on)
     if trained["timeouts"] or raised:
@@ -461,8 +635,9 @@ def run(setup, emit, rate=RATES["1.6"]):
     cpu["training"] = cpu_seconds()
 
     # running state and the data launch
-    state = ckpath.running_state(setup.header, setup.netlist, folder / "running", setup.vdd,
-                                 setup.vddq, codes, period=rate.clock_period)
+    with progress.step("running state"):
+        state = ckpath.running_state(setup.header, setup.netlist, folder / "running", setup.vdd,
+                                     setup.vddq, codes, period=rate.clock_period)
     cpu["running state"] = cpu_seconds()
     lag = float(parameters["summer"]["tau_ps"]) * 1e-12
     phase = float(parameters["phase"])
@@ -485,24 +660,43 @@ def run(setup, emit, rate=RATES["1.6"]):
         if len(pieces) > 1:
             name, title = f"lane_{k}", f"{title}, bits {start} to {start + len(sent) - 1}"
         deck = lane_deck(setup, title, sent, codes, delay, state["ic"], tstop, rate.ui)
-        return analyse(setup, bench_setup.simulate(folder, name, deck), sent, plan, count)
 
-    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
-        parts = list(pool.map(lambda piece: long_deck(piece[0], *piece[1]), enumerate(pieces)))
+        def report(time, fraction):
+            own = process_cpu(watch.pid) if watch.pid else None
+            spent = f", {own:.0f} CPU-s in ngspice" if own is not None else ""
+            if fraction == 0:
+                progress.say(f"{name}.sp read, transient under way{spent}")
+            else:
+                progress.say(f"{name}.sp at {time * 1e9:.1f} of {tstop * 1e9:.1f} ns "
+                             f"({fraction:.0%}){spent}, {progress.cpu():.0f} so far")
+
+        watch = TransientWatch(tstop, report)
+        data = simulate_watched(folder, name, deck, watch)
+        end = vector(data, "time")[-1]
+        if end < tstop - MAX_STEP:
+            raise LaneError(f"{name} stopped at {end * 1e9:.3f} ns of {tstop * 1e9:.3f} ({folder})")
+        return analyse(setup, data, sent, plan, count)
+
+    with progress.step(f"long deck, {len(bits)} bits in {len(pieces)} "
+                       f"deck{'s' if len(pieces) > 1 else ''}", heartbeat=False):
+        with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+            parts = list(pool.map(lambda piece: long_deck(piece[0], *piece[1]),
+                                  enumerate(pieces)))
     cpu["long deck"] = cpu_seconds()
     result = merge(parts, [start for start, _ in pieces], bits)
 
     # model eye on the same bits, phase and codes
-    aligned = unit_bits(bits, result)
-    model = model_eye.pattern_eye(slice_, trained, aligned, phase=phase)
-    model_units = [float(unit["eye_mv"]) if isinstance(unit, dict) else float(unit)
-                   for unit in model["units"]]
-    error_pct, unit_errors = model_eye_error(model_units, result["eyes"])
+    with progress.step("model on the same bits", heartbeat=False):
+        aligned = unit_bits(bits, result)
+        model = model_eye.pattern_eye(slice_, trained, aligned, phase=phase)
+        model_units = [float(unit["eye_mv"]) if isinstance(unit, dict) else float(unit)
+                       for unit in model["units"]]
+        error_pct, unit_errors = model_eye_error(model_units, result["eyes"])
 
-    responses = pda.EdgeResponses(edges["step"], edges["rise"], edges["fall"], edges["vol"],
-                                  edges["voh"])
-    p_pu = responses.pulse("up", rate.ui, phase, 3)
-    p_pd = responses.pulse("down", rate.ui, phase, 3)
+        responses = pda.EdgeResponses(edges["step"], edges["rise"], edges["fall"],
+                                      edges["vol"], edges["voh"])
+        p_pu = responses.pulse("up", rate.ui, phase, 3)
+        p_pd = responses.pulse("down", rate.ui, phase, 3)
     cpu["analysis"] = cpu_seconds()
 
     emit("prbs7_errors", result["errors"])

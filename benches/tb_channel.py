@@ -51,9 +51,9 @@ def fail(folder, message):
     sys.exit(f"tb_channel: {message} (run folder {folder})")
 
 
-def simulate(folder):
+def simulate(folder, channel=HERE / "channel.spice"):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(HERE / "channel.spice", folder / "channel.spice")
+    shutil.copy(channel, folder / "channel.spice")
     (folder / "tb_channel.sp").write_text(DECK)
     for name in ("ac.txt", "tran.txt"):
         (folder / name).unlink(missing_ok=True)
@@ -148,10 +148,12 @@ def main():
     default = os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "bench" / "channel"))
     parser.add_argument("--dir", default=default, help="run folder")
     parser.add_argument("--plot", default=str(ROOT / "doc" / "plots" / "channel_loss.png"))
+    parser.add_argument("--channel", default=str(HERE / "channel.spice"),
+                        help="channel netlist (default benches/channel.spice)")
     args = parser.parse_args()
     folder = Path(args.dir).resolve()
 
-    gain_dc, ac_path, tran_path = simulate(folder)
+    gain_dc, ac_path, tran_path = simulate(folder, Path(args.channel))
     freq, transfer = read_ac(ac_path, folder)
     time, tran = read_tran(tran_path, folder)
 

@@ -167,6 +167,7 @@ def test_edge_crossing_never_fails():
 # lane deck
 
 class FakeSetup:
+    corner = "tt"
     vdd = 1.8
     vddq = 1.35
 
@@ -189,6 +190,7 @@ def test_deck_codes_trims_and_state():
     assert all(f"Vtrim3_{bit} trim3_{bit} 0 0" in lines for bit in range(6))
     assert ".ic v(xrx.ck0)=1.8" in lines and ".ic v(xrx.v_ref)=0.9" in lines
     assert "xck ckp ckn cksrc swing=0.3 delay=0" in lines
+    assert lane.txcal.tx_instance("tt", "din", "txdie", "vddq_tx", "vss") in lines
     # the first rising bit is launched one UI after the delay
     source = next(line for line in lines if line.startswith("Vdata"))
     points = source[source.index("(") + 1:source.index(")")].split()
@@ -199,3 +201,99 @@ def test_deck_codes_trims_and_state():
 def test_training_on_a_missing_slice_fails(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.train(tmp_path / "missing.json", tmp_path / "codes")
+
+
+# progress
+
+def test_process_stat_with_a_bracketed_name():
+    ticks = lane.os.sysconf("SC_CLK_TCK")
+    text = f"4242 (ng (spice) x) S 4000 4242 4242 0 -1 4194304 10 0 0 0 {3 * ticks} {ticks} 0 0 20"
+    assert lane.process_stat(text) == (4242, 4000, "S", pytest.approx(4.0))
+
+
+def test_process_stat_garbled_fails():
+    with pytest.raises(ValueError):
+        lane.process_stat("4242 ngspice S 4000")
+
+
+def test_running_children_sees_a_live_child():
+    child = lane.subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
+    try:
+        found = lane.running_children()
+        assert child.pid in found
+        assert "time.sleep(5)" in found[child.pid][1]
+    finally:
+        child.kill()
+        child.wait()
+    assert child.pid not in lane.running_children()
+
+
+def watched(tstop, chunks, marks=10):
+    seen = []
+    watch = lane.TransientWatch(tstop, lambda time, fraction: seen.append((time, fraction)),
+                                marks)
+    for chunk in chunks:
+        watch.feed(chunk)
+    return watch, seen
+
+
+def test_watch_marks_each_tenth_once():
+    values = [0.0, 4e-9, 10.5e-9, 11e-9, 19e-9, 35e-9, 100e-9]
+    text = b"".join(b" Reference value :  %.5e\r" % value for value in values)
+    watch, seen = watched(100e-9, [text])
+    # 35 ns passes the 20 and 30 % marks together, so only 30 % is told
+    assert [fraction for _, fraction in seen] == pytest.approx([0.0, 0.1, 0.3, 1.0])
+    assert seen[2][0] == pytest.approx(35e-9)
+    assert watch.reached == pytest.approx(100e-9)
+
+
+def test_watch_joins_a_value_split_between_chunks():
+    watch, seen = watched(10e-9, [b"noise\n Reference val", b"ue :  5.00000e-09\r tail"])
+    assert seen == [(pytest.approx(5e-9), pytest.approx(0.5))]
+    assert watch.reached == pytest.approx(5e-9)
+
+
+def test_watch_ignores_other_and_garbled_lines():
+    watch, seen = watched(10e-9, [b"Reference value : nonsense\rvvdd#branch -0.002\n"])
+    assert seen == [] and watch.reached is None
+
+
+def test_watch_never_goes_back():
+    _, seen = watched(10e-9, [b" Reference value : 6e-09\r Reference value : 2e-09\r"])
+    assert [fraction for _, fraction in seen] == pytest.approx([0.6])
+
+
+def test_progress_steps_and_failure():
+    import io
+
+    stream = io.StringIO()
+    spent = iter([10.0, 25.0, 30.0, 31.0])
+    progress = lane.Progress("lane tt", stream, heartbeat=None, cpu=lambda: next(spent))
+    with progress.step("block decks"):
+        pass
+    with pytest.raises(RuntimeError):
+        with progress.step("training"):
+            raise RuntimeError("no")
+    lines = stream.getvalue().splitlines()
+    assert lines == ["lane tt: block decks started, 10 CPU-s so far",
+                     "lane tt: block decks done in 15 CPU-s, 25 so far",
+                     "lane tt: training started, 30 CPU-s so far",
+                     "lane tt: training failed after 1 CPU-s"]
+    # signoff reads 'name = number' lines of both streams as figures
+    assert not any(" = " in line for line in lines)
+
+
+def test_simulate_watched_reads_its_raw(tmp_path):
+    deck = "* rc\nV1 a 0 PULSE(0 1 0 10p 10p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n" \
+        ".tran 10p 4n\n.option num_threads=1\n.end\n"
+    watch = lane.TransientWatch(4e-9, lambda time, fraction: None)
+    data = lane.simulate_watched(tmp_path, "rc", deck, watch)
+    assert data["time"][-1] == pytest.approx(4e-9)
+    assert (tmp_path / "rc.log").exists() and watch.pid
+
+
+def test_simulate_watched_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nR1 a 0 1k\nXnone a b nosuchcell\n.tran 10p 1n\n.end\n"
+    watch = lane.TransientWatch(1e-9, lambda time, fraction: None)
+    with pytest.raises(lane.bench_setup.BenchError):
+        lane.simulate_watched(tmp_path, "broken", deck, watch)
