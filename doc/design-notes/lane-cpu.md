@@ -88,3 +88,147 @@ the long deck runs at about 5 CPU-seconds a simulated nanosecond with the first 
 **Fix.** The long deck now runs with vntol 1e-5 and abstol 1e-10, which kept its figures in
 the comparison above. The rest is not fixed: the blocks measurements and the long deck must both
 shrink to bring the lane under its budget.
+
+## Progress while the lane runs
+
+**What failed.** `make lane` on a fresh clone printed nothing for 17 of its 18 minutes.
+
+**Cause.** The lane printed its figures and its CPU split only at the end. ngspice writes its
+own progress (a `Reference value` line every quarter of a CPU-second, ended by a carriage
+return), and that went into the long deck's log.
+
+**Fix.** `benches/lane.py` prints on stderr when each step starts and ends (block decks,
+training on the model, running state, long deck, model comparison) with the CPU spent so far,
+counting the ngspice runs still under way. While the block decks run, a line every 60 s of wall
+time names the decks in flight. The long deck runs with ngspice's output on a pipe, and the
+lane reads the simulated time from it and prints a line at every tenth of the transient with
+the deck's own CPU. ngspice prints the same lines whether or not they are read, so the deck
+itself is unchanged. stdout still carries only the `name = number` figures, and no progress
+line has that form. A lane run at tt printed:
+
+```
+lane tt: block decks done in 192 CPU-s, 193 so far
+lane tt: training on the model done in 48 CPU-s, 241 so far
+lane tt: running state done in 41 CPU-s, 282 so far
+lane tt: lane.sp read, transient under way, 81 CPU-s in ngspice
+lane tt: lane.sp at 34.8 of 347.4 ns (10%), 201 CPU-s in ngspice, 484 so far
+...
+lane tt: long deck, 552 bits in 1 deck done in 1231 CPU-s, 1513 so far
+```
+
+Note that under `signoff sim` the bench's stdout and stderr both go to its `command.log`, so
+these lines are read there (for example with `tail -f`) rather than on the terminal.
+
+## Where the long deck's time goes
+
+The long deck was copied from a lane run at tt (`python3 benches/rx.py lane --dir
+build/lane/tt0`, schematic, codes VREF 41, W_PU 7, W_PD 7) and cut to 30 ns from the running
+state, about 48 bits. Each copy changes one thing and runs with `.option acct`. The machine was
+shared with other runs, so the same copy took between 189 and 237 CPU-s. The iteration and
+time-point counts are exact, and the transient time per Newton iteration is the median where a
+copy ran more than once.
+
+| copy | MOS | equations | iterations | time points (rejected) | transient per iteration (ms, wall) | user CPU (s) |
+|---|---|---|---|---|---|---|
+| lane deck as run | 1,502 | 8,826 | 13,627 | 3,382 (760) | 9.7 | 189 to 237 |
+| ladder replaced by three taps through 450 ohm and 17 pF | 884 | 5,432 | 13,612 | 3,387 (771) | 5.5 | 83, 96 |
+| ladder switches only, selects from ideal levels | 1,148 | 7,059 | 13,632 | 3,372 (760) | 7.6 | 166 |
+| ladder decoders only, lines from ideal taps | 1,238 | 7,473 | 13,592 | 3,392 (776) | 7.7 | 171 |
+| deserialiser removed | 1,066 | 6,475 | 13,094 | 3,357 (751) | 7.0 | 128, 136 |
+| link replaced by a 2 nH inductor | 1,502 | 8,373 | 13,665 | 3,381 (777) | 9.3 | 235 |
+| channel of 16 sections instead of 32 | 1,502 | 8,602 | 13,490 | 3,339 (749) | 9.1 | 209 |
+| transmitter removed, source into the link | 1,492 | 8,770 | 14,172 | 3,577 (809) | 8.9 | 202 |
+| one saved vector instead of 40 | 1,502 | 8,826 | 13,627 | 3,382 (760) | 9.8 | 224 |
+| clock and data sources without breakpoints | 1,502 | 8,826 | 12,391 | 2,953 (801) | 9.2 | 203 |
+| data source alone without breakpoints | 1,502 | 8,826 | 13,359 | 3,274 (800) | 9.3 | 214 |
+| no initial conditions on the ladder's own nodes | 1,502 | 8,826 | 13,591 | 3,378 (764) | 8.8 | 189 |
+
+The cost of an iteration follows the MOS count. Taking the ladder out (618 MOS, 41 % of
+them) removed 43 % of the transient time per iteration, and taking the deserialiser out
+(436 MOS, 29 %) removed 28 %. The ladder's switches and decoders cost about the same per
+device, although none of them moves during the run. Bypass skips a device's evaluation only
+after the first iteration at a time point, and its matrix entries are loaded at every
+iteration. The ladder also takes about 60 % of the netlist expansion (117 against 44 s and
+74 against 28 s of wall time in two pairs of runs) and most of the operating point (21 to 28 s
+of wall time with it, 2 to 5 s without). The four DFE units (360 MOS), the clock path (76),
+the transmitter (10) and the pad (2) make up the rest.
+
+The time points are set by the circuit's own edges. The channel, the transmitter, the save
+list and the breakpoints of the sources change them by at most 13 %, and the channel's 551
+elements cost about 5 % of an iteration.
+
+## Simulator options against a tight reference
+
+The same 30 ns copy was run with one option changed at a time and compared at every unit's
+sampling edges with a copy run at a 5 ps maximum step and reltol 1e-4 (29,490 iterations).
+The eye is the worst unit's over bits 8 to 47, 538.2 mV in the reference.
+
+| options | iterations | eye (mV) | edge (ps) | summer sample (mV) | lines (mV) |
+|---|---|---|---|---|---|
+| lane as run (gear, 25 ps, reltol 1e-3, trtol 7) | 13,627 | 513.4 | 4.8 | 31.2 | 0.34 |
+| trtol 10 | 11,407 | 471.3 | 6.1 | 48.4 | 0.27 |
+| trtol 14 | 9,895 | 486.1 | 6.9 | 61.9 | 0.33 |
+| reltol 2e-3 | 9,732 | 476.0 | 6.9 | 61.3 | 0.44 |
+| trapezoidal | 9,246 | 484.2 | 5.0 | 64.7 | 0.22 |
+| maxord 3 | 14,033 | 513.0 | 5.1 | 33.5 | 0.36 |
+| itl4 20 | 13,627 | 513.4 | 4.8 | 31.2 | 0.34 |
+| sources without breakpoints | 12,391 | 509.1 | 8.1 | 35.1 | 0.30 |
+
+The rejected time points are rejected on truncation error, not on Newton failure (itl4 20
+changes nothing). Every option that saves more than 10 % of the iterations makes the
+summer-sample error half as large again (trtol 10) or double, and the lane as run is already 25 mV (5 %) below the reference on this eye. Note that removing the
+deserialiser alone moved the summer samples by 13 mV against the lane as run, which is the
+lane's numerical noise at these options.
+
+## Attempts on the whole long deck
+
+Each attempt is the whole long deck of the same tt run, changed in one place and analysed by
+`analyse()` with that run's plan (schematic, 508 compared bits).
+
+| attempt | iterations | CPU (s) | errors | worst eye (mV) | latency (UI) | energy (pJ/bit) | line disturbance (mV) | phase error (ps) |
+|---|---|---|---|---|---|---|---|---|
+| as run, inside the lane (`build/lane/tt1`) | | 1,231 | 0 | 484.8 | 3.254 | 4.880 | 3.51 | 6.6 |
+| as run, copy with `.option acct` | 157,703 | 1,330 | 0 | 484.8 | 3.254 | 4.880 | 3.51 | 6.6 |
+| trtol 10 | 132,466 | 1,158 | 0 | 460.7 | 3.258 | 4.877 | 3.45 | 8.2 |
+| trtol 14 | 115,250 | 1,123 | 0 | 451.6 | 3.260 | 4.881 | 3.39 | 9.1 |
+
+trtol 14 saved 27 % of the iterations, but it lowered the worst eye by 33 mV, further from the
+tight reference, and the model's eye of 490.2 mV would then disagree by 8.5 % instead of 3.8 %.
+trtol 10 lost 24 mV for 16 %. Neither is taken. The deck keeps its options.
+
+The other levers were weighed on the profile and not taken.
+
+- **Lean ladder.** Each selector has 118 decoder MOS: seven address inverters, eight NOR3 and
+  eight inverters for the columns (both polarities, since the upper rows switch with PMOS),
+  four NOR2 for the rows and three for the banks, with inverters where PMOS hang. That is the
+  smallest static CMOS decode of this tree that keeps the skew which gives break before make.
+  A predecode of two bits costs the same 48 MOS as the NOR3. Splitting a row into halves
+  selected by bit 2 saves 40 decoder MOS a selector but adds about 20 switches and a fourth
+  device in series, so every switch would have to widen by about a third to hold 500 ohm, which raises
+  the gate charge behind the kick (`ladder-kick.md`) and the settling. Ratioed NOR gates save
+  two MOS each, but a load that charges the 1.5 to 2 pF of switch gates on a column line within
+  20 ns draws about 0.2 mA while its line is low, about 10 mW over the three selectors. The 222 tap switches are one per tap and selector. So the
+  ladder stays as built, and `benches/tb_ladder.py` was not rerun.
+- **Channel sections.** 16 sections give |S21| of -10.000 dB at 0.8 GHz and a pulse within
+  0.034 % of the FFT of their own S21 (`python3 benches/tb_channel.py --channel FILE`), and
+  differ from the 32-section pulse by 1.47 % of its peak (24 sections 0.41 %), the
+  pre-cursor growing from 9.2 to 12.2 mV. They saved 1 % of the iterations and 2.5 % of the
+  equations, which is inside the run-to-run spread, so the channel keeps its 32 sections.
+- **Lead-in and tail.** Every unit sees all 127 histories for any lead-in, since 508 bits are
+  four periods. The lead-in of 24 bits also lets the channel's long tail forget the zeros
+  before the first bit, and the 20 tail bits and 2 ns cover the last compared word's capture
+  with 9.6 UI to spare at tt, which is what keeps the last word inside the run at a slower
+  corner. Cutting both to 16 would save 2 % and move the eye of the first compared bits, so
+  they stay.
+- **Save list, breakpoints and initial conditions.** One saved vector instead of 40 saved
+  nothing measurable. Sources without breakpoints saved 9 % of the iterations but moved the
+  sampling edges by 8.1 ps from the reference (4.8 ps as run), and the forwarded clock's source
+  is shared with other benches. Dropping the running state's initial conditions on the
+  ladder's internal nodes made the operating point about 13 s of wall time shorter and moved
+  the summer samples by 19 mV of numerical noise.
+
+The long deck is still 20 to 27 CPU-minutes at tt on this machine (1,231 to 1,637 CPU-s in
+three runs, against about 610 s for 1.2 CPU-s a compared bit), and the whole lane 25 to 34
+CPU-minutes. The target needs about half of the deck's 1,502 MOS or half of its iterations.
+Half of the iterations costs accuracy (above). The MOS are in the ladder (618), the
+deserialiser (436, whose flop has 22 MOS) and the four units (360).
