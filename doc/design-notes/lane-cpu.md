@@ -232,3 +232,11 @@ three runs, against about 610 s for 1.2 CPU-s a compared bit), and the whole lan
 CPU-minutes. The target needs about half of the deck's 1,502 MOS or half of its iterations.
 Half of the iterations costs accuracy (above). The MOS are in the ladder (618), the
 deserialiser (436, whose flop has 22 MOS) and the four units (360).
+
+The lane as it stands was run at ss and at 2.0 Gb/s as well, with these figures (schematic).
+
+| run | CPU (s): blocks, training, running state, long deck, whole | errors | worst eye (mV) | latency (UI) | energy (pJ/bit) | line disturbance (mV) |
+|---|---|---|---|---|---|---|
+| `python3 benches/rx.py lane --corner tt --dir build/lane/tt1` | 192, 48, 41, 1,231, 1,513 | 0 | 484.8 | 3.254 | 4.880 | 3.51 |
+| `python3 benches/rx.py lane --corner ss --dir build/lane/ss1` | 206, 57, 36, 1,144, 1,444 | 0 | 351.5 | 3.408 | 4.366 | 3.21 |
+| `python3 benches/rx.py lane2g --corner tt --dir build/lane2g/tt1` | 168, 56, 48, 1,560, 1,833 | 0 | 333.4 | 3.265 | 4.331 | 5.34 |
