@@ -12,8 +12,13 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
+# signoff keeps a bench's output in its run folder, so the lane's progress is followed there
+LANE_LOG = build/signoff/dq.sim.lane/spec/lane/$(CORNER)/command.log
+
 lane: layout
-	signoff sim signoff/dq.toml lane --corner $(CORNER)
+	@signoff sim signoff/dq.toml lane --corner $(CORNER) & sim=$$!; \
+	tail --pid=$$sim -F $(LANE_LOG) 2>/dev/null & \
+	wait $$sim
 
 test: deps lint synth
 	$(PYTHON) -m pytest -q tests
