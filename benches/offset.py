@@ -24,6 +24,9 @@ FIRST_EDGE = 1.25e-9
 READ_DELAY = 0.7e-9
 CELLS = ("bias", *UNIT_BLOCKS)
 
+# A decision still unresolved at its read is read again this much later, before the reset.
+LATE_READ = 0.25e-9
+
 # levels as fractions of VDDQ: the reset VREF, +-W(15) around it, and both long-run levels
 VREF_RESET = 0.70
 W15 = 15 * 0.0065
@@ -36,11 +39,9 @@ ORDER = ["mid", "high_w15", "long_high", "low_w15", "long_low"]
 
 # search settings
 TRIM_START = 32
-TRIM_IDLE = 1
 TRIM_SETTLE = 1
 TRIM_COUNT = 1
 CAL_SETTLE = 1
-LEVEL_SETTLE = 2
 FIRST_STEP = 0.004
 NEXT_STEP = 0.002
 RESOLUTION = 0.001
@@ -49,10 +50,20 @@ MAX_TESTS = 24
 MAX_LEVEL_CYCLES = 40
 MAX_DRIFT_UV = 10.0
 
+# Codes 0 and 63 count their first decision (their overdrive is the trim's half range), which
+# holds only while every unit's trim lands this far from both ends.
+END_MARGIN = 8
+
 # threshold lines
 LINE_R = 450.0
 LINE_C = 10e-12
 MAX_STEP = "50p"
+
+# A level move drives the lines past the new level for two reads, so that they land on it then,
+# and tests count from LEVEL_SETTLE after the landing. The lines and the data sources share one
+# time constant, so a late pause moves them together.
+MOVE_TIME = 2 * PHASE
+LEVEL_SETTLE = 0.5e-9
 
 DECK = """* offset: four DFE units, trim search with cal and residual offset with toggling data
 .include {header}
@@ -72,8 +83,6 @@ Rhi level v_hi {line_r}
 Chi v_hi 0 {line_c}
 Rlo level v_lo {line_r}
 Clo v_lo 0 {line_c}
-
-Vcal cal 0 {{vdd}}
 {units}
 .end
 """
@@ -91,9 +100,10 @@ Vx{k} dx{k} track{k} 0
 Rd{k} dx{k} d{k} 50
 Cd{k} d{k} 0 0.5p
 
-* trim code, bit 0 first
+* cal and trim code, bit 0 first
+Vcal{k} cal{k} 0 {{vdd}}
 {trims}
-Xu{k} d{k} v_ref v_hi v_lo op{prev} on{prev} clk{k} cal {bits} op{k} on{k} q{k} qb{k} vdd vss nbias dfe_unit
+Xu{k} d{k} v_ref v_hi v_lo op{prev} on{prev} clk{k} cal{k} {bits} op{k} on{k} q{k} qb{k} vdd vss nbias dfe_unit
 Cw_op{k} op{k} 0 40f $ est. wire, 200 um M3 to the next unit's mux
 Cw_on{k} on{k} 0 40f $ est. wire, 200 um M3 to the next unit's mux
 """
@@ -103,6 +113,13 @@ class OffsetError(RuntimeError):
     pass
 
 
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise OffsetError(f"{what}: no number in {text!r}") from None
+
+
 # searches
 
 def trim_bits(code):
@@ -110,15 +127,17 @@ def trim_bits(code):
 
 
 class TrimSearch:
-    """The sequencer's offset step for one unit, on decisions made with d tied to vth.
+    """The sequencer's offset step for one unit, on decisions made with cal asserted.
 
     Codes 0 and 63 are measured first, then six halvings of the bracket keep the half whose
     end decides unlike code 0's. Of the two codes left, the one whose share of 1s lies closer
-    to one half is kept. Each measurement drops `settle` decisions and counts `count`.
+    to one half is kept. Each measurement counts `count` decisions, and those of the halvings
+    drop `settle` decisions first. The end codes drop `end_settle`.
     """
 
-    def __init__(self, settle=TRIM_SETTLE, count=TRIM_COUNT):
+    def __init__(self, settle=TRIM_SETTLE, count=TRIM_COUNT, end_settle=0):
         self.settle = settle
+        self.end_settle = end_settle
         self.count = count
         self.phase = 0
         self.code = 0
@@ -139,9 +158,10 @@ class TrimSearch:
         if self.done:
             return None
         self.seen.append(decision)
-        if len(self.seen) < self.settle + self.count:
+        settle = self.end_settle if self.phase < 2 else self.settle
+        if len(self.seen) < settle + self.count:
             return None
-        ones = sum(self.seen[self.settle:])
+        ones = sum(self.seen[settle:])
         self.seen = []
         self.history.append((self.code, ones))
         if self.phase == 0:
@@ -272,7 +292,7 @@ def write_deck(folder, header_path, netlist_path):
     for k in range(UNITS):
         trims = "\n".join(f"Vt{k}_{i} t{k}_{i} 0 {{{bit} * vdd}}"
                           for i, bit in enumerate(trim_bits(TRIM_START)))
-        units.append(UNIT.format(k=k, prev=(k - 1) % UNITS, delay=FIRST_EDGE + k * PHASE,
+        units.append(UNIT.format(k=k, prev=(k - 1) % UNITS, delay=edge_time(k, 0),
                                  width=PERIOD / 2 - 50e-12, period=PERIOD, trims=trims,
                                  bits=" ".join(f"t{k}_{i}" for i in range(6)),
                                  track_r=LINE_R / 10, track_c=LINE_C * 10))
@@ -286,6 +306,15 @@ def write_deck(folder, header_path, netlist_path):
 
 WAVES = (["v(v_ref)"] + [f"v(clk{k})" for k in range(UNITS)] + [f"v(op{k})" for k in range(UNITS)]
          + [f"v(on{k})" for k in range(UNITS)] + [f"v(d{k})" for k in range(UNITS)])
+
+
+def edge_time(unit, cycle):
+    """Nominal rising edge of a unit's clock (its source's falling edge starts then)."""
+    return FIRST_EDGE + unit * PHASE + cycle * PERIOD
+
+
+def pause_time(unit, cycle):
+    return edge_time(unit, cycle) + READ_DELAY
 
 
 # the sequence of searches
@@ -303,8 +332,11 @@ class Test:
 class Sequence:
     """Trim search with cal asserted, then at each level a trip search for each previous decision.
 
-    step() takes the decision that a unit has just made and returns the ngspice commands that
-    set up its next sample. A level changes once every unit has bracketed both trip points.
+    step() takes the decision that a unit has just made and the time of the pause, and returns
+    the ngspice commands that set up its next decision. Each unit leaves cal right after its own
+    last trim decision, so that none waits for the later units' reads, and drops its next
+    decision. A level changes once every unit has bracketed both trip points, and only decisions
+    whose edge comes LEVEL_SETTLE after the lines have landed count.
     """
 
     def __init__(self, vdd, vddq, levels, settle=TRIM_SETTLE, count=TRIM_COUNT):
@@ -312,49 +344,63 @@ class Sequence:
         self.vddq = vddq
         self.levels = list(levels.items())
         self.trims = [TrimSearch(settle, count) for _ in range(UNITS)]
-        self.segment = "idle"
+        self.segment = "trim"
         self.index = -1
         self.level = VREF_RESET * vddq
-        self.boost_reads = 0
+        self.landing = None
+        self.valid_from = 0.0
         self.trips = {}
         self.found = {}
         self.fraction = None
         self.pending = {}
-        self.discard = [TRIM_IDLE] * UNITS
+        self.drop = [0] * UNITS
+        self.stuck = [0] * UNITS
+        self.last = [-1] * UNITS
+        self.reads = 0
         self.tests = []
         self.finished = False
 
     def codes(self):
         return [search.code for search in self.trims]
 
-    def trim_commands(self, unit, code):
-        return [f"alter vt{unit}_{i} dc = {bit * self.vdd}" for i, bit in enumerate(trim_bits(code))]
+    def trim_commands(self, unit, code, old=None):
+        return [f"alter vt{unit}_{i} dc = {bit * self.vdd}" for i, bit in enumerate(trim_bits(code))
+                if old is None or bit != trim_bits(old)[i]]
 
-    def _move_level(self, target):
-        """Drive the lines past the target for two cycles, so that they land on it then."""
-        span = UNITS * 2 * PHASE
-        fade = np.exp(-span / (LINE_R * LINE_C))
+    def start_commands(self):
+        """Trim codes of the first measurement, in place of code 32."""
+        return [command for unit in range(UNITS)
+                for command in self.trim_commands(unit, self.trims[unit].code, TRIM_START)]
+
+    def _move_level(self, target, now):
+        """Drive the lines past the target for MOVE_TIME, so that they land on it then."""
+        fade = np.exp(-MOVE_TIME / (LINE_R * LINE_C))
         boost = (target - self.level * fade) / (1 - fade)
         self.level = target
-        self.boost_reads = UNITS * 2
-        return [f"alter vlevel dc = {boost:.6f}"]
+        self.landing = now + MOVE_TIME
+        self.valid_from = self.landing + LEVEL_SETTLE
+        return [f"alter vlevel dc = {boost:.9f}"]
 
-    def _next_level(self):
+    def pause(self, now):
+        """Commands at the end of a pause: the level is set once a boost has run its time."""
+        if self.landing is None or now < self.landing - PHASE / 2:
+            return []
+        self.landing = None
+        return [f"alter vlevel dc = {self.level:.9f}"]
+
+    def _next_level(self, now):
         self.index += 1
         self.pending = {}
         self.stuck = [0] * UNITS
         self.last = [-1] * UNITS
         self.reads = 0
+        if self.trips:
+            self.found[self.fraction] = {key: 0.5 * (search.low + search.high)
+                                         for key, search in self.trips.items()}
         if self.index == len(self.levels):
             self.finished = True
             return []
         self.segment, fraction = self.levels[self.index]
-        target = fraction * self.vddq
-        moving = abs(target - self.level) > 1e-6
-        self.discard = [LEVEL_SETTLE if moving else CAL_SETTLE] * UNITS
-        if self.trips:
-            self.found[self.fraction] = {key: 0.5 * (search.low + search.high)
-                                         for key, search in self.trips.items()}
         self.fraction = fraction
 
         # each search starts from its trip point at the nearest level measured so far
@@ -365,40 +411,37 @@ class Sequence:
         resolution = RESOLUTION if self.segment in ROW_LEVELS else LONG_RUN_RESOLUTION
         self.trips = {key: TripSearch(guess.get(key, 0.0), step, resolution)
                       for key in ((k, p) for k in range(UNITS) for p in (0, 1))}
-        return self._move_level(target) if moving else []
+        target = fraction * self.vddq
+        if abs(target - self.level) > 1e-6:
+            return self._move_level(target, now)
+        self.valid_from = now
+        return []
 
-    def step(self, unit, cycle, decision):
-        commands = []
-        if self.boost_reads:
-            self.boost_reads -= 1
-            if self.boost_reads == 0:
-                commands.append(f"alter vlevel dc = {self.level:.6f}")
-
-        if self.segment == "idle":
-            self.discard[unit] -= 1
-            if self.discard[unit] == 0:
-                commands += self.trim_commands(unit, self.trims[unit].code)
-            if not any(self.discard):
-                self.segment = "trim"
-            return commands
-
-        if self.segment == "trim":
+    def step(self, unit, cycle, decision, now):
+        search = self.trims[unit]
+        if not search.done:
             self.tests.append(Test(unit, "trim", cycle, 0.0, -1, decision))
-            code = self.trims[unit].observe(decision)
-            if code is not None:
-                commands += self.trim_commands(unit, code)
-            if all(search.done for search in self.trims):
-                commands.append("alter vcal dc = 0")
-                commands += self._next_level()
+            old = search.code
+            code = search.observe(decision)
+            commands = [] if code is None else self.trim_commands(unit, code, old)
+            if search.done:
+                commands.append(f"alter vcal{unit} dc = 0")
+                self.drop[unit] = CAL_SETTLE
+                if all(other.done for other in self.trims):
+                    commands += self._next_level(now)
             return commands
 
+        commands = []
         test = self.pending.pop(unit, None)
-        if self.discard[unit] > 0:
-            self.discard[unit] -= 1
-        elif test is not None:
+        if self.drop[unit] > 0:
+            self.drop[unit] -= 1
+        elif test is not None and test.segment == self.segment and \
+                edge_time(unit, test.cycle) >= self.valid_from:
             test.decision = decision
             self.tests.append(test)
             self.trips[(unit, test.previous)].observe(test.x, decision)
+        if not self.trips:
+            return commands
 
         self.reads += 1
         if self.reads > UNITS * MAX_LEVEL_CYCLES:
@@ -409,7 +452,7 @@ class Sequence:
             if not all(search.converged for search in searches):
                 raise OffsetError(f"level {self.segment}: a trip search did not bracket "
                                   f"within {MAX_TESTS} tests")
-            commands += self._next_level()
+            commands += self._next_level(now)
             if self.finished:
                 return commands
 
@@ -435,47 +478,99 @@ class Sequence:
 
 # ngspice run
 
-def read_decision(pipe, unit):
-    lines = pipe.send(f"print v(op{unit})[length(time)-1] v(on{unit})[length(time)-1]")
+def read_decision(pipe, unit, vdd):
+    """Time of the pause and the unit's decision (1 when outp is low), None while unresolved."""
+    names = ["time", f"v(op{unit})", f"v(on{unit})"]
+    lines = pipe.send("print " + " ".join(f"{name}[length(time)-1]" for name in names))
     values = {}
     for line in lines:
-        found = re.match(r"\s*v\((o[pn])\d\)\[.*\]\s*=\s*(\S+)", line)
+        found = re.match(r"\s*(time|v\(o[pn]\d\))\[.*\]\s*=\s*(\S+)", line)
         if found:
-            values[found[1]] = float(found[2])
-    if set(values) != {"op", "on"}:
+            values[found[1]] = number(found[2], found[1])
+    if set(values) != set(names):
         raise OffsetError(f"unit {unit}: no sampler outputs in {''.join(lines)!r}")
-    return int(values["op"] < values["on"])
+    outp, outn = values[f"v(op{unit})"], values[f"v(on{unit})"]
+    return values["time"], decided(outp, outn, vdd)
 
 
-def cal_outputs(pipe):
-    """Summer differential outputs (V) at the DC operating point, cal asserted and code 32."""
-    pipe.send("op")
-    lines = pipe.send("print " + " ".join(f"v(xu{k}.sump)-v(xu{k}.sumn)" for k in range(UNITS)))
-    values = [float(found[1]) for found in (re.match(r"\s*v\(xu\d\.sump\)-v\(xu\d\.sumn\)\s*=\s*(\S+)", line)
-                                            for line in lines) if found]
-    if len(values) != UNITS:
-        raise OffsetError(f"no summer outputs from the operating point in {''.join(lines)!r}")
+def decided(outp, outn, vdd):
+    if abs(outp - outn) < vdd / 2:
+        return None
+    return int(outp < outn)
+
+
+def check_clocks(values, vdd):
+    """Every clock is low at the operating point; where ngspice settles on a wrong one (the bias
+    off), the first clock inverter sits half on."""
+    for unit in range(UNITS):
+        name = f"clk{unit}"
+        if name not in values:
+            raise OffsetError(f"no {name} in the operating point")
+        if abs(values[name]) > 0.1 * vdd:
+            raise OffsetError(f"{name} at {values[name]:.3f} V in the operating point, where every "
+                              "clock is low")
+
+
+def initial_solution(lines):
+    """Node voltages of the transient's initial solution, as ngspice prints them."""
+    values = {}
+    inside = False
+    for line in lines:
+        if line.startswith("Initial Transient Solution"):
+            inside = True
+            continue
+        words = line.split()
+        if inside and len(words) == 2 and re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", words[1]):
+            values[words[0].lower()] = number(words[1], words[0])
     return values
 
 
-def simulate(folder, deck, sequence, max_cycles=800):
+def cal_outputs(pipe, vdd):
+    """Summer differential outputs (V) at the DC operating point, cal asserted and code 32."""
+    pipe.send("op")
+    lines = pipe.send("print " + " ".join(f"v(xu{k}.sump)-v(xu{k}.sumn)" for k in range(UNITS)))
+    values = [number(found[1], "summer output")
+              for found in (re.match(r"\s*v\(xu\d\.sump\)-v\(xu\d\.sumn\)\s*=\s*(\S+)", line)
+                            for line in lines) if found]
+    if len(values) != UNITS:
+        raise OffsetError(f"no summer outputs from the operating point in {''.join(lines)!r}")
+    lines = pipe.send("print " + " ".join(f"v(clk{k})" for k in range(UNITS)))
+    clocks = {found[1]: number(found[2], found[1])
+              for found in (re.match(r"\s*v\((clk\d)\)\s*=\s*(\S+)", line) for line in lines) if found}
+    check_clocks(clocks, vdd)
+    return values
+
+
+def simulate(folder, deck, sequence, max_cycles=400):
     """Runs the sequence in one ngspice process; returns the cal outputs before and after."""
     pipe = Pipe(deck, folder)
     try:
         pipe.send("set num_threads=1")
-        before = cal_outputs(pipe)
+        before = cal_outputs(pipe, sequence.vdd)
         pipe.send("save " + " ".join(WAVES))
-        started = False
+
+        # The transient starts from the operating point at code 32 (at code 0 ngspice finds a
+        # wrong one), and the first codes are written a nanosecond ahead of the first edge.
+        pipe.send(f"stop when time > {FIRST_EDGE - 1e-9:.6e}")
+        lines = pipe.send(f"tran 5p {max_cycles * PERIOD:.4e} 0 {MAX_STEP}", paused=True)
+        check_clocks(initial_solution(lines), sequence.vdd)
+        for command in sequence.start_commands():
+            pipe.send(command)
         for cycle in range(max_cycles):
             for unit in range(UNITS):
-                stop = FIRST_EDGE + unit * PHASE + cycle * PERIOD + READ_DELAY
-                if started:
+                stop = pause_time(unit, cycle)
+                while True:
                     pipe.send("delete all")
-                pipe.send(f"stop when time > {stop:.6e}")
-                pipe.send("resume" if started else f"tran 5p {max_cycles * PERIOD:.4e} 0 {MAX_STEP}",
-                          paused=True)
-                started = True
-                for command in sequence.step(unit, cycle, read_decision(pipe, unit)):
+                    pipe.send(f"stop when time > {stop:.6e}")
+                    pipe.send("resume", paused=True)
+                    now, decision = read_decision(pipe, unit, sequence.vdd)
+                    if decision is not None:
+                        break
+                    if stop > pause_time(unit, cycle):
+                        raise OffsetError(f"unit {unit} cycle {cycle}: no decision "
+                                          f"{READ_DELAY + LATE_READ:.2e} s after the edge")
+                    stop += LATE_READ
+                for command in sequence.pause(now) + sequence.step(unit, cycle, decision, now):
                     pipe.send(command)
                 if sequence.finished:
                     pipe.send(f"wrdata {folder / 'offset.dat'} " + " ".join(WAVES))
@@ -488,13 +583,13 @@ def simulate(folder, deck, sequence, max_cycles=800):
 def restore(pipe, sequence):
     """Sources back to their values at the start, then the same operating point again."""
     pipe.send("delete all")
-    pipe.send(f"alter vcal dc = {sequence.vdd}")
     pipe.send(f"alter vlevel dc = {VREF_RESET * sequence.vddq:.6f}")
     for unit in range(UNITS):
+        pipe.send(f"alter vcal{unit} dc = {sequence.vdd}")
         pipe.send(f"alter vx{unit} dc = 0")
         for command in sequence.trim_commands(unit, TRIM_START):
             pipe.send(command)
-    return cal_outputs(pipe)
+    return cal_outputs(pipe, sequence.vdd)
 
 
 # figures from the waveforms
@@ -533,10 +628,12 @@ def measure_tests(waves, tests, vdd):
     measured = []
     for test in tests:
         edge = rising_edge(time, waves[f"v(clk{test.unit})"], vdd / 2, nominal_edge(test.unit, test.cycle))
-        read = edge + READ_DELAY - 0.1e-9
-        outp = np.interp(read, time, waves[f"v(op{test.unit})"])
-        outn = np.interp(read, time, waves[f"v(on{test.unit})"])
-        decision = int(outp < outn)
+        decision = None
+        for read in np.arange(edge + READ_DELAY - 0.1e-9, edge + READ_DELAY + LATE_READ, 0.05e-9):
+            decision = decided(np.interp(read, time, waves[f"v(op{test.unit})"]),
+                               np.interp(read, time, waves[f"v(on{test.unit})"]), vdd)
+            if decision is not None:
+                break
         if decision != test.decision:
             raise OffsetError(f"unit {test.unit} cycle {test.cycle}: waveform decision {decision} "
                               f"against {test.decision} read during the run")
@@ -590,6 +687,13 @@ def figures(trips, codes, cal_start, cal_end, levels):
 
 # bench
 
+def check_end_margin(codes):
+    near_end = [code for code in codes if min(code, 63 - code) < END_MARGIN]
+    if near_end:
+        raise OffsetError(f"trim codes {near_end} lie within {END_MARGIN} codes of an end, where "
+                          "the end codes' first decisions may not be settled")
+
+
 def headers(folder, corner, seed):
     """Kit header and cells: signoff's when it runs the bench, else written here with mismatch on."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -603,7 +707,8 @@ def headers(folder, corner, seed):
     header.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in CELLS))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # as signoff runs it, without HSPICE mode (signoff/dq.toml unsets it)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     return header, netlist
 
 
@@ -623,6 +728,7 @@ def run(folder, corner, seed, vdd, vddq, settle=TRIM_SETTLE, count=TRIM_COUNT, l
                 handle.write(f"{test.unit},{test.segment},{test.cycle},{test.x:.6e},"
                              f"{test.previous},{test.decision}\n")
 
+    check_end_margin(sequence.codes())
     waves = load_waves(folder / "offset.dat")
     measured = measure_tests(waves, sequence.tests, vdd)
     trips = trip_points(measured)
@@ -640,7 +746,7 @@ def main():
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--settle", type=int, default=TRIM_SETTLE,
-                        help="decisions dropped after each trim write")
+                        help="decisions dropped after each trim write of the halvings")
     parser.add_argument("--count", type=int, default=TRIM_COUNT,
                         help="decisions counted for each trim bit")
     parser.add_argument("--row-levels", action="store_true",

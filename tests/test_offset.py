@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,9 +23,10 @@ class FakeUnits:
         self.trips = trips_mv
         self.shift = level_shift_mv or {}
         self.code = [offset.TRIM_START] * offset.UNITS
-        self.cal_on = True
+        self.cal_on = [True] * offset.UNITS
         self.x = [0.0] * offset.UNITS
         self.previous = [0] * offset.UNITS
+        self.level_commands = []
 
     def apply(self, command):
         words = command.split()
@@ -31,13 +34,15 @@ class FakeUnits:
         if name.startswith("vt"):
             unit, bit = map(int, name[2:].split("_"))
             self.code[unit] = self.code[unit] & ~(1 << bit) | (int(value > 0.9) << bit)
-        elif name == "vcal":
-            self.cal_on = value > 0.9
+        elif name.startswith("vcal"):
+            self.cal_on[int(name[4:])] = value > 0.9
         elif name.startswith("vx"):
             self.x[int(name[2:])] = value
+        elif name == "vlevel":
+            self.level_commands.append(value)
 
     def decide(self, unit, segment):
-        if self.cal_on:
+        if self.cal_on[unit]:
             decision = self.cal[unit] + (self.code[unit] - 32) * self.step[unit] > 0
         else:
             trip = self.trips[unit][self.previous[unit]] + self.shift.get(segment, 0.0)
@@ -46,12 +51,20 @@ class FakeUnits:
         return int(decision)
 
 
-def run_fake(units, levels, settle=1, count=1):
+def run_fake(units, levels, settle=1, count=1, on_command=None):
+    """The bench's schedule on fake units: each read takes the decision at its unit's last edge."""
     sequence = offset.Sequence(1.8, 1.35, levels, settle, count)
+    for command in sequence.start_commands():
+        units.apply(command)
     for cycle in range(600):
         for unit in range(offset.UNITS):
-            for command in sequence.step(unit, cycle, units.decide(unit, sequence.segment)):
+            now = offset.pause_time(unit, cycle)
+            segment = sequence.segment
+            decision = units.decide(unit, segment)
+            for command in sequence.pause(now) + sequence.step(unit, cycle, decision, now):
                 units.apply(command)
+                if on_command:
+                    on_command(segment, now, command)
             if sequence.finished:
                 return sequence
     raise AssertionError("the fake run did not finish")
@@ -78,6 +91,18 @@ def test_trim_search_either_polarity():
         code = search.observe(int(code < 23))
     assert search.code in (22, 23)
     assert search.low == 22 and search.high == 23
+
+
+def test_trim_search_drops_a_decision_after_each_halving_only():
+    # fourteen decisions: one at each end code, two at each of the six halvings
+    search = offset.TrimSearch(settle=1, count=1)
+    decisions = 0
+    while not search.done:
+        search.observe(int(search.code > 36))
+        decisions += 1
+    assert decisions == 14
+    assert [code for code, _ in search.history] == [0, 63, 31, 47, 39, 35, 37, 36]
+    assert search.code == 36
 
 
 def test_trim_search_without_flip_fails():
@@ -141,28 +166,47 @@ def test_sequence_on_fake_units():
     assert result["offset_mid_u0_mv"] == pytest.approx(-3.5, abs=0.6)
 
 
-def test_first_level_at_the_trim_level_keeps_the_lines():
+def test_level_move_lands_the_lines_and_waits_for_them():
     units = FakeUnits([5.0, -20.0, 33.0, -1.0], [2.0] * 4, [(3.0, 1.0)] * 4, {"high_w15": 4.0})
     levels = {"mid": offset.VREF_RESET, "high_w15": offset.VREF_RESET + offset.W15}
-    sequence = offset.Sequence(1.8, 1.35, levels)
-    moves = []
-    for cycle in range(300):
-        for unit in range(offset.UNITS):
-            segment = sequence.segment
-            for command in sequence.step(unit, cycle, units.decide(unit, sequence.segment)):
-                units.apply(command)
-                if command.startswith("alter vlevel"):
-                    moves.append(segment)
-        if sequence.finished:
-            break
-    assert sequence.finished
-    # the lines are driven past the second level as mid ends and set on it two cycles later,
-    # and after cal each unit drops one decision
-    assert moves == ["mid", "high_w15"]
+    log = []
+    sequence = run_fake(units, levels, on_command=lambda *entry: log.append(entry))
+
+    # mid is where the trim ran, so only the move to high_w15 drives the lines, from the pause
+    # where mid ends to the next one
+    moves = [(segment, now, float(command.split()[-1])) for segment, now, command in log
+             if command.startswith("alter vlevel")]
+    assert [segment for segment, _, _ in moves] == ["mid", "high_w15"]
+    (_, start, boost), (_, land, target) = moves
+    assert target == pytest.approx((offset.VREF_RESET + offset.W15) * 1.35)
+    assert land == pytest.approx(start + 1.25e-9)
+
+    # 450 ohm and 10 pF from the reset level, driven at the boost, reach the target at landing
+    fade = np.exp(-1.25e-9 / 4.5e-9)
+    landed = boost + (offset.VREF_RESET * 1.35 - boost) * fade
+    assert landed == pytest.approx(target, abs=1e-9)
+    assert boost > target + 0.4
+
+    # high_w15 counts edges from 0.5 ns after the landing, mid none after the move started
+    edges = {segment: [offset.edge_time(t.unit, t.cycle) for t in sequence.tests if t.segment == segment]
+             for segment in levels}
+    assert min(edges["high_w15"]) >= land + 0.5e-9
+    assert min(edges["high_w15"]) < land + 0.5e-9 + offset.PERIOD
+    assert max(edges["mid"]) < start
+
+    # after cal each unit drops one decision
     for unit in range(offset.UNITS):
         last_trim = max(t.cycle for t in sequence.tests if t.unit == unit and t.segment == "trim")
         first_mid = min(t.cycle for t in sequence.tests if t.unit == unit and t.segment == "mid")
         assert first_mid - last_trim == 2
+        assert last_trim == 13
+
+
+def test_end_codes_need_room_to_the_ends():
+    offset.check_end_margin([8, 55, 32, 40])
+    for codes in ([7, 32, 32, 32], [32, 32, 32, 56]):
+        with pytest.raises(offset.OffsetError):
+            offset.check_end_margin(codes)
 
 
 def test_searches_start_from_the_nearest_level_measured():
@@ -245,6 +289,101 @@ def test_garbled_waveform_file_fails():
         offset.load_waves(CASES / "offset_garbled.dat")
     with pytest.raises(offset.OffsetError):
         offset.load_waves(CASES / "no_such_file.dat")
+
+
+# decisions from the sampler outputs
+
+class FakePipe:
+    def __init__(self, lines):
+        self.lines = lines
+
+    def send(self, command):
+        return self.lines
+
+
+def output_lines(values):
+    return [f"{name}[length(time)-1] = {value:.6e}\n" for name, value in values.items()]
+
+
+def test_decisions_in_both_orders():
+    lines = output_lines({"time": 2.5791e-9, "v(op1)": 0.01, "v(on1)": 1.79})
+    assert offset.read_decision(FakePipe(lines), 1, 1.8) == (pytest.approx(2.5791e-9), 1)
+    lines = output_lines({"time": 3.83e-9, "v(op2)": 1.8, "v(on2)": 0.02})
+    assert offset.read_decision(FakePipe(lines), 2, 1.8)[1] == 0
+
+
+def test_unresolved_and_garbled_outputs():
+    # both outputs still low in the regeneration: no decision yet
+    lines = output_lines({"time": 2.5e-9, "v(op0)": 0.4, "v(on0)": 0.2})
+    assert offset.read_decision(FakePipe(lines), 0, 1.8)[1] is None
+    with pytest.raises(offset.OffsetError):
+        offset.read_decision(FakePipe(lines[:2]), 0, 1.8)
+    with pytest.raises(offset.OffsetError):
+        offset.read_decision(FakePipe(["v(op0)[length(time)-1] = garbled\n"]), 0, 1.8)
+
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+nbias                                 0.888065
+clk0                               1.51884e-07
+clk1                              -2.3e-07
+clk2                               3.2e-08
+clk3                               1.1e-07
+""".splitlines(keepends=True)
+
+
+def test_operating_point_with_every_clock_low():
+    values = offset.initial_solution(SOLUTION)
+    assert values["nbias"] == pytest.approx(0.888065)
+    assert values["clk1"] == pytest.approx(-2.3e-7)
+    offset.check_clocks(values, 1.8)
+
+
+def test_operating_point_with_a_clock_half_on_fails():
+    # the wrong solution that ngspice found at trim code 0: bias off, first inverter half on
+    for name in ("clk0", "clk3"):
+        values = offset.initial_solution(SOLUTION)
+        values[name] = 0.359
+        with pytest.raises(offset.OffsetError):
+            offset.check_clocks(values, 1.8)
+    with pytest.raises(offset.OffsetError):
+        offset.check_clocks(offset.initial_solution(SOLUTION[:-1]), 1.8)
+    with pytest.raises(offset.OffsetError):
+        offset.check_clocks(offset.initial_solution(SOLUTION[:-1] + ["clk3  1.1e-07x\n"]), 1.8)
+
+
+def test_clock_sources_fall_at_their_edges(tmp_path):
+    deck = offset.write_deck(tmp_path, tmp_path / "header.spice", CASES / "dfe_unit_flat.spice")
+    text = deck.read_text()
+    sources = re.findall(r"^Vck\d .*$", text, re.M)
+    assert len(sources) == offset.UNITS
+    probe = tmp_path / "clocks.sp"
+    probe.write_text("* clock sources alone\n.param vdd=1.8\n" + "\n".join(sources) + "\n"
+                     + "".join(f"R{k} cks{k} 0 1k\n" for k in range(offset.UNITS))
+                     + ".control\ntran 1p 7n 0 2p\nwrdata clocks.dat "
+                     + " ".join(f"v(cks{k})" for k in range(offset.UNITS)) + "\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", probe.name], cwd=tmp_path, capture_output=True, check=True)
+    data = np.loadtxt(tmp_path / "clocks.dat")
+    time = data[:, 0]
+    for unit in range(offset.UNITS):
+        wave = data[:, 2 * unit + 1]
+
+        def crossings(level):
+            return [time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+                    for i in range(len(time) - 1) if (wave[i] > level) != (wave[i + 1] > level)]
+
+        # high until the first edge, then down through half the supply 25 ps after it and up
+        # again half a cycle later
+        fall, rise = crossings(0.9)[:2]
+        assert wave[0] > 1.79 and wave[1] > 1.79
+        assert fall == pytest.approx(offset.edge_time(unit, 0) + 25e-12, abs=0.5e-12)
+        assert rise == pytest.approx(fall + offset.PERIOD / 2, abs=0.5e-12)
+        # 50 ps ramps, 40 ps from 90 to 10 %
+        assert crossings(0.18)[0] - crossings(1.62)[0] == pytest.approx(40e-12, abs=0.5e-12)
 
 
 # ngspice through its pipe
