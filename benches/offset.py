@@ -42,7 +42,7 @@ TRIM_START = 32
 TRIM_SETTLE = 1
 TRIM_COUNT = 1
 CAL_SETTLE = 1
-FIRST_STEP = 0.004
+FIRST_STEP = 0.002
 NEXT_STEP = 0.002
 RESOLUTION = 0.001
 LONG_RUN_RESOLUTION = 0.002
@@ -350,6 +350,7 @@ class Sequence:
         self.landing = None
         self.valid_from = 0.0
         self.trips = {}
+        self.guess = {}
         self.found = {}
         self.fraction = None
         self.pending = {}
@@ -411,6 +412,7 @@ class Sequence:
         resolution = RESOLUTION if self.segment in ROW_LEVELS else LONG_RUN_RESOLUTION
         self.trips = {key: TripSearch(guess.get(key, 0.0), step, resolution)
                       for key in ((k, p) for k in range(UNITS) for p in (0, 1))}
+        self.guess = {key: guess.get(key, 0.0) for key in self.trips}
         target = fraction * self.vddq
         if abs(target - self.level) > 1e-6:
             return self._move_level(target, now)
@@ -456,12 +458,15 @@ class Sequence:
             if self.finished:
                 return commands
 
-        # A bracketed search tests beyond its far edge, so the unit toggles and the other
-        # search runs. The margin doubles while the unit keeps its decision.
+        # A search that starts after its sibling has bracketed starts from the sibling's trip
+        # and the unit's own hysteresis at the nearest level. A bracketed search tests beyond
+        # its far edge, so the unit toggles and the other search runs. The margin doubles while
+        # the unit keeps its decision.
         search = self.trips[(unit, decision)]
         sibling = self.trips[(unit, 1 - decision)]
         if search.tests == 0 and sibling.low is not None and sibling.high is not None:
-            search.next_x = 0.5 * (sibling.low + sibling.high)
+            hysteresis = self.guess[(unit, decision)] - self.guess[(unit, 1 - decision)]
+            search.next_x = 0.5 * (sibling.low + sibling.high) + hysteresis
             search.step = NEXT_STEP
         if search.converged:
             self.stuck[unit] = self.stuck[unit] + 1 if decision == self.last[unit] else 0

@@ -219,6 +219,20 @@ def test_searches_start_from_the_nearest_level_measured():
         assert 1e3 * first.x == pytest.approx(2.0, abs=2.6)
 
 
+def test_second_search_keeps_the_units_hysteresis():
+    # trips 6 mV apart at both levels: each search at high_w15 starts within a millivolt of its
+    # trip, the second one from its sibling's trip moved by the hysteresis found at mid
+    levels = {"mid": offset.VREF_RESET, "high_w15": offset.VREF_RESET + offset.W15}
+    units = FakeUnits([5.0, -20.0, 33.0, -1.0], [2.0] * 4, [(3.0, -3.0), (-3.0, 3.0)] * 2)
+    sequence = run_fake(units, levels)
+    for unit in range(offset.UNITS):
+        trips = units.trips[unit]
+        for previous in (0, 1):
+            first = next(t for t in sequence.tests
+                         if t.unit == unit and t.segment == "high_w15" and t.previous == previous)
+            assert 1e3 * first.x == pytest.approx(trips[previous], abs=1.0)
+
+
 def test_row_levels_alone_print_no_long_run_figures():
     trips = {(segment, unit, previous): (0.002, 0.0) for segment in offset.ROW_LEVELS
              for unit in range(4) for previous in (0, 1)}
