@@ -24,8 +24,10 @@ FIRST_EDGE = 1.25e-9
 READ_DELAY = 0.7e-9
 CELLS = ("bias", *UNIT_BLOCKS)
 
-# A decision still unresolved at its read is read again this much later, before the reset.
-LATE_READ = 0.25e-9
+# Each decision is read from the sampler outputs READ_DELAY after its edge, again 0.25 ns
+# later while they are still unresolved, and from the SR latch after the reset when the sampler
+# has stayed balanced that long. Each read is (delay, node low for a 1, node high for a 1).
+READS = ((READ_DELAY, "op", "on"), (READ_DELAY + 0.25e-9, "op", "on"), (1.8e-9, "qb", "q"))
 
 # levels as fractions of VDDQ: the reset VREF, +-W(15) around it, and both long-run levels
 VREF_RESET = 0.70
@@ -304,8 +306,8 @@ def write_deck(folder, header_path, netlist_path):
     return deck
 
 
-WAVES = (["v(v_ref)"] + [f"v(clk{k})" for k in range(UNITS)] + [f"v(op{k})" for k in range(UNITS)]
-         + [f"v(on{k})" for k in range(UNITS)] + [f"v(d{k})" for k in range(UNITS)])
+WAVES = (["v(v_ref)"] + [f"v({node}{k})" for node in ("clk", "op", "on", "q", "qb", "d")
+                         for k in range(UNITS)])
 
 
 def edge_time(unit, cycle):
@@ -483,25 +485,25 @@ class Sequence:
 
 # ngspice run
 
-def read_decision(pipe, unit, vdd):
-    """Time of the pause and the unit's decision (1 when outp is low), None while unresolved."""
-    names = ["time", f"v(op{unit})", f"v(on{unit})"]
+def read_decision(pipe, unit, vdd, nodes=("op", "on")):
+    """Time of the pause and the unit's decision, None while unresolved. The decision is 1 when
+    the first node is low (outp of the sampler, qb of the latch)."""
+    names = ["time"] + [f"v({node}{unit})" for node in nodes]
     lines = pipe.send("print " + " ".join(f"{name}[length(time)-1]" for name in names))
     values = {}
     for line in lines:
-        found = re.match(r"\s*(time|v\(o[pn]\d\))\[.*\]\s*=\s*(\S+)", line)
+        found = re.match(r"\s*(time|v\(\w+\d\))\[.*\]\s*=\s*(\S+)", line)
         if found:
             values[found[1]] = number(found[2], found[1])
     if set(values) != set(names):
-        raise OffsetError(f"unit {unit}: no sampler outputs in {''.join(lines)!r}")
-    outp, outn = values[f"v(op{unit})"], values[f"v(on{unit})"]
-    return values["time"], decided(outp, outn, vdd)
+        raise OffsetError(f"unit {unit}: no {' and '.join(nodes)} in {''.join(lines)!r}")
+    return values["time"], decided(values[names[1]], values[names[2]], vdd)
 
 
-def decided(outp, outn, vdd):
-    if abs(outp - outn) < vdd / 2:
+def decided(low_for_one, high_for_one, vdd):
+    if abs(low_for_one - high_for_one) < vdd / 2:
         return None
-    return int(outp < outn)
+    return int(low_for_one < high_for_one)
 
 
 def check_clocks(values, vdd):
@@ -563,18 +565,16 @@ def simulate(folder, deck, sequence, max_cycles=400):
             pipe.send(command)
         for cycle in range(max_cycles):
             for unit in range(UNITS):
-                stop = pause_time(unit, cycle)
-                while True:
+                for delay, *nodes in READS:
                     pipe.send("delete all")
-                    pipe.send(f"stop when time > {stop:.6e}")
+                    pipe.send(f"stop when time > {edge_time(unit, cycle) + delay:.6e}")
                     pipe.send("resume", paused=True)
-                    now, decision = read_decision(pipe, unit, sequence.vdd)
+                    now, decision = read_decision(pipe, unit, sequence.vdd, nodes)
                     if decision is not None:
                         break
-                    if stop > pause_time(unit, cycle):
-                        raise OffsetError(f"unit {unit} cycle {cycle}: no decision "
-                                          f"{READ_DELAY + LATE_READ:.2e} s after the edge")
-                    stop += LATE_READ
+                else:
+                    raise OffsetError(f"unit {unit} cycle {cycle}: neither the sampler nor the "
+                                      "latch holds a decision")
                 for command in sequence.pause(now) + sequence.step(unit, cycle, decision, now):
                     pipe.send(command)
                 if sequence.finished:
@@ -634,9 +634,10 @@ def measure_tests(waves, tests, vdd):
     for test in tests:
         edge = rising_edge(time, waves[f"v(clk{test.unit})"], vdd / 2, nominal_edge(test.unit, test.cycle))
         decision = None
-        for read in np.arange(edge + READ_DELAY - 0.1e-9, edge + READ_DELAY + LATE_READ, 0.05e-9):
-            decision = decided(np.interp(read, time, waves[f"v(op{test.unit})"]),
-                               np.interp(read, time, waves[f"v(on{test.unit})"]), vdd)
+        for delay, low, high in READS:
+            read = edge + delay - 0.1e-9
+            decision = decided(np.interp(read, time, waves[f"v({low}{test.unit})"]),
+                               np.interp(read, time, waves[f"v({high}{test.unit})"]), vdd)
             if decision is not None:
                 break
         if decision != test.decision:

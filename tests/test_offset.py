@@ -291,6 +291,25 @@ def test_measure_tests_on_a_known_waveform():
     assert overlap == 0.0
 
 
+def test_measure_tests_take_a_balanced_samplers_decision_from_the_latch():
+    # cycle 2 stays balanced with both outputs low through the clock's high phase, and the latch
+    # is left holding 1 (then 0 in the other order) after the reset
+    for held in (1, 0):
+        waves, tests = synthetic_waves()
+        time = waves["time"]
+        edge = offset.nominal_edge(0, 2)
+        waves["v(op0)"][(time >= edge) & (time < edge + 1.2e-9)] = 0.0
+        waves["v(on0)"][(time >= edge) & (time < edge + 1.2e-9)] = 0.0
+        after = (time >= edge + 1.3e-9) & (time < edge + 2.4e-9)
+        waves["v(q0)"][after] = 1.8 * held
+        waves["v(qb0)"][after] = 1.8 * (1 - held)
+        tests[2].decision = held
+        assert len(offset.measure_tests(waves, tests, 1.8)) == 4
+        tests[2].decision = 1 - held
+        with pytest.raises(offset.OffsetError):
+            offset.measure_tests(waves, tests, 1.8)
+
+
 def test_measure_tests_catch_a_swapped_decision():
     waves, tests = synthetic_waves()
     tests[1].decision = 1 - tests[1].decision
@@ -324,6 +343,13 @@ def test_decisions_in_both_orders():
     assert offset.read_decision(FakePipe(lines), 1, 1.8) == (pytest.approx(2.5791e-9), 1)
     lines = output_lines({"time": 3.83e-9, "v(op2)": 1.8, "v(on2)": 0.02})
     assert offset.read_decision(FakePipe(lines), 2, 1.8)[1] == 0
+
+
+def test_decision_from_the_latch():
+    lines = output_lines({"time": 3.05e-9, "v(qb1)": 0.01, "v(q1)": 1.79})
+    assert offset.read_decision(FakePipe(lines), 1, 1.8, ("qb", "q"))[1] == 1
+    lines = output_lines({"time": 3.05e-9, "v(qb1)": 1.79, "v(q1)": 0.0})
+    assert offset.read_decision(FakePipe(lines), 1, 1.8, ("qb", "q"))[1] == 0
 
 
 def test_unresolved_and_garbled_outputs():
