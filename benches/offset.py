@@ -315,10 +315,6 @@ def edge_time(unit, cycle):
     return FIRST_EDGE + unit * PHASE + cycle * PERIOD
 
 
-def pause_time(unit, cycle):
-    return edge_time(unit, cycle) + READ_DELAY
-
-
 # the sequence of searches
 
 @dataclass
@@ -507,8 +503,8 @@ def decided(low_for_one, high_for_one, vdd):
 
 
 def check_clocks(values, vdd):
-    """Every clock is low at the operating point; where ngspice settles on a wrong one (the bias
-    off), the first clock inverter sits half on."""
+    """Every clock is low at the operating point. Where ngspice settles on a wrong one, with
+    nbias far off, the first clock inverter sits half on."""
     for unit in range(UNITS):
         name = f"clk{unit}"
         if name not in values:

@@ -58,7 +58,7 @@ def run_fake(units, levels, settle=1, count=1, on_command=None):
         units.apply(command)
     for cycle in range(600):
         for unit in range(offset.UNITS):
-            now = offset.pause_time(unit, cycle)
+            now = offset.edge_time(unit, cycle) + offset.READ_DELAY
             segment = sequence.segment
             decision = units.decide(unit, segment)
             for command in sequence.pause(now) + sequence.step(unit, cycle, decision, now):
