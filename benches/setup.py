@@ -20,8 +20,53 @@ BENCH_PARTS = ["benches/tx.spice", "benches/channel.spice", "benches/link.spice"
 KIT_DEVICE = re.compile(r"sky130_fd_pr__", re.I)
 
 
+# ladder taps and the reset codes
+TAP_BASE = 0.3525
+TAP_STEP = 0.0065
+TAP_OFFSET = 15
+TAPS = 94
+VREF_RESET = 38
+TRIM_MID = 32
+
+
 class BenchError(Exception):
     pass
+
+
+# Deck parts shared by the block benches
+
+THRESHOLD_LINES = """* threshold lines, the ladder's 500 ohm output and its decoupling
+Vref_src ref_src 0 {{{ref}}}
+Rref ref_src v_ref 500
+Cref v_ref vss 10p
+Cw_v_ref v_ref vss 80f $ est. wire, 400 um M3 along four muxes
+Vhi_src hi_src 0 {{{ref}}}
+Rhi hi_src v_hi 500
+Chi v_hi vss 10p
+Cw_v_hi v_hi vss 80f $ est. wire, 400 um M3 along four muxes
+Vlo_src lo_src 0 {{{ref}}}
+Rlo lo_src v_lo 500
+Clo v_lo vss 10p
+Cw_v_lo v_lo vss 80f $ est. wire, 400 um M3 along four muxes
+"""
+
+
+def tap(index, vddq):
+    if not 0 <= index < TAPS:
+        raise BenchError(f"tap {index} is off the string")
+    return vddq * (TAP_BASE + TAP_STEP * index)
+
+
+def bus(name, value, width):
+    return [(f"{name}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+def trim_bits(code):
+    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(6))
+
+
+def supplies():
+    return "\n".join(["Vvss vss 0 0", "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}"])
 
 
 # Netlist reading

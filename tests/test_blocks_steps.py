@@ -1,4 +1,4 @@
-"""Blocks bench step runner: order, inputs, at most two steps at a time, failures."""
+"""Bench step runner: order, inputs, at most two steps at a time, failures."""
 
 import sys
 import threading
@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import blocks  # noqa: E402
+import steps as bench_steps  # noqa: E402
 
 
 class Recorder:
@@ -41,7 +41,7 @@ def test_inputs_reach_the_steps_that_need_them():
         "c": (("a", "b"), record.step("c", lambda done: done["a"] * done["b"])),
         "d": (("c",), record.step("d", lambda done: done["c"] + 1)),
     }
-    results, failures = blocks.run_steps(steps)
+    results, failures = bench_steps.run_steps(steps)
     assert failures == {}
     assert results == {"a": 2, "b": 3, "c": 6, "d": 7}
     assert record.started.index("c") > max(record.started.index("a"), record.started.index("b"))
@@ -50,7 +50,7 @@ def test_inputs_reach_the_steps_that_need_them():
 def test_never_more_than_two_at_once():
     record = Recorder()
     steps = {f"s{k}": ((), record.step(f"s{k}", k)) for k in range(6)}
-    results, failures = blocks.run_steps(steps)
+    results, failures = bench_steps.run_steps(steps)
     assert failures == {} and len(results) == 6
     assert record.most == 2
 
@@ -63,7 +63,7 @@ def test_first_ready_step_in_order_is_taken():
         "early": ((), record.step("early", 0, hold=0.0)),
         "other": ((), record.step("other", 0, hold=0.0)),
     }
-    blocks.run_steps(steps, workers=1)
+    bench_steps.run_steps(steps, workers=1)
     assert record.started == ["early", "late", "other"]
 
 
@@ -75,21 +75,21 @@ def test_failure_stops_its_dependants_only():
         "c": (("b",), record.step("c", 0)),
         "d": ((), record.step("d", 5)),
     }
-    results, failures = blocks.run_steps(steps)
+    results, failures = bench_steps.run_steps(steps)
     assert results == {"d": 5}
     assert set(failures) == {"a", "b", "c"}
     assert isinstance(failures["a"], RuntimeError)
-    assert isinstance(failures["c"], blocks.StepError)
+    assert isinstance(failures["c"], bench_steps.StepError)
     assert "b" not in record.started and "c" not in record.started
 
 
 def test_unknown_input_is_refused():
-    with pytest.raises(blocks.StepError):
-        blocks.run_steps({"a": (("nothing",), lambda done: 0)})
+    with pytest.raises(bench_steps.StepError):
+        bench_steps.run_steps({"a": (("nothing",), lambda done: 0)})
 
 
 def test_steps_waiting_on_each_other_fail():
     steps = {"a": (("b",), lambda done: 0), "b": (("a",), lambda done: 0)}
-    results, failures = blocks.run_steps(steps)
+    results, failures = bench_steps.run_steps(steps)
     assert results == {}
     assert "schedule" in failures
