@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""hookback-dq receiver benches: `blocks` measures the blocks and runs the model, `lane` also
-trains the sequencer and runs PRBS7 through the whole transistor slice, and `lane2g` does the
-same at 2.0 Gb/s."""
+"""hookback-dq receiver benches: `blocks` measures the blocks and runs the model, `weights`
+measures the weight tables alone, `lane` also trains the sequencer and runs PRBS7 through the
+whole transistor slice, and `lane2g` does the same at 2.0 Gb/s."""
 
 import importlib
 import sys
@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-MODES = {"blocks": ("blocks", []), "lane": ("lane", []), "lane2g": ("lane", ["--rate", "2.0"])}
+MODES = {"blocks": ("blocks", []), "weights": ("weights", []), "lane": ("lane", []),
+         "lane2g": ("lane", ["--rate", "2.0"])}
 
 
 def main():
