@@ -74,6 +74,14 @@ def loop_result(by_code, summer_result, trips):
     return figures
 
 
+def kick_offset(pulsed, lag, ui=UI):
+    """Where the pulse deck's samplers fired against where the lane's will, the model's
+    sampling phase plus the summer's lag after a launch: (-UI/2, UI/2], positive when the
+    deck fired early."""
+    offset = (pulsed["phase"] + lag - pulsed["kick_s"]) % ui
+    return offset - ui if offset > ui / 2 else offset
+
+
 def trim_result(trimmed):
     figures = {"trim_range_mv": trimmed["range_mv"],
                "trim_range_low_mv": trimmed["range_low_mv"],
@@ -214,14 +222,16 @@ def model_figures(setup, slice_data, figures):
 
 # The run: the block steps on two workers, then the model
 
-def measure(setup, figures=None, model_rows=True, ui=UI, loop=True):
+def measure(setup, figures=None, model_rows=True, ui=UI, loop=True, clock=None):
     """Every block figure and the model's rows at the setup's corner: (figures, slice).
 
     figures, when given, is filled as the run goes, so a caller can print what was measured
     before a failure. Without model_rows the slice is written and checked but the optimum,
     the training and the margins are left to the caller, and without loop the two-unit loop
     decks are not run. ui sets the pulse run, the sampling phase search and the forwarded
-    clock (two UI a period); the trim deck keeps its own 400 MHz unit clock.
+    clock (two UI a period); the trim deck keeps its own 400 MHz unit clock. clock, when
+    given, is filled with the clock path's running state that the pulse deck started from
+    (ckpath.clock_state at the default capture), which ckpath.running_state can take.
     """
     figures = {} if figures is None else figures
     ledger = Ledger()
@@ -229,21 +239,17 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True):
 
     # Each step runs in a process of its own, on two workers, so at most two ngspice runs
     # go at a time. A free worker takes the first step in this order whose inputs are ready.
-    # The order keeps the long pulse run apart from the ladder's trim chain and leaves the
-    # loop decks for last. The loop decks drive unit k about the trim deck's slow-ramp trips,
+    # The order keeps the long pulse run on one worker while the other runs the weights,
+    # trim and clock, and leaves the loop decks for last. The loop decks drive unit k about the trim deck's slow-ramp trips,
     # found at 0.70 VDDQ against the loop's 0.697 VDDQ; the static trips at the two levels
     # differ by 0.04 mV.
     steps = {
         "pulse": ((), lambda done: ledger.run("pulse", pulses.pulse_figures, setup, ui)),
-        "ladder": ((), lambda done: ledger.run("ladder", weights.ladder_lines, setup)),
-        "weights": (("ladder",), lambda done: ledger.run(
-            "weights", weights.weight_tables_at, setup, done["ladder"][0])),
+        "weights": ((), lambda done: ledger.run("weights", weights.weights_with_lines, setup)),
         "trips": ((), lambda done: ledger.run(
             "trim", trim.trip_search, setup.header, setup.netlist, folder / "trim")),
         "summer": (("pulse",), lambda done: ledger.run(
-            "summer", summer.summer_figures, setup, done["pulse"][0]["levels"])),
-        "noise": (("summer",), lambda done: ledger.run(
-            "noise", summer.noise_figures, setup, done["summer"])),
+            "summer", summer.summer_with_noise, setup, done["pulse"][0]["levels"])),
         "trim": (("trips",), lambda done: ledger.run(
             "trim", trim.trim_figures, setup.header, setup.netlist, folder / "trim",
             done["trips"])),
@@ -257,22 +263,26 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True):
     loop_codes = _loop_module().TRIM_CODES if loop else ()
     for code in loop_codes:
         steps[f"loop{code}"] = (("summer", "trips"), lambda done, code=code: ledger.run(
-            "loop", loop_code, setup, code, done["summer"]["gain"]["mid"],
+            "loop", loop_code, setup, code, done["summer"][0]["gain"]["mid"],
             done["trips"]["ramp"][code]))
     done, failures = run_steps(steps)
 
     if "pulse" in done:
         figures.update(done["pulse"][1])
-    if "summer" in done and "noise" in done:
-        figures.update(summer.figures_of(done["summer"], done["noise"]))
+        if clock is not None:
+            clock.update(done["pulse"][0]["clock_state"])
+    if "summer" in done:
+        figures.update(summer.figures_of(*done["summer"]))
+    if "pulse" in done and "summer" in done:
+        figures["pulse_kick_offset_ps"] = 1e12 * kick_offset(
+            done["pulse"][0], done["summer"][0]["tau_ps"] * 1e-12, ui)
     if loop and "summer" in done and "trips" in done:
         by_code = {code: done.get(f"loop{code}", failures.get(f"loop{code}"))
                    for code in loop_codes}
-        figures.update(loop_result(by_code, done["summer"], done["trips"]))
-    if "ladder" in done:
-        figures["line_tau_ns"] = done["ladder"][1]
+        figures.update(loop_result(by_code, done["summer"][0], done["trips"]))
     if "weights" in done:
-        figures.update(weights.figures_of(done["weights"]))
+        figures["line_tau_ns"] = done["weights"][1]
+        figures.update(weights.figures_of(done["weights"][0]))
     if "trim" in done:
         figures.update(trim_result(done["trim"]))
     if "clock" in done:
@@ -283,9 +293,9 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True):
         raise BenchError("; ".join(f"{name}: {error}" for name, error in failures.items())) \
             from first
 
-    analog = {**done["pulse"][0], "summer": done["summer"], "noise": done["noise"]}
-    ladder = {"weights": done["weights"], "trim": done["trim"], "clock": done["clock"],
-              "line_tau_ns": done["ladder"][1]}
+    analog = {**done["pulse"][0], "summer": done["summer"][0], "noise": done["summer"][1]}
+    ladder = {"weights": done["weights"][0], "trim": done["trim"], "clock": done["clock"],
+              "line_tau_ns": done["weights"][1]}
     slice_data = build_slice(setup, analog, ladder, ui)
     if model_rows:
         from model import ModelError

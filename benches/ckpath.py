@@ -24,6 +24,11 @@ HALF_SWING = 0.15
 TSTOP = 200e-9
 WINDOW = 50e-9
 
+# A 12.5 ps maximum step, like the deck's 6.25 ps a divisor of the source's edge and width,
+# moved the duty by 0.002 %, the hops by 0.01 ps and the jitter by 0.6 % at tt for 58 % of
+# the CPU.
+MAX_STEP = 12.5e-12
+
 # Stages in signal order: the node each stage drives and the instances whose noise
 # lands on it. Each stage's jitter is its own noise over the slope at that node.
 CKBUF_STAGES = {
@@ -210,7 +215,8 @@ def source_params(period):
     return f" period={period * 1e12:.6g}p width={width * 1e12:.6g}p"
 
 
-def write_deck(folder, header, netlist, swing, tstop, tsave, period=PERIOD_CK):
+def write_deck(folder, header, netlist, swing, tstop, tsave, period=PERIOD_CK,
+               max_step=MAX_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(f".include {Path(header).resolve()}\n")
     (folder / "cells.spice").write_text(f".include {Path(netlist).resolve()}\n")
@@ -229,6 +235,10 @@ def write_deck(folder, header, netlist, swing, tstop, tsave, period=PERIOD_CK):
     if source not in text:
         raise BenchError("tb_ckpath.sp lacks its clock source line")
     text = text.replace(source, source + source_params(period))
+    step = ".tran 1p {tstop} {tsave} 6.25p"
+    if step not in text:
+        raise BenchError("tb_ckpath.sp lacks its transient line")
+    text = text.replace(step, f".tran 1p {{tstop}} {{tsave}} {max_step * 1e12:g}p")
     text = text.replace("@WAVES@", waves).replace("@NOISE@", "\n".join(noise))
     (folder / "tb_ckpath.sp").write_text(text)
     return ["ckp", "ckn", "xbuf.vbp", "xbuf.vbn"] + nodes
@@ -307,8 +317,9 @@ LANE_SWING = 0.3
 CAPTURE = 160 * PERIOD_CK
 SPAN = 400e-9
 STATE_PREFIXES = ("xrx.xbias.", "xrx.xckbuf.", "xrx.xckdiv.", "xrx.xladder.")
-STATE_NETS = ("ckp", "ckn", "xrx.nbias", "xrx.ck", "xrx.ckb",
-              "xrx.ck0", "xrx.ck90", "xrx.ck180", "xrx.ck270", "xrx.v_ref", "xrx.v_hi", "xrx.v_lo")
+CLOCK_NETS = ("ckp", "ckn", "xrx.nbias", "xrx.ck", "xrx.ckb",
+              "xrx.ck0", "xrx.ck90", "xrx.ck180", "xrx.ck270")
+STATE_NETS = CLOCK_NETS + ("xrx.v_ref", "xrx.v_hi", "xrx.v_lo")
 
 
 def address_ports():
@@ -441,18 +452,15 @@ def unit_state(state, vdd):
     return nodes
 
 
-def running_state(header, netlist, folder, vdd, vddq, codes, capture=CAPTURE, span=SPAN,
-                  options=LANE_OPTIONS, step=LANE_STEP, period=PERIOD_CK):
-    """Initial conditions for the lane deck from a run of the clock path and the ladder.
+def clock_state(header, netlist, folder, vdd, capture=CAPTURE, span=SPAN, options=LANE_OPTIONS,
+                step=LANE_STEP, period=PERIOD_CK):
+    """Running state of the clock path alone, from one run of it under dq_rx's names.
 
-    The state is taken at a whole number of forwarded-clock periods, so a lane deck that
-    restarts the clock at t = 0 continues it; ck0_rises_s are ck0's rising edges in that frame.
+    The state is taken at a whole number of forwarded-clock periods, so a deck that restarts
+    the clock at t = 0 continues it; ck0_rises_s are ck0's rising edges in that frame.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("a_ref", "a_hi", "a_lo"):
-        if name not in codes or not 0 <= int(codes[name]) < 94:
-            raise BenchError(f"tap address {name} missing or off the string: {codes.get(name)}")
     if abs(capture / period - round(capture / period)) > 1e-6:
         raise BenchError("the capture instant must be a whole number of clock periods")
     waves = run_raw(folder, "state",
@@ -464,24 +472,52 @@ def running_state(header, netlist, folder, vdd, vddq, codes, capture=CAPTURE, sp
     at = int(np.argmin(np.abs(time - capture)))
     if abs(time[at] - capture) > 0.1e-12:
         raise BenchError(f"no time point at the capture instant {capture:.4g} s in {folder}")
+    state = {node: float(values[at]) for node, values in waves.items()
+             if "#" not in node and node != "time"
+             and (node in STATE_NETS or node.startswith(STATE_PREFIXES))}
+    missing = [node for node in CLOCK_NETS if node not in state]
+    if missing:
+        raise BenchError(f"running state lacks {', '.join(missing)} in {folder}")
+
+    # ck0 edges in the deck's frame; the divider is locked, so they repeat every two periods
+    rises = ck0_grid(time, waves["xrx.ck0"], vdd, capture, span, period)
+    return {"ic": state, "ck0_rises_s": rises, "capture_s": capture, "period_s": period,
+            "source": "schematic"}
+
+
+def running_state(header, netlist, folder, vdd, vddq, codes, capture=CAPTURE, span=SPAN,
+                  options=LANE_OPTIONS, step=LANE_STEP, period=PERIOD_CK, clock=None):
+    """Initial conditions for the lane deck from a run of the clock path and the ladder.
+
+    The state is taken at a whole number of forwarded-clock periods, so a lane deck that
+    restarts the clock at t = 0 continues it; ck0_rises_s are ck0's rising edges in that frame.
+    clock, from clock_state with the same capture and period, stands in for the clock path's
+    own run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("a_ref", "a_hi", "a_lo"):
+        if name not in codes or not 0 <= int(codes[name]) < 94:
+            raise BenchError(f"tap address {name} missing or off the string: {codes.get(name)}")
+    if clock is None:
+        clock = clock_state(header, netlist, folder, vdd, capture, span, options, step, period)
+    elif abs(clock.get("capture_s", -1) - capture) > 1e-15 \
+            or abs(clock.get("period_s", -1) - period) > 1e-18:
+        raise BenchError("the clock path's state was taken at another instant or period")
     lines = run_raw(folder, "lines", ladder_deck(header, netlist, vdd, vddq, codes), "lines.raw")
 
-    state = {}
-    for waves_of, index in ((waves, at), (lines, 0)):
-        for node, values in waves_of.items():
-            if "#" in node or node == "time":
-                continue
-            if node in STATE_NETS or node.startswith(STATE_PREFIXES):
-                state[node] = float(values[index])
+    state = dict(clock["ic"])
+    for node, values in lines.items():
+        if "#" in node or node == "time":
+            continue
+        if node in STATE_NETS or node.startswith(STATE_PREFIXES):
+            state[node] = float(values[0])
     missing = [node for node in STATE_NETS if node not in state]
     if missing:
         raise BenchError(f"running state lacks {', '.join(missing)} in {folder}")
 
     state.update(unit_state(state, vdd))
-
-    # ck0 edges in the lane's frame; the divider is locked, so they repeat every two periods
-    rises = ck0_grid(time, waves["xrx.ck0"], vdd, capture, span, period)
-    return {"ic": state, "ck0_rises_s": rises,
+    return {"ic": state, "ck0_rises_s": clock["ck0_rises_s"],
             "capture_s": capture, "source": "schematic"}
 
 

@@ -1,6 +1,7 @@
 """Bench steps on a pool of two workers, with the CPU time of each step."""
 
 import multiprocessing
+import os
 import resource
 import threading
 from concurrent.futures import ProcessPoolExecutor
@@ -84,6 +85,10 @@ def run_steps(steps, workers=2):
         thread.join()
     return results, failures
 
+
+# numpy's BLAS starts a thread per core in every process that imports it, which cost each
+# step's process a quarter of a CPU-second; the benches' Python work is single-threaded.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 # A step runs in a process of its own, started fresh, so that the CPU time it reports covers
 # exactly its own work and the ngspice runs it waited for, while the other worker runs

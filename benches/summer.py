@@ -121,6 +121,12 @@ def noise_figures(setup, summer):
     return {"sampler": sampler, "noise_mv_rms": total}
 
 
+def summer_with_noise(setup, levels):
+    """The summer's figures, then the sampler's noise referred through its gain."""
+    summer = summer_figures(setup, levels)
+    return summer, noise_figures(setup, summer)
+
+
 def figures_of(summer, noise):
     figures = {}
     for name in ("low", "mid", "high"):

@@ -25,6 +25,14 @@ CYCLES = 18
 # 12 % off the timed deck.
 SWEEP = 0.25
 SWEEP_STEP = 0.0005
+
+# The blocks bench takes the static trips only as the centres of its ramp windows, so it
+# sweeps the timed codes alone, at a step that still puts each centre within a microvolt.
+CENTRE_STEP = 0.002
+
+# Device bypass took a quarter off the timed decks of the blocks bench with every decision
+# unchanged at tt, ss and ff.
+BYPASS = " bypass=1"
 WINDOW = 0.006
 WIDE_WINDOW = 0.04
 
@@ -40,7 +48,7 @@ LEVEL = 0.70
 COMMON = """.include {header}
 .include {netlist}
 {unit}
-.option num_threads=1 klu vntol=1e-5 abstol=1e-10
+.option num_threads=1 klu vntol=1e-5 abstol=1e-10{options}
 .csparam vq = {{vddq}}
 
 Vdd vdd 0 {{vdd}}
@@ -147,7 +155,7 @@ def zero_crossing(x, y):
     return x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
 
 
-def static_trips(folder, common, codes, level=LEVEL):
+def static_trips(folder, common, codes, level=LEVEL, step=SWEEP_STEP):
     """d - V_REF (V) where the summer output crosses zero, one unit per code."""
     vectors = []
     lines = []
@@ -162,7 +170,7 @@ def static_trips(folder, common, codes, level=LEVEL):
         vectors += [f"v(xu{code}.sump)", f"v(xu{code}.sumn)"]
     folder.mkdir(parents=True, exist_ok=True)
     text = STATIC_DECK.format(common=common, units="\n".join(lines), low=-SWEEP, high=SWEEP,
-                              step=SWEEP_STEP, data=folder / "static.dat",
+                              step=step, data=folder / "static.dat",
                               vectors=" ".join(vectors))
     (folder / "static.sp").write_text(text)
     run(folder, "static.sp")
@@ -346,10 +354,10 @@ def window_miss(values, ones, settled):
     return side
 
 
-def common_text(header_path, netlist_path, level):
+def common_text(header_path, netlist_path, level, options=""):
     unit = "\n".join(setup.own_copies(Path(netlist_path).resolve(), [setup.UNIT_FILE]))
     return COMMON.format(header=Path(header_path).resolve(), netlist=Path(netlist_path).resolve(),
-                         unit=unit, level=level)
+                         unit=unit, level=level, options=options)
 
 
 def ramp_runs(folder, common, centres, window, level):
@@ -387,9 +395,13 @@ def ramp_search(folder, common, centres, level):
     return trips, sorted(coarse)
 
 
-def static_and_ramp(folder, common, codes, level):
-    """Static estimate at every trim code, then the slow-ramp trips of the given codes."""
-    static = static_trips(folder / "static", common, sorted(set(CODES) | set(codes)), level)
+def static_and_ramp(folder, common, codes, level, centres_only=False):
+    """Static estimate at every trim code (or, centres_only, at the given codes on a coarser
+    sweep), then the slow-ramp trips of the given codes."""
+    if centres_only:
+        static = static_trips(folder / "static", common, sorted(codes), level, CENTRE_STEP)
+    else:
+        static = static_trips(folder / "static", common, sorted(set(CODES) | set(codes)), level)
     ramp, coarse = ramp_search(folder, common, {code: static[code] for code in codes}, level)
     return static, ramp, coarse
 
@@ -400,10 +412,12 @@ def ramp_trips(header_path, netlist_path, folder, codes, level):
     return static_and_ramp(Path(folder), common, codes, level)[1]
 
 
-def trip_search(header_path, netlist_path, folder):
-    """Static and slow-ramp trip points (V) of the timed codes at 0.70 VDDQ."""
-    common = common_text(header_path, netlist_path, LEVEL)
-    static, ramp, coarse = static_and_ramp(Path(folder), common, TIMED_CODES, LEVEL)
+def trip_search(header_path, netlist_path, folder, centres_only=True):
+    """Static and slow-ramp trip points (V) of the timed codes at 0.70 VDDQ. With
+    centres_only the static trips are those of the timed codes alone, on a coarser sweep."""
+    common = common_text(header_path, netlist_path, LEVEL, BYPASS)
+    static, ramp, coarse = static_and_ramp(Path(folder), common, TIMED_CODES, LEVEL,
+                                           centres_only)
     return {"static": static, "ramp": ramp, "coarse": coarse}
 
 
@@ -415,7 +429,7 @@ def trim_figures(header_path, netlist_path, folder, trips=None):
     mismatch is applied.
     """
     folder = Path(folder)
-    trips = trips or trip_search(header_path, netlist_path, folder)
+    trips = trips or trip_search(header_path, netlist_path, folder, False)
     static, ramp_v = trips["static"], trips["ramp"]
     ramp = {code: 1000 * ramp_v[code] for code in TIMED_CODES}
     range_low = ramp[0] - ramp[32]
@@ -427,7 +441,7 @@ def trim_figures(header_path, netlist_path, folder, trips=None):
     # Toggle trips that lie outside the narrow window about the ramp trip are a result of
     # the circuit (a hysteresis beyond 6 mV), not a broken deck: they are left out and the
     # error is returned, so the trim step and range still reach the model.
-    common = common_text(header_path, netlist_path, LEVEL)
+    common = common_text(header_path, netlist_path, LEVEL, BYPASS)
     where = folder / "toggle"
     plan, stop = timed_deck(where, common, ramp_v, WINDOW, ("toggle",), LEVEL)
     runs = decisions(where / "timed.dat", plan, stop)
@@ -440,18 +454,21 @@ def trim_figures(header_path, netlist_path, folder, trips=None):
     toggle = {code: 1000 * max(abs(timed[code]["after1"] - ramp_v[code]),
                                abs(timed[code]["after0"] - ramp_v[code]))
               for code in timed}
-    return {"toggle_error": toggle_error,
-            "coarse_codes": list(trips.get("coarse", [])),
-            "lsb_mv": [lsb] * UNITS,
-            "range_mv": min(range_low, range_high),
-            "range_low_mv": range_low,
-            "range_high_mv": range_high,
-            "toggle_vs_ramp_mv": toggle,
-            "mid_step_mv": 1000 * (static[31] - static[32]),
-            "trip_mv": ramp,
-            "trip_static_mv": {code: 1000 * value for code, value in static.items()},
-            "trip_after1_mv": {code: 1000 * timed[code]["after1"] for code in timed},
-            "trip_after0_mv": {code: 1000 * timed[code]["after0"] for code in timed}}
+    figures = {"toggle_error": toggle_error,
+               "coarse_codes": list(trips.get("coarse", [])),
+               "lsb_mv": [lsb] * UNITS,
+               "range_mv": min(range_low, range_high),
+               "range_low_mv": range_low,
+               "range_high_mv": range_high,
+               "toggle_vs_ramp_mv": toggle,
+               "trip_mv": ramp,
+               "trip_static_mv": {code: 1000 * value for code, value in static.items()},
+               "trip_after1_mv": {code: 1000 * timed[code]["after1"] for code in timed},
+               "trip_after0_mv": {code: 1000 * timed[code]["after0"] for code in timed}}
+    # the middle step needs code 31, which the blocks bench's centres leave out
+    if 31 in static:
+        figures["mid_step_mv"] = 1000 * (static[31] - static[32])
+    return figures
 
 
 def cells(folder):

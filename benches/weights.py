@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from setup import (TAP_OFFSET, VREF_RESET, TRIM_MID, BenchError, Setup, bus, run_deck,  # noqa: E402
                    supplies, trim_bits)
-from steps import Ledger, cpu_seconds  # noqa: E402
+from steps import cpu_seconds  # noqa: E402
 from sweeps import read_columns, zero_crossing  # noqa: E402
 
 CODES = range(16)
@@ -61,6 +61,9 @@ def ladder_deck(setup, folder, settle=True):
         "Cmux_hi v_hi vss 40f $ est. four weight switches, off",
         "Cmux_lo v_lo vss 40f $ est. four weight switches, off",
         "",
+        "* KLU, and Newton iterations enough that no operating point falls back to gmin",
+        "* stepping, took a quarter off this deck with the same lines and time constant.",
+        ".options klu itl1=400",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -260,6 +263,13 @@ def weight_tables_at(setup, lines):
     return {"pu_mv": pu, "pd_mv": pd, "thresholds": table, **weight_figures(pu, pd)}
 
 
+def weights_with_lines(setup, settle=True):
+    """The ladder's lines, then the weight tables on them: (tables and figures, line time
+    constant in ns or None)."""
+    lines, tau = ladder_lines(setup, settle)
+    return weight_tables_at(setup, lines), tau
+
+
 def figures_of(weights):
     figures = {name: weights[name]
                for name in ("w_zero_mv", "w_full_mv", "w_step_min_mv", "w_step_max_mv")}
@@ -280,16 +290,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # one ngspice run at a time: the lines first, then the thresholds on them
-    ledger = Ledger()
     try:
         setup = Setup(args.corner, args.dir, tag="weights")
-        lines, _ = ledger.run("ladder", ladder_lines, setup, False)
-        weights = ledger.run("weights", weight_tables_at, setup, lines)
+        start = cpu_seconds()
+        lines, _ = ladder_lines(setup, settle=False)
+        middle = cpu_seconds()
+        weights = weight_tables_at(setup, lines)
     except Exception as error:
         print(f"weights.py: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     figures = figures_of(weights)
-    figures.update(ledger.figures())
+    figures["cpu_ladder_s"] = middle - start
+    figures["cpu_weights_s"] = cpu_seconds() - middle
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -175,3 +175,28 @@ def test_truncated_or_garbled_pulse_run_fails():
         pulses.analyse_pulses({"time": time, "v(pad)": np.full_like(time, 0.9)})
     with pytest.raises(BenchError):
         pulses.analyse_pulses({"time": time})
+
+
+# the weights bench
+
+class FakeSetup:
+    corner = "tt"
+    vdd = 1.8
+    vddq = 1.35
+
+    def includes(self, parts=None):
+        return ".include header.spice"
+
+
+def test_weights_bench_is_a_mode_of_rx():
+    import rx
+    assert rx.MODES["weights"] == ("weights", [])
+
+
+def test_ladder_deck_settles_the_line_only_when_asked():
+    settled = weights.ladder_deck(FakeSetup(), Path("run")).splitlines()
+    plain = weights.ladder_deck(FakeSetup(), Path("run"), settle=False).splitlines()
+    assert any(line.startswith("tran ") for line in settled)
+    assert not any(line.startswith("tran ") for line in plain)
+    assert sum(line == "op" for line in plain) == 16
+    assert ".options klu itl1=400" in plain

@@ -1,4 +1,4 @@
-"""Bench step runner: order, inputs, at most two steps at a time, failures."""
+"""Bench step runner: order, inputs, at most two steps at a time, failures, CPU per step."""
 
 import sys
 import threading
@@ -93,3 +93,24 @@ def test_steps_waiting_on_each_other_fail():
     results, failures = bench_steps.run_steps(steps)
     assert results == {}
     assert "schedule" in failures
+
+
+# steps in processes of their own
+
+def test_ledger_returns_the_result_and_books_its_cpu():
+    import math
+    ledger = bench_steps.Ledger()
+    assert ledger.run("factorial", math.factorial, 10) == 3628800
+    first = ledger.figures()["cpu_factorial_s"]
+    assert first > 0
+    ledger.run("factorial", math.factorial, 5)
+    assert ledger.figures()["cpu_factorial_s"] > first
+    assert list(ledger.figures()) == ["cpu_factorial_s"]
+
+
+def test_ledger_passes_a_failure_on_as_a_bench_error():
+    import math
+    ledger = bench_steps.Ledger()
+    with pytest.raises(bench_steps.BenchError, match="ValueError"):
+        ledger.run("factorial", math.factorial, -1)
+    assert ledger.figures() == {}

@@ -105,3 +105,22 @@ def test_unit_state_follows_the_clock_levels():
     # units 2 and 3 are in reset, so muxes 3 and 0 hold v_ref
     assert nodes["xrx.outp2"] == nodes["xrx.outn2"] == 1.8
     assert nodes["xrx.xu3.vth"] == 0.94 and nodes["xrx.xu0.vth"] == 0.94
+
+
+def test_running_state_refuses_a_clock_state_of_another_instant(tmp_path):
+    clock = {"ic": {}, "ck0_rises_s": [0.4e-9], "capture_s": 100e-9, "period_s": 1.25e-9}
+    codes = {"a_ref": 53, "a_hi": 60, "a_lo": 46}
+    with pytest.raises(ckpath.BenchError, match="another instant"):
+        ckpath.running_state("header", "netlist", tmp_path, 1.8, 1.35, codes, clock=clock)
+    clock["capture_s"] = ckpath.CAPTURE
+    with pytest.raises(ckpath.BenchError, match="another instant"):
+        ckpath.running_state("header", "netlist", tmp_path, 1.8, 1.35, codes, period=1e-9,
+                             clock=clock)
+
+
+def test_clock_deck_takes_its_step(tmp_path):
+    ckpath.write_deck(tmp_path, "header", "netlist", 0.15, 200e-9, 145e-9)
+    lines = (tmp_path / "tb_ckpath.sp").read_text().splitlines()
+    assert ".tran 1p {tstop} {tsave} 12.5p" in lines
+    ckpath.write_deck(tmp_path, "header", "netlist", 0.15, 200e-9, 145e-9, max_step=6.25e-12)
+    assert ".tran 1p {tstop} {tsave} 6.25p" in (tmp_path / "tb_ckpath.sp").read_text()

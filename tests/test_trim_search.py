@@ -255,3 +255,19 @@ def test_toggles_beyond_the_window_are_left_out(monkeypatch):
 def test_a_broken_toggle_deck_still_fails(monkeypatch):
     with pytest.raises(trim.TrimError, match="garbled"):
         trim_with_toggles(monkeypatch, broken=True)
+
+
+@pytest.mark.parametrize("centres_only, codes, step", [
+    (True, [0, 32, 63], trim.CENTRE_STEP), (False, [0, 31, 32, 63], trim.SWEEP_STEP)])
+def test_static_sweep_for_centres_or_figures(monkeypatch, centres_only, codes, step):
+    swept = {}
+
+    def static_trips(folder, common, codes, level, step=trim.SWEEP_STEP):
+        swept.update(codes=list(codes), step=step)
+        return {code: 0.001 * (32 - code) for code in codes}
+    monkeypatch.setattr(trim, "static_trips", static_trips)
+    monkeypatch.setattr(trim, "ramp_search", lambda folder, common, centres, level: (centres, []))
+    static, ramp, _ = trim.static_and_ramp(Path("unused"), "", trim.TIMED_CODES, trim.LEVEL,
+                                           centres_only)
+    assert swept == {"codes": codes, "step": step}
+    assert ramp == {0: 0.032, 32: 0.0, 63: -0.031}
