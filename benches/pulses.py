@@ -196,7 +196,7 @@ def pulse_deck(setup, ui=UI, state=None, arrival_s=0.0):
     """
     bits = pulse_bits()
     lead = data_lead(state, arrival_s, ui)
-    stop = launch(len(bits), ui, lead) + 1e-9
+    stop = launch(len(bits), ui, lead) + 0.1e-9
     level = tap(TAP_OFFSET + VREF_RESET, setup.vddq)
     lines = [
         f"* hookback-dq blocks: pulse responses at D_RX, samplers clocked, {setup.corner}",
