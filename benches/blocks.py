@@ -19,6 +19,7 @@ import pulses  # noqa: E402
 import summer  # noqa: E402
 import trim  # noqa: E402
 import weights  # noqa: E402
+# the pulse deck and its lead are also read through this module
 from pulses import LEAD, STEP, TRAINING_PRBS, UI, pulse_deck  # noqa: E402,F401
 from setup import (TAP_BASE, TAP_OFFSET, TAP_STEP, TAPS, TRIM_MID, BenchError,  # noqa: E402
                    Setup)
@@ -240,9 +241,9 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True, clock=None):
     # Each step runs in a process of its own, on two workers, so at most two ngspice runs
     # go at a time. A free worker takes the first step in this order whose inputs are ready.
     # The order keeps the long pulse run on one worker while the other runs the weights,
-    # trim and clock, and leaves the loop decks for last. The loop decks drive unit k about the trim deck's slow-ramp trips,
-    # found at 0.70 VDDQ against the loop's 0.697 VDDQ; the static trips at the two levels
-    # differ by 0.04 mV.
+    # trim and clock, and leaves the loop decks for last. The loop decks drive unit k about
+    # the trim deck's slow-ramp trips, found at 0.70 VDDQ against the loop's 0.697 VDDQ; the
+    # static trips at the two levels differ by 0.04 mV.
     steps = {
         "pulse": ((), lambda done: ledger.run("pulse", pulses.pulse_figures, setup, ui)),
         "weights": ((), lambda done: ledger.run("weights", weights.weights_with_lines, setup)),

@@ -20,8 +20,8 @@ STEP = 5e-12
 # within 2 mV and the sub-eyes within 1.8 mV of 6.25 ps steps, as gear with 10 ps steps did,
 # for 63 % of the CPU; 25 ps steps took the sub-eyes 2.4 mV off. The looser vntol (10 uV)
 # and abstol (100 pA) took 16 % off the deck and moved the edge responses by 0.17 mV at most.
-# The clock path's running state is taken with the same options, in half the CPU of gear,
-# its duty loop's bias within 0.6 mV and ck0 within 1.6 ps of gear's.
+# The clock path's running state is taken with the same options, for 17 % less CPU than
+# gear, its duty loop's bias within 0.6 mV and ck0 within 1.6 ps of gear's.
 MAX_STEP = 20e-12
 OPTIONS = "num_threads=1 method=trap bypass=1 klu rshunt=1e12 vntol=1e-5 abstol=1e-10"
 EDGE = 40e-12
@@ -68,7 +68,8 @@ def slice_lines():
     phases, units = [], []
     for phase in PHASES:
         phases += [
-            f"Cw_{phase} {phase} vss 50f $ est. wire, 250 um M2 to its sampler and the deserialiser",
+            f"Cw_{phase} {phase} vss 50f $ est. wire, 250 um M2 to its sampler and the "
+            "deserialiser",
             # the deserialiser's phase input, an inverter of 0.84 and 1.68 um
             f"xdn_{phase} vss {phase} vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 "
             "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",

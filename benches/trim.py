@@ -27,7 +27,7 @@ SWEEP = 0.25
 SWEEP_STEP = 0.0005
 
 # The blocks bench takes the static trips only as the centres of its ramp windows, so it
-# sweeps the timed codes alone, at a step that still puts each centre within a microvolt.
+# sweeps the timed codes alone, at a step that moved each centre by 2 uV at most at tt.
 CENTRE_STEP = 0.002
 
 # Device bypass took a quarter off the timed decks of the blocks bench with every decision

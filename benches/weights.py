@@ -62,7 +62,7 @@ def ladder_deck(setup, folder, settle=True):
         "Cmux_lo v_lo vss 40f $ est. four weight switches, off",
         "",
         "* KLU, and Newton iterations enough that no operating point falls back to gmin",
-        "* stepping, took a quarter off this deck with the same lines and time constant.",
+        "* stepping, took 15 % off this deck with the same lines and time constant.",
         ".options klu itl1=400",
         ".control",
         "set num_threads=1",
