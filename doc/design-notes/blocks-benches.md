@@ -13,10 +13,10 @@ tables.
 **Fix.** The measurements are now one module each, and `benches/rx.py` runs two benches from
 them. A fault in the weight mux reruns the short one.
 
-| bench | command | what it runs | rows | CPU a corner (tt, ss, ff) |
+| bench | command | what it runs | rows | CPU a corner, tt / ss / ff |
 |---|---|---|---|---|
-| `blocks` | `rx.py blocks` | arrival and clocked pulse decks, summer and sampler noise, ladder lines and thresholds, trim, clock path, three loop decks, the model and the training | the locked `blocks.*` rows | 6.7, 6.4, 7.1 min |
-| `weights` | `rx.py weights` | ladder lines at the 16 weight codes, then the threshold sweeps on them | `weights_zero`, `weights_full`, `weights_step_min`, `weights_step_max` in `signoff/dq.toml`, the weight limits again | 24, 30, 63 s |
+| `blocks` | `rx.py blocks` | arrival and clocked pulse decks, summer and sampler noise, ladder lines and thresholds, trim, clock path, three loop decks, the model and the training | the locked `blocks.*` rows | 6.7 to 8.6 / 5.4 to 7.5 / 7.2 to 9.0 min |
+| `weights` | `rx.py weights` | ladder lines at the 16 weight codes, then the threshold sweeps on them | `weights_zero`, `weights_full`, `weights_step_min`, `weights_step_max` in `signoff/dq.toml`, the weight limits again | 24 to 36 / 30 / 63 s |
 
 | fault | row | bench rerun at each corner |
 |---|---|---|
@@ -60,7 +60,9 @@ new one back to back on the shared machine, its load between 6 and 10:
 | bench (`cpu_s`) | 434 | 399 | 398 | 386 | 527 | 429 |
 
 The two unchanged steps moved by up to 37 % between runs, so the machine's share decides the
-totals more than the changes do. A second pair at tt gave 526 and 517 s. The deck pairs below
+totals more than the changes do. A second pair at tt gave 526 and 517 s, and over every whole
+run on this machine the old bench took 434 to 526 s at tt, 398 to 495 s at ss and 463 to 527 s
+at ff, the new one 399 to 517, 322 to 451 and 429 to 541 s. The deck pairs below
 were therefore run side by side, one ngspice each, at tt unless named:
 
 | change | CPU-s before, after | figures |
