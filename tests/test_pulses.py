@@ -85,7 +85,7 @@ def test_clocked_deck_starts_from_the_state():
     assert ".ic v(xrx.ck0)=1.8" in lines and ".ic v(ckp)=1.25" in lines
     # units 0 and 1 have decided, units 2 and 3 are in reset
     assert ".ic v(xrx.outn0)=0" in lines and ".ic v(xrx.outn2)=1.8" in lines
-    assert "xtx din txdie vddq_tx vss pod_tx" in lines
+    assert any(line.startswith("xtx din txdie vddq_tx vss pod_tx ") for line in lines)
     assert any(line.startswith("xu1 pad v_ref v_hi v_lo outp0 outn0 ck90 ") for line in lines)
     points = next(line for line in lines if line.startswith("Vdata"))
     first = float(points[points.index("(") + 1:].split()[2])
