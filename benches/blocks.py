@@ -18,6 +18,7 @@ import ckpath  # noqa: E402
 import pulses  # noqa: E402
 import summer  # noqa: E402
 import trim  # noqa: E402
+import txcal  # noqa: E402
 import weights  # noqa: E402
 # the pulse deck and its lead are also read through this module
 from pulses import LEAD, STEP, TRAINING_PRBS, UI, pulse_deck  # noqa: E402,F401
@@ -30,7 +31,8 @@ from steps import Ledger, cpu_seconds, run_steps  # noqa: E402
 PIPELINE_WORDS = 4
 
 MODEL_NOTE = ("the edge eyes, sampling phase, V_mid and anchors, the *_optimum, *_trained, "
-              "train_*, self_test_* and trim_trained_* figures and asym_margin_gain_pct are "
+              "train_*, self_test_* and trim_trained_* figures and asym_margin_gain_pct and "
+              "asym_margin_gain_free_pct are "
               "model figures; every other figure is from the circuit ({source})")
 
 
@@ -215,9 +217,10 @@ def model_figures(setup, slice_data, figures):
     for name, value in sorted(trained["flags"].items()):
         figures[f"train_flag_{name}"] = int(bool(value))
 
-    from model.margin import asym_margin_gain_pct
-    # the margin comparison is the model's own, on the lane's PRBS7
+    # both weights against the best single weight, VREF at the trained anchor and then free
+    from model.margin import asym_margin_gain_free_pct, asym_margin_gain_pct
     figures["asym_margin_gain_pct"] = asym_margin_gain_pct(model)
+    figures["asym_margin_gain_free_pct"] = asym_margin_gain_free_pct(model)
     return best, trained
 
 
@@ -254,13 +257,13 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True, clock=None):
         "trim": (("trips",), lambda done: ledger.run(
             "trim", trim.trim_figures, setup.header, setup.netlist, folder / "trim",
             done["trips"])),
+        "tx": ((), lambda done: ledger.run("tx", txcal.tx_figures, setup)),
         "clock": ((), lambda done: ledger.run(
             "clock", ckpath.clock_figures, setup.header, setup.netlist, folder / "clock",
             setup.vdd, ckpath.HALF_SWING, 2 * ui)),
     }
-    # The bench driver's own figures (txcal.tx_figures) will run as a step beside the pulse
-    # step, and the summer's headroom (headroom.headroom_figures, at the long-run high level
-    # with the trim's codes) as a step after summer and trim.
+    # The summer's headroom (headroom.headroom_figures, at the long-run high level with the
+    # trim's codes) will run as a step after summer and trim.
     loop_codes = _loop_module().TRIM_CODES if loop else ()
     for code in loop_codes:
         steps[f"loop{code}"] = (("summer", "trips"), lambda done, code=code: ledger.run(
@@ -288,6 +291,8 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True, clock=None):
         figures.update(trim_result(done["trim"]))
     if "clock" in done:
         figures.update(clock_result(done["clock"]))
+    if "tx" in done:
+        figures.update(done["tx"])
     figures.update(ledger.figures())
     if failures:
         first = next(iter(failures.values()))
