@@ -233,10 +233,12 @@ class Setup:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             self.source = None
+            self.fingers = self.merged_fingers()
         else:
             self.header = self.folder / "header.spice"
             self.header.write_text(header_text(self.corner))
             self.netlist = self.folder / "cells.spice"
+            self.fingers = {}
             behavioural = set(behav.split(",")) if behav else set()
             unknown = behavioural - set(BLOCKS)
             if unknown:
@@ -253,6 +255,26 @@ class Setup:
                 raise BenchError(f"{path} is missing")
         self.unit_nets = UnitNets(self.netlist)
         self.source = self.source or self.unit_nets.source
+
+    def merged_fingers(self):
+        """Simulate signoff's netlist with the extraction's parallel fingers merged.
+
+        Magic lists every finger of a device on its own, so each extracted unit carries about
+        twice the MOS of its schematic, and a deck's cost follows its MOS count. Fingers that
+        share every net and size are one device with m, exactly, while mismatch is off, so the
+        corner runs simulate the merged copy (benches/fingers.py). Returns
+        {subcircuit: (devices before, after)} of the subcircuits that changed.
+        """
+        import fingers
+
+        if not self.header.exists() or not fingers.without_mismatch(self.header.read_text()):
+            return {}
+        target = self.folder / "cells_merged.spice"
+        counts = fingers.merge_netlist(self.netlist, target)
+        changed = {name: pair for name, pair in counts.items() if pair[1] < pair[0]}
+        if changed:
+            self.signoff_netlist, self.netlist = self.netlist, target
+        return changed
 
     @classmethod
     def from_args(cls, args, tag):
