@@ -104,7 +104,7 @@ module dq_logic
   logic        train_start;
   logic [7:0]  settle;
   logic [11:0] window;
-  logic [15:0] budget;
+  logic [29:0] budgets;
   logic        train_done;
   logic [2:0]  train_step;
   logic        train_cal_en;
@@ -133,7 +133,7 @@ module dq_logic
     .start       (train_start),
     .settle      (settle),
     .window      (window),
-    .budget      (budget),
+    .budgets     (budgets),
     .word16      (word16),
     .locked      (locked),
     .lock_fail   (lock_fail),
@@ -205,7 +205,7 @@ module dq_logic
     .train_start       (train_start),
     .settle            (settle),
     .window            (window),
-    .budget            (budget),
+    .budgets           (budgets),
     .train_busy        (train_busy),
     .train_done        (train_done),
     .train_step        (train_step),

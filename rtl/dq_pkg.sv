@@ -13,6 +13,10 @@ package dq_pkg;
   // the 2:1 stage and the checker's own register.
   localparam int unsigned PIPE_CYCLES = 16;
 
+  // Each step's budget is 2^n cycles, n from its 5-bit field, at most 2^24 (about 168 ms).
+  localparam logic [4:0] BUDGET_LOG_RESET = 5'd20;
+  localparam logic [4:0] BUDGET_LOG_LAST  = 5'd24;
+
   // training steps as reported in STATUS
   typedef enum logic [2:0] {
     STEP_IDLE     = 3'd0,
@@ -42,7 +46,7 @@ package dq_pkg;
   localparam logic [5:0] ADDR_TRIM3       = 6'h13;
   localparam logic [5:0] ADDR_SETTLE      = 6'h14;
   localparam logic [5:0] ADDR_WINDOW      = 6'h15;
-  localparam logic [5:0] ADDR_BUDGET      = 6'h16;
+  localparam logic [5:0] ADDR_BUDGET_1_3  = 6'h16;
   localparam logic [5:0] ADDR_SEED_LIMIT  = 6'h17;
   localparam logic [5:0] ADDR_ERR_TOTAL   = 6'h18;
   localparam logic [5:0] ADDR_ERR_AFTER1  = 6'h19;
@@ -50,6 +54,7 @@ package dq_pkg;
   localparam logic [5:0] ADDR_ERR_RUN0    = 6'h1B;
   localparam logic [5:0] ADDR_ERR_RUN1    = 6'h1C;
   localparam logic [5:0] ADDR_WORDS       = 6'h1D;
+  localparam logic [5:0] ADDR_BUDGET_4_6  = 6'h1E;
   localparam logic [5:0] ADDR_ANCHOR_LOW  = 6'h20;
   localparam logic [5:0] ADDR_ANCHOR_HIGH = 6'h21;
   localparam logic [5:0] ADDR_OPEN_LOW    = 6'h22;

@@ -56,15 +56,13 @@ module prbs_check (
   logic [31:9] bits7;
   logic [31:1] bits15;
 
-  always_comb begin
-    bits7[15:9]   = history[15:9];
-    bits7[21:16]  = bits7[15:10] ^ bits7[14:9];
-    bits7[27:22]  = bits7[21:16] ^ bits7[20:15];
-    bits7[31:28]  = bits7[25:22] ^ bits7[24:21];
-    bits15[15:1]  = history;
-    bits15[29:16] = bits15[15:2] ^ bits15[14:1];
-    bits15[31:30] = bits15[17:16] ^ bits15[16:15];
-  end
+  assign bits7[15:9]   = history[15:9];
+  assign bits7[21:16]  = bits7[15:10] ^ bits7[14:9];
+  assign bits7[27:22]  = bits7[21:16] ^ bits7[20:15];
+  assign bits7[31:28]  = bits7[25:22] ^ bits7[24:21];
+  assign bits15[15:1]  = history;
+  assign bits15[29:16] = bits15[15:2] ^ bits15[14:1];
+  assign bits15[31:30] = bits15[17:16] ^ bits15[16:15];
 
   assign bits      = prbs15 ? bits15[31:11] : bits7[31:11];
   assign reference = bits[31:16];
@@ -183,12 +181,20 @@ module prbs_check (
   assign locked    = (state == C_LOCKED);
   assign lock_fail = (state == C_FAIL);
 
-  // saturating counters
-  function automatic logic [15:0] saturate(input logic [15:0] count, input logic [4:0] add);
-    logic [16:0] sum;
-    sum = {1'b0, count} + 17'(add);
-    return sum[16] ? 16'hFFFF : sum[15:0];
-  endfunction
+  // saturating counters, each sum one bit wider than its counter
+  logic [16:0] sum_total;
+  logic [16:0] sum_after1;
+  logic [16:0] sum_after0;
+  logic [16:0] sum_run0;
+  logic [16:0] sum_run1;
+  logic [16:0] sum_words;
+
+  assign sum_total  = {1'b0, err_total} + 17'(total_q);
+  assign sum_after1 = {1'b0, err_after1} + 17'(after1_q);
+  assign sum_after0 = {1'b0, err_after0} + 17'(after0_q);
+  assign sum_run0   = {1'b0, err_run0} + 17'(run0_q);
+  assign sum_run1   = {1'b0, err_run1} + 17'(run1_q);
+  assign sum_words  = {1'b0, words} + 17'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -206,12 +212,12 @@ module prbs_check (
       err_run1   <= '0;
       words      <= '0;
     end else if (tally) begin
-      err_total  <= saturate(err_total, total_q);
-      err_after1 <= saturate(err_after1, after1_q);
-      err_after0 <= saturate(err_after0, after0_q);
-      err_run0   <= saturate(err_run0, run0_q);
-      err_run1   <= saturate(err_run1, run1_q);
-      words      <= saturate(words, 5'd1);
+      err_total  <= sum_total[16] ? '1 : sum_total[15:0];
+      err_after1 <= sum_after1[16] ? '1 : sum_after1[15:0];
+      err_after0 <= sum_after0[16] ? '1 : sum_after0[15:0];
+      err_run0   <= sum_run0[16] ? '1 : sum_run0[15:0];
+      err_run1   <= sum_run1[16] ? '1 : sum_run1[15:0];
+      words      <= sum_words[16] ? '1 : sum_words[15:0];
     end
   end
 

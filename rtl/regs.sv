@@ -47,7 +47,7 @@ module regs
   output logic        train_start,
   output logic [7:0]  settle,
   output logic [11:0] window,
-  output logic [15:0] budget,
+  output logic [29:0] budgets,
 
   // sequencer codes and results
   input  logic        train_busy,
@@ -84,19 +84,23 @@ module regs
   logic write;
   assign write = we && !train_busy;
 
+  // no register holds bit 15
+  logic unused_wdata;
+  assign unused_wdata = wdata[15];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       vref          <= VREF_RESET;
       w_pu          <= '0;
       w_pd          <= '0;
       for (int k = 0; k < 4; k++) trim[k] <= TRIM_MID;
-      prbs15        <= 1'b0;
+      prbs15        <= 1'b1;
       relock_en     <= 1'b1;
       user_count_en <= 1'b0;
       user_cal_en   <= 1'b0;
       settle        <= 8'd16;
-      window        <= 12'd64;
-      budget        <= 16'd1024;
+      window        <= 12'd2048;
+      budgets       <= {6{BUDGET_LOG_RESET}};
       seed_limit    <= 4'd8;
     end else if (train_load) begin
       vref <= train_vref;
@@ -120,7 +124,8 @@ module regs
         ADDR_TRIM3:      trim[3]    <= wdata[5:0];
         ADDR_SETTLE:     settle     <= wdata[7:0];
         ADDR_WINDOW:     window     <= (wdata[11:0] == 12'd0) ? 12'd1 : wdata[11:0];
-        ADDR_BUDGET:     budget     <= wdata;
+        ADDR_BUDGET_1_3: budgets[14:0]  <= wdata[14:0];
+        ADDR_BUDGET_4_6: budgets[29:15] <= wdata[14:0];
         ADDR_SEED_LIMIT: seed_limit <= wdata[3:0];
         default: ;
       endcase
@@ -202,7 +207,8 @@ module regs
       ADDR_TRIM3:       read_value = {10'd0, trim[3]};
       ADDR_SETTLE:      read_value = {8'd0, settle};
       ADDR_WINDOW:      read_value = {4'd0, window};
-      ADDR_BUDGET:      read_value = budget;
+      ADDR_BUDGET_1_3:  read_value = {1'b0, budgets[14:0]};
+      ADDR_BUDGET_4_6:  read_value = {1'b0, budgets[29:15]};
       ADDR_SEED_LIMIT:  read_value = {12'd0, seed_limit};
       ADDR_ERR_TOTAL:   read_value = err_total;
       ADDR_ERR_AFTER1:  read_value = err_after1;

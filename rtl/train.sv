@@ -10,7 +10,7 @@ module train
   input  logic        start,
   input  logic [7:0]  settle,
   input  logic [11:0] window,
-  input  logic [15:0] budget,
+  input  logic [29:0] budgets,
   input  logic [15:0] word16,
 
   // checker
@@ -62,6 +62,9 @@ module train
   localparam logic [6:0] LOCK_REF = TAP_OFFSET + 7'(VREF_RESET);
   localparam logic [6:0] LOCK_HI  = LOCK_REF + 7'(W_LOCK);
   localparam logic [6:0] LOCK_LO  = LOCK_REF - 7'(W_LOCK);
+  // a held threshold moves out no further than the largest weight
+  localparam logic [6:0] HELD_HI_LAST = LOCK_REF + 7'd15;
+  localparam logic [6:0] HELD_LO_LAST = LOCK_REF - 7'd15;
 
   typedef enum logic [4:0] {
     T_IDLE,
@@ -104,7 +107,7 @@ module train
   logic           measure_go;
   logic [8:0]     measure_wait;
   logic [11:0]    measure_words;
-  logic [15:0]    ones [4];
+  logic [13:0]    ones [4];
   logic           measure_done;
   logic           decided_early;
   logic           stop;
@@ -139,10 +142,15 @@ module train
         end
 
         M_COUNT: begin
-          for (int k = 0; k < 4; k++) begin
-            ones[k] <= ones[k] + 16'(word16[k]) + 16'(word16[k + 4])
-                               + 16'(word16[k + 8]) + 16'(word16[k + 12]);
-          end
+          // unrolled, because Icarus runs a loop here several times slower
+          ones[0] <= ones[0] + 14'(word16[0]) + 14'(word16[4])
+                             + 14'(word16[8]) + 14'(word16[12]);
+          ones[1] <= ones[1] + 14'(word16[1]) + 14'(word16[5])
+                             + 14'(word16[9]) + 14'(word16[13]);
+          ones[2] <= ones[2] + 14'(word16[2]) + 14'(word16[6])
+                             + 14'(word16[10]) + 14'(word16[14]);
+          ones[3] <= ones[3] + 14'(word16[3]) + 14'(word16[7])
+                             + 14'(word16[11]) + 14'(word16[15]);
           measure_words <= measure_words - 12'd1;
           if (measure_words <= 12'd1 || decided_early) measure <= M_DRAIN;
         end
@@ -164,18 +172,18 @@ module train
   logic [5:0]  trim_now [4];
   logic [5:0]  trim_lo [4];
   logic [5:0]  trim_hi [4];
-  logic [15:0] ones_lo [4];
-  logic [15:0] ones_hi [4];
-  logic [15:0] half;
+  logic [13:0] ones_lo [4];
+  logic [13:0] ones_hi [4];
+  logic [13:0] half;
 
   // unit k is decided 1 when most of its bits in the window are 1
-  assign half = {2'b00, window, 2'b00} >> 1;
+  assign half = {1'b0, window, 1'b0};
 
-  function automatic logic decided(input logic [15:0] count, input logic [15:0] middle);
+  function automatic logic decided(input logic [13:0] count, input logic [13:0] middle);
     return count > middle;
   endfunction
 
-  function automatic logic [15:0] distance(input logic [15:0] count, input logic [15:0] middle);
+  function automatic logic [13:0] distance(input logic [13:0] count, input logic [13:0] middle);
     return (count > middle) ? count - middle : middle - count;
   endfunction
 
@@ -223,21 +231,38 @@ module train
     best_next = better ? score : best;
   end
 
-  // cycle budget of the current step
-  logic [25:0] step_cycles;
+  // cycle budget of the current step, 2^n cycles
+  logic [24:0] step_cycles;
+  logic [4:0]  budget_log;
   logic        over_budget;
   logic        finishing;
 
+  always_comb begin
+    case (step)
+      STEP_OFFSET:   budget_log = budgets[4:0];
+      STEP_LOCK:     budget_log = budgets[9:5];
+      STEP_ANCHOR:   budget_log = budgets[14:10];
+      STEP_W_PU:     budget_log = budgets[19:15];
+      STEP_W_PD:     budget_log = budgets[24:20];
+      STEP_SELFTEST: budget_log = budgets[29:25];
+      default:       budget_log = BUDGET_LOG_LAST;
+    endcase
+    if (budget_log > BUDGET_LOG_LAST) budget_log = BUDGET_LOG_LAST;
+  end
+
+  // step_cycles counts up from 0, so it first reaches 2^n where bit n first rises
   assign finishing   = (state == T_IDLE) || (state == T_FINISH) || (state == T_LOAD)
                     || (state == T_END);
-  assign over_budget = !finishing && (step_cycles[25:10] >= budget);
+  assign over_budget = !finishing && step_cycles[budget_log];
 
   // A scan measurement ends at the first error in the class it watches, because one error
   // already decides it, so only passing codes cost a whole window.
   always_comb begin
     case (state)
-      T_LOW_WAIT:    decided_early = (err_run0 != '0);
-      T_HIGH_WAIT:   decided_early = (err_run1 != '0);
+      T_LOW_WAIT:    decided_early = (err_run0 != '0)
+                                  || (err_after1 != '0 && own_hi != HELD_HI_LAST);
+      T_HIGH_WAIT:   decided_early = (err_run1 != '0)
+                                  || (err_after0 != '0 && own_lo != HELD_LO_LAST);
       T_WEIGHT_WAIT: decided_early = ((weight_pd ? err_after0 : err_after1) != '0);
       T_OPEN_WAIT:   decided_early = (err_total != '0);
       default:       decided_early = 1'b0;
@@ -309,7 +334,7 @@ module train
       load        <= 1'b0;
       chk_restart <= 1'b0;
       if (busy) cycles <= cycles + 32'd1;
-      if (step_cycles != '1) step_cycles <= step_cycles + 26'd1;
+      if (step_cycles != '1) step_cycles <= step_cycles + 25'd1;
 
       if (over_budget) begin
         flags[4'(step) - 4'd1] <= 1'b1;
@@ -430,43 +455,64 @@ module train
             end
           end
 
-          // 3: V_LO alone down to the highest 0 after five 0s, V_HI held at lock
+          // 3: V_LO alone down to the highest 0 after five 0s, V_HI held. A 0 that follows a 1
+          // and lies above the held V_HI is decided wrong, which shifts every later wrong bit of
+          // its run by one and can leave the long-run 0 unclassed for good. So V_HI starts at
+          // lock and is raised one tap, and the tap measured again, while any bit after a 1 is
+          // wrong, up to the largest weight above the lock VREF. A held threshold still failing
+          // there clips the search.
           T_LOW: begin
             own_lo <= scan_tap;
-            own_hi <= LOCK_HI;
             state  <= T_LOW_WAIT;
           end
 
           T_LOW_WAIT: begin
             if (measure_done) begin
-              if (err_run0 != '0 || scan_tap == '0) begin
-                anchor_low <= scan_tap;
-                if (err_run0 == '0 || scan_tap == LOCK_LO) flags[FLAG_CLIP_LOW] <= 1'b1;
-                scan_tap <= LOCK_HI;
-                state    <= T_HIGH;
+              if (err_after1 != '0 && own_hi != HELD_HI_LAST) begin
+                own_hi <= own_hi + 7'd1;
+                state  <= T_LOW;
               end else begin
-                scan_tap <= scan_tap - 7'd1;
-                state    <= T_LOW;
+                if (err_after1 != '0) flags[FLAG_CLIP_LOW] <= 1'b1;
+                if (err_run0 != '0 || scan_tap == '0) begin
+                  anchor_low <= scan_tap;
+                  if (err_run0 == '0 || scan_tap == LOCK_LO || scan_tap == '0) begin
+                    flags[FLAG_CLIP_LOW] <= 1'b1;
+                  end
+                  scan_tap <= LOCK_HI;
+                  own_lo   <= LOCK_LO;
+                  state    <= T_HIGH;
+                end else begin
+                  scan_tap <= scan_tap - 7'd1;
+                  state    <= T_LOW;
+                end
               end
             end
           end
 
-          // then V_HI alone up to the lowest 1 after five 1s, V_LO held at lock
+          // then V_HI alone up to the lowest 1 after five 1s, V_LO held at lock and lowered
+          // while any bit after a 0 is wrong
           T_HIGH: begin
-            own_lo <= LOCK_LO;
             own_hi <= scan_tap;
             state  <= T_HIGH_WAIT;
           end
 
           T_HIGH_WAIT: begin
             if (measure_done) begin
-              if (err_run1 != '0 || scan_tap == TAP_LAST) begin
-                anchor_high <= scan_tap;
-                if (err_run1 == '0 || scan_tap == LOCK_HI) flags[FLAG_CLIP_HIGH] <= 1'b1;
-                state <= T_ANCHOR;
+              if (err_after0 != '0 && own_lo != HELD_LO_LAST) begin
+                own_lo <= own_lo - 7'd1;
+                state  <= T_HIGH;
               end else begin
-                scan_tap <= scan_tap + 7'd1;
-                state    <= T_HIGH;
+                if (err_after0 != '0) flags[FLAG_CLIP_HIGH] <= 1'b1;
+                if (err_run1 != '0 || scan_tap == TAP_LAST) begin
+                  anchor_high <= scan_tap;
+                  if (err_run1 == '0 || scan_tap == LOCK_HI || scan_tap == TAP_LAST) begin
+                    flags[FLAG_CLIP_HIGH] <= 1'b1;
+                  end
+                  state <= T_ANCHOR;
+                end else begin
+                  scan_tap <= scan_tap + 7'd1;
+                  state    <= T_HIGH;
+                end
               end
             end
           end
