@@ -32,7 +32,7 @@ TAP_LO = 0x0D
 TRIM0 = 0x10
 SETTLE = 0x14
 WINDOW = 0x15
-BUDGET = 0x16
+BUDGET_1_3 = 0x16
 SEED_LIMIT = 0x17
 ERR_TOTAL = 0x18
 ERR_AFTER1 = 0x19
@@ -40,6 +40,7 @@ ERR_AFTER0 = 0x1A
 ERR_RUN0 = 0x1B
 ERR_RUN1 = 0x1C
 WORDS = 0x1D
+BUDGET_4_6 = 0x1E
 ANCHOR_LOW = 0x20
 ANCHOR_HIGH = 0x21
 OPEN_LOW = 0x22
@@ -54,6 +55,9 @@ CONTROL_RELOCK = 1 << 1
 CONTROL_COUNT = 1 << 2
 CONTROL_CAL = 1 << 3
 
+# weights of the lock step
+W_LOCK = 8
+
 COMMAND_TRAIN = 1 << 0
 COMMAND_RESTART = 1 << 1
 COMMAND_CLEAR = 1 << 2
@@ -63,6 +67,9 @@ FLAG_NAMES = ["timeout_offset", "timeout_lock", "timeout_anchor", "timeout_w_pu"
               "empty_w_pu", "empty_w_pd", "empty_selftest"]
 TIMEOUT_FLAGS = 6
 STEP_NAMES = ["idle", "offset", "lock", "anchor", "w_pu", "w_pd", "selftest"]
+# each step's budget is 2^n cycles, n in a 5-bit field, three steps a register
+BUDGET_FIELD = 5
+BUDGET_LOG_LAST = 24
 
 CLOCK_NS = 10.0
 STEPS_PER_NS = 1000
@@ -316,6 +323,25 @@ class Bench:
             "cycles": cycles,
             "self_test_range": [await self.read(OPEN_LOW), await self.read(OPEN_HIGH)],
         }
+
+    async def budgets(self):
+        """The six steps' budget exponents, offset first."""
+        fields = []
+        for address in (BUDGET_1_3, BUDGET_4_6):
+            word = await self.read(address)
+            fields += [word >> (BUDGET_FIELD * k) & 0x1F for k in range(3)]
+        return fields
+
+    async def set_budget(self, step, exponent):
+        """Set one step's budget to 2^exponent cycles (step 1 is the offset step)."""
+        fields = await self.budgets()
+        fields[step - 1] = exponent
+        for address, group in ((BUDGET_1_3, fields[:3]), (BUDGET_4_6, fields[3:])):
+            await self.write(address, sum(n << (BUDGET_FIELD * k) for k, n in enumerate(group)))
+
+    async def budget_cycles(self):
+        """Cycles the six budgets allow together."""
+        return sum(2 ** min(n, BUDGET_LOG_LAST) for n in await self.budgets())
 
     def stop(self):
         self.running = False

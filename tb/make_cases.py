@@ -100,6 +100,14 @@ def main():
         "as late as the next bit's arrival. Written by tb/make_cases.py.",
         latest=2.2e-9)
 
+    # The first 0 after a long run of 1s lies above V_HI at the lock setting.
+    written["logic_slow_fall.json"] = slice_with(
+        (edge(RISE_DELAY, 400e-12, 0.3, 0.42), edge(FALL_DELAY, 450e-12, 0.3, 0.42)),
+        "logic_closed_w0.json with a slower fall (tau 450 ps), so the first 0 after PRBS7's run "
+        "of seven 1s lies at about 1021 mV, above V_HI at the lock setting (tap 61, 1011 mV). "
+        "Written by tb/make_cases.py.",
+        latest=2.2e-9)
+
     # A dip one UI after a falling edge puts the second 0 of a run below the later ones.
     phase = plain["phase"]
     written["logic_run_dip.json"] = slice_with(

@@ -4,6 +4,7 @@ import os
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,8 +19,21 @@ SOURCES = [ROOT / "rtl" / name for name in
 TOP = "dq_bench"
 
 
+# A case whose named checks fail raises AssertionError with this text and the names.
+FAILED_CHECKS = "failed checks:"
+
+
 class SimError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """One case's result: passed, or the named checks it failed (none when it failed otherwise,
+    such as by an exception or a crash)."""
+    passed: bool
+    failed_checks: tuple = ()
+    message: str = ""
 
 
 def require_tools():
@@ -49,7 +63,7 @@ def build(folder, root=ROOT):
 def run(runner, module, folder, settings, testcase=None, root=ROOT, image=None):
     """Run one cocotb module in folder, on the build in image (default folder).
 
-    Returns {test name: passed} from its results file."""
+    Returns {test name: Outcome} from its results file."""
     folder = Path(folder).resolve()
     image = Path(image).resolve() if image else folder
     results = folder / f"{module}.results.xml"
@@ -73,14 +87,25 @@ def run(runner, module, folder, settings, testcase=None, root=ROOT, image=None):
 
 
 def outcomes(path):
+    """{test name: Outcome} from a results file."""
     if not Path(path).is_file():
         raise SimError(f"no results file {path}")
     tree = ElementTree.parse(path)
     found = {}
     for case in tree.iter("testcase"):
         name = case.get("name")
-        failed = case.find("failure") is not None or case.find("error") is not None
-        found[name] = not failed
+        failure = case.find("failure")
+        error = case.find("error")
+        if failure is None and error is None:
+            found[name] = Outcome(True)
+            continue
+        entry = failure if failure is not None else error
+        message = entry.get("message") or ""
+        checks = ()
+        if (failure is not None and entry.get("type") == "AssertionError"
+                and message.startswith(FAILED_CHECKS)):
+            checks = tuple(message[len(FAILED_CHECKS):].split())
+        found[name] = Outcome(False, checks, message)
     if not found:
         raise SimError(f"{path} lists no test")
     return found

@@ -39,7 +39,7 @@ def train(slice_path, out, trace=None, folder=None, prbs=15, seed=1, window=None
                 "DQ_TRACE": Path(trace).resolve() if trace else ""}
     runner = sim.build(folder / "sim")
     outcome = sim.run(runner, "training", folder / "sim", settings)
-    if not outcome.get("train_slice"):
+    if "train_slice" not in outcome or not outcome["train_slice"].passed:
         raise sim.SimError(f"the training simulation failed (log in {folder / 'sim'})")
     if not out.is_file():
         raise sim.SimError(f"the training simulation wrote no {out}")

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import cocotb
 
-from bench import (BUDGET, CONTROL, CONTROL_PRBS15, CONTROL_RELOCK, WINDOW, Bench, environment,
-                   write_trace)
+from bench import CONTROL, CONTROL_PRBS15, CONTROL_RELOCK, WINDOW, Bench, environment, write_trace
 from model.prbs import period
 from model.receiver import Receiver
 from model.slice import load
@@ -29,8 +28,7 @@ async def train_slice(dut):
     control = CONTROL_RELOCK | (CONTROL_PRBS15 if order == 15 else 0)
     await bench.write(CONTROL, control)
     await bench.write(WINDOW, window)
-    budget = await bench.read(BUDGET)
-    result = await bench.train(max_cycles=7 * budget * 1024)
+    result = await bench.train(max_cycles=await bench.budget_cycles() + 1024)
     bench.stop()
 
     result.update({"slice": str(slice_path), "corner": slice_data.corner,

@@ -73,8 +73,35 @@ def test_results_file_is_read_per_case(tmp_path):
                     '<testcase name="good" classname="cases"/>'
                     '<testcase name="bad" classname="cases"><failure message="no"/></testcase>'
                     '<testcase name="broken" classname="cases"><error message="crash"/></testcase>'
+                    '<testcase name="checked" classname="cases"><failure type="AssertionError" '
+                    'message="failed checks: w_pu not_clipped"/></testcase>'
+                    '<testcase name="raised" classname="cases"><failure type="BenchError" '
+                    'message="failed checks: w_pu"/></testcase>'
                     '</testsuite></testsuites>')
-    assert sim.outcomes(path) == {"good": True, "bad": False, "broken": False}
+    found = sim.outcomes(path)
+    assert list(found) == ["good", "bad", "broken", "checked", "raised"]
+    assert found["good"] == sim.Outcome(True)
+    assert not found["bad"].passed and found["bad"].failed_checks == ()
+    assert not found["broken"].passed and found["broken"].message == "crash"
+    assert found["checked"].failed_checks == ("w_pu", "not_clipped")
+    # only a failed assertion names checks; any other exception names none
+    assert not found["raised"].passed and found["raised"].failed_checks == ()
+
+
+def test_checks_name_every_failure():
+    import logging
+
+    from cases import Checks
+
+    check = Checks(logging.getLogger("test"))
+    assert check("first", True, "passes")
+    assert not check("second", False, "fails")
+    check("third", False, "fails too")
+    check("second", False, "fails again")
+    with pytest.raises(AssertionError) as error:
+        check.close()
+    assert str(error.value) == f"{sim.FAILED_CHECKS} second third"
+    Checks(logging.getLogger("test")).close()
 
 
 def test_results_file_missing_or_empty_fails(tmp_path):
