@@ -36,7 +36,7 @@ module prbs_check (
   localparam logic [8:0] LOST_LIMIT   = 9'd64;
 
   check_state_t state;
-  logic [15:1]  history;     // reference bits, newest in bit 15
+  logic [31:11] bits;        // this word's reference in [31:16], the five bits before it below
   logic         last_wrong;  // last bit of the previous word was received wrong
   logic [3:0]   block_words;
   logic [8:0]   block_errors;
@@ -50,12 +50,16 @@ module prbs_check (
   logic [4:0]  n_run0;
   logic [4:0]  n_run1;
 
-  // The recurrence is unrolled in vector slices, PRBS7 b[n] = b[n-6] ^ b[n-7] and PRBS15
-  // b[n] = b[n-14] ^ b[n-15], so each slice only uses bits already known.
-  logic [31:11] bits;
-  logic [31:9] bits7;
-  logic [31:1] bits15;
+  // The next word's reference is worked out a cycle ahead, from the 15 bits before it (the
+  // received ones when seeding), so that the word's own cycle holds only the compare and the
+  // counts. The recurrence is unrolled in vector slices, PRBS7 b[n] = b[n-6] ^ b[n-7] and
+  // PRBS15 b[n] = b[n-14] ^ b[n-15], so each slice only uses bits already known.
+  logic [15:1]  history;     // the 15 reference bits before the next word, newest in bit 15
+  logic [31:11] next_bits;
+  logic [31:9]  bits7;
+  logic [31:1]  bits15;
 
+  assign history       = (state == C_SEED) ? word16[15:1] : bits[31:17];
   assign bits7[15:9]   = history[15:9];
   assign bits7[21:16]  = bits7[15:10] ^ bits7[14:9];
   assign bits7[27:22]  = bits7[21:16] ^ bits7[20:15];
@@ -64,7 +68,7 @@ module prbs_check (
   assign bits15[29:16] = bits15[15:2] ^ bits15[14:1];
   assign bits15[31:30] = bits15[17:16] ^ bits15[16:15];
 
-  assign bits      = prbs15 ? bits15[31:11] : bits7[31:11];
+  assign next_bits = prbs15 ? bits15[31:11] : bits7[31:11];
   assign reference = bits[31:16];
   assign wrong     = word16 ^ reference;
 
@@ -133,7 +137,7 @@ module prbs_check (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= C_IDLE;
-      history      <= '0;
+      bits         <= '0;
       last_wrong   <= 1'b0;
       block_words  <= '0;
       block_errors <= '0;
@@ -145,7 +149,7 @@ module prbs_check (
       case (state)
         C_SEED: begin
           if (may_seed) begin
-            history      <= word16[15:1];
+            bits         <= next_bits;
             last_wrong   <= 1'b0;
             block_words  <= '0;
             block_errors <= '0;
@@ -159,7 +163,7 @@ module prbs_check (
         // A block ends here a cycle after its last word, while the first word of the next
         // block is already being scored.
         C_ACCEPT, C_LOCKED: begin
-          history     <= reference[15:1];
+          bits        <= next_bits;
           last_wrong  <= wrong[15];
           block_words <= block_words + 4'd1;
           if (scored) block_errors <= block_end ? '0 : block_sum;

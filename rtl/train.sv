@@ -250,7 +250,10 @@ module train
     if (budget_log > BUDGET_LOG_LAST) budget_log = BUDGET_LOG_LAST;
   end
 
-  // step_cycles counts up from 0, so it first reaches 2^n where bit n first rises
+  // step_cycles counts up from 0 at the start of each step, so it first reaches 2^n where
+  // bit n first rises. A step ends there at the latest, and n is at most 24, so the count
+  // needs no saturation. A saturating count put its all-ones detection in series with the
+  // carry and missed setup at the slow corner by 0.12 ns.
   assign finishing   = (state == T_IDLE) || (state == T_FINISH) || (state == T_LOAD)
                     || (state == T_END);
   assign over_budget = !finishing && step_cycles[budget_log];
@@ -334,7 +337,7 @@ module train
       load        <= 1'b0;
       chk_restart <= 1'b0;
       if (busy) cycles <= cycles + 32'd1;
-      if (step_cycles != '1) step_cycles <= step_cycles + 25'd1;
+      step_cycles <= step_cycles + 25'd1;
 
       if (over_budget) begin
         flags[4'(step) - 4'd1] <= 1'b1;
