@@ -23,9 +23,11 @@ export DONT_USE_CELLS += $(foreach cell,or3 or3b or4 or4b or4bb o41a o41ai maj3,
 export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # repair
-export SETUP_SLACK_MARGIN = 0.1
+# Every endpoint and 0.3 ns of setup margin, because the routed slack at the slow corner fell
+# up to 0.6 ns below the global route's estimate.
+export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN  = 0.1
-export TNS_END_PERCENT    = 10
+export TNS_END_PERCENT    = 100
 
 # The SDC is read again once the tree is built, so the port delays count from the
 # registers' mean clock arrival.
@@ -33,12 +35,17 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DQ_ROOT)/flow/post_cts.tcl
 export DQ_SDC = $(SDC_FILE)
 
+# routing layers, pin access and antenna repair (README.md)
+export FASTROUTE_TCL = $(DQ_ROOT)/flow/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/pre_grt.tcl
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -min_access_points 1
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
-# A free site on each side of every cell cuts the router's pin access from about 9 to 3
-# CPU-minutes (it runs twice), and keeps conb_1 clear of the cells that break npc.2 beside it.
+# A free site on each side of every cell cut the router's pin access from about 9 to 3
+# CPU-minutes a run, and keeps conb_1 clear of the cells that break npc.2 beside it.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_ROUTABILITY_DRIVEN = 0

@@ -20,7 +20,8 @@ from sim import SOURCES  # noqa: E402
 RESULTS = Path("results/sky130hd/dq_logic/base")
 REPORTS = Path("reports/sky130hd/dq_logic/base")
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CORES = 4
+# Detailed routing gains little past four threads.
+MAX_CORES = 4
 
 # Liberty and RC scale of each corner. The platform extracts at nominal RC, and the kit's
 # max and min RC lie about 10 % either side of it.
@@ -118,10 +119,21 @@ def require_tools():
             raise FlowError(f"{tool} is not on PATH")
 
 
-def flow(work):
+def cores():
+    """Threads of the flow: NUM_CORES when set, else the cores this process may use (as
+    nproc counts them), at most four."""
+    setting = os.environ.get("NUM_CORES")
+    if setting is None:
+        return min(len(os.sched_getaffinity(0)), MAX_CORES)
+    if not setting.isdigit() or int(setting) < 1:
+        raise FlowError(f"NUM_CORES = {setting!r} is not a thread count")
+    return min(int(setting), MAX_CORES)
+
+
+def flow(work, threads):
     """The stock flow from the RTL to 6_final.gds in work."""
     run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"WORK_HOME={work}", f"DQ_ROOT={ROOT}", f"NUM_CORES={CORES}",
+         f"WORK_HOME={work}", f"DQ_ROOT={ROOT}", f"NUM_CORES={threads}",
          "VERILOG_FILES=" + " ".join(str(path) for path in SOURCES), "finish"],
         work / "flow.log")
     gds = work / RESULTS / "6_final.gds"
@@ -165,7 +177,7 @@ def main():
             if work.exists():
                 shutil.rmtree(work)
             work.mkdir(parents=True)
-            flow(work)
+            flow(work, cores())
         for name in CORNERS:
             if (work / f"sta_{name}").exists():
                 shutil.rmtree(work / f"sta_{name}")

@@ -94,3 +94,22 @@ def test_script_without_flow_fails(tmp_path):
     assert done.returncode != 0
     assert "FLOW_HOME" in done.stderr
     assert "slack" not in done.stdout
+
+
+def test_threads_from_the_machine_at_most_four(monkeypatch):
+    monkeypatch.delenv("NUM_CORES", raising=False)
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert run.cores() == 2
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert run.cores() == 4
+    monkeypatch.setenv("NUM_CORES", "3")
+    assert run.cores() == 3
+    monkeypatch.setenv("NUM_CORES", "16")
+    assert run.cores() == 4
+
+
+def test_garbled_thread_count_fails(monkeypatch):
+    for setting in ("two", "0", ""):
+        monkeypatch.setenv("NUM_CORES", setting)
+        with pytest.raises(run.FlowError, match="NUM_CORES"):
+            run.cores()

@@ -8,9 +8,10 @@ other files here are the hooks it names.
     make flow                      # or: python3 flow/run.py [--dir FOLDER]
 
 The run folder is `build/flow` (or `$SIGNOFF_DIR/flow` under signoff) and is emptied first.
-The flow runs on four cores, since detailed routing spreads well over threads and the lanes
-hold most of the other cores for as long in CI. When it has finished, `run.py` times the routed database again
-in its own OpenROAD session for each corner and prints:
+The flow runs on as many threads as `nproc` gives, at most four, so it serves a machine of two
+cores as well as the CI machine. `NUM_CORES` sets the count instead. When it has finished,
+`run.py` times the routed database again in its own OpenROAD session for each corner and
+prints:
 
 | figure | meaning |
 |---|---|
@@ -28,10 +29,10 @@ in its own OpenROAD session for each corner and prints:
 A missing report, a missing or unparsed figure, a slack with no timed path, or a router count
 that differs from its report stops the script with a message and a non-zero exit.
 
-One run took 30 minutes of wall time and 54 CPU-minutes on two cores of a shared machine
-(`python3 flow/run.py --dir build/rtltiming/flow1`, with two cores then), most of it in
-detailed routing (45.5 CPU-minutes, 8.9 of them a second pass after one antenna diode) and in
-global routing with its timing repair (4.2). `--no-flow` checks a run folder that is already routed.
+One run took 25.0 CPU-minutes and 15.5 minutes of wall time on two threads of a shared machine
+(`NUM_CORES=2 python3 flow/run.py --dir build/flow_a6`), 18.3 CPU-minutes of it in detailed
+routing. `--no-flow` checks a run folder that is already routed. The attempts that led to this
+configuration are in `doc/design-notes/flow.md`.
 
 ## Corners and constraints
 
@@ -40,7 +41,9 @@ global routing with its timing repair (4.2). `--no-flow` checks a run folder tha
 | slow | `sky130_fd_sc_hd__ss_100C_1v60` | extracted × 1.1 |
 | fast | `sky130_fd_sc_hd__ff_n40C_1v95` | extracted × 0.9 |
 
-The flow repairs both corners (`CORNERS = slow fast`) with a hold margin of 0.1 ns. The
+The flow repairs both corners (`CORNERS = slow fast`) on every endpoint, with a setup margin
+of 0.3 ns and a hold margin of 0.1 ns. With 0.1 ns and the worst 10 % of endpoints, the routed
+setup slack at the slow corner came out anywhere between +0.11 and -0.49 ns. The
 platform's extraction rules are nominal, so our own timing scales the extracted R and C by
 10 % towards each corner. `constraint.sdc` holds both clocks, `clk_word` at 5 ns and `clk` at
 10 ns, rising together from the deserialiser's divider, so the two are timed as related
@@ -66,6 +69,17 @@ The SystemVerilog is read by the `read_slang` frontend built into Yosys
 full-adder map and without the OR3 and OR4 stacks and the majority gate, whose delays at the
 slow corner are about 1 ns. With the stock mapping the error counters missed setup by 5 ns
 (see the design note on the flow).
+
+## Routing
+
+The global router is kept off most of met1 and part of met2 (`fastroute.tcl`). With the
+platform's even 20 % it left half of all wire on met1, where the cells' rails and pin access
+are, and the detailed router spent most of its time untangling the shorts there. Pin access
+finds one access point a pin instead of three, in detailed routing (`DETAILED_ROUTE_ARGS`) and
+in the global route (`pre_grt.tcl`), which cut each of its three runs from about 4 CPU-minutes
+to about 1. `pre_grt.tcl` also makes the global route's antenna repair place diodes alone, with
+a margin of 30 % on the ratio, because nets repaired with jumpers failed again after detailed
+routing and made the flow route a second time.
 
 ## Notes
 

@@ -98,3 +98,56 @@ iterations from 4,104 violations took about 1.3 times as long as before at the s
 machine that was more loaded during this run). The router then found one antenna violation,
 inserted a diode and routed again, which added 8.9 CPU-minutes. The previous run needed no
 diode. The load and the layout change were not separated here.
+
+## Flow cost
+
+**What failed.** In the CI run of commit f776148 the flow cost 38.7 CPU-minutes (17.7 minutes
+of wall time on four threads) against about 20 planned, most of it in detailed routing. CI
+must also fit a machine of two cores, where the flow's fixed four threads would have crowded
+the benches beside it.
+
+**Cause.** Run here on two threads (`NUM_CORES=2 python3 flow/run.py --dir build/flow_a0`,
+commit 348c7a2), the global router left 52 % of met1's capacity and 49 % of met2's in use and
+8 to 10 % of met3 and met4. The detailed router's first three iterations each rip up and route
+every net, and they took 9.5, 9.6 and 8.5 CPU-minutes, ending at 4,104, 2,276 and 1,796
+violations, three quarters of them met1 shorts and spacing. Pin access took 3.7 CPU-minutes
+in the global route and 3.6 again in detailed routing. The run was stopped there. In later
+runs a few nets failed the antenna rule after detailed routing, so the flow placed diodes and
+routed again, with a third pin access.
+
+**Fix.** One change or group of changes a run, each run on two threads of the shared machine
+(load 6 to 10 on its 8 cores, so the CPU figures carry about 20 % of noise). Routed figures are
+from `flow/run.py` (extracted, slow and fast corners, 5 % derate), with the setup slack at the
+slow corner and the hold slack at the fast corner.
+
+| run | change from the run before | CPU-s | wall (s) | setup / hold (ns) | violations | cells | core (µm²) |
+|---|---|---|---|---|---|---|---|
+| a1 | global route off most of met1 (adjustment 0.6), met2 0.3, met3 to met5 0.2 | 2774 | 1680 | 0.092 / 0.158 | 0 | 7,633 | 150,309 |
+| a2 | one access point a pin in detailed routing, a second antenna repair with a 20 % margin | 1999 | 1371 | 0.109 / 0.116 | 0 | 7,624 | 148,545 |
+| a3 | one access point in the global route too, utilisation 55 % and density 0.70 | 1458 | 862 | -0.122 / 0.099 | 0 | 7,549 | 107,803 |
+| a4 | step counter without saturation (RTL), antenna margin 50 % | 1595 | 1059 | -0.255 / 0.104 | 0 | 7,528 | 107,203 |
+| a5 | the checker's reference a cycle ahead (RTL), no second antenna repair | 2749 | 1571 | -0.491 / 0.114 | 0 | 7,660 | 110,974 |
+| a6 | utilisation 40 % and density 0.60 again, diodes alone in the global route's antenna repair, repair on every endpoint with 0.3 ns of setup margin | 1497 | 929 | 0.316 / 0.091 | 0 | 7,748 | 152,620 |
+| a7 | a margin of 30 % on that antenna repair | 1226 | 753 | 0.330 / 0.091 | 0 | 7,771 | 152,620 |
+
+The layer adjustment moved about 35 mm of wire from met1 to met3 and cut the first iterations
+to 7.2 and 5.6 CPU-minutes at 2,445 and 654 violations. One access point a pin cut each pin
+access from about 3.8 to between 0.8 and 1.5 CPU-minutes, and the detailed router's iterations
+from 22.8 to 11.7 CPU-minutes in all. The denser floorplan shortened the wire by 4 % and left the iterations at
+12.0 CPU-minutes, so it bought little. The margin on the antenna repair did not help either:
+two to ten nets still failed after detailed routing in a1 to a5, each time costing a second
+route of 3 to 7 CPU-minutes, and in a5 a second route that stuck at 7 violations took 16.7.
+With diodes alone one net failed (a6), and with diodes alone and a margin of 30 % (46 diodes)
+none did (a7), so the flow routes once.
+
+Setup at the slow corner moved between +0.32 and -0.49 ns from run to run, each time on a
+different path (`u_train.step_cycles`, `u_regs.prbs15` into the checker's class counts, and
+`u_word.word16` into the same counts). The flow's own repair saw slack from its global-route
+parasitics and repaired only the worst 10 % of endpoints, so a path 0.1 ns inside its margin
+was left alone and then lost up to 0.6 ns in routing. Two RTL changes took 1 to 1.5 ns off the
+first two paths, and the repair now covers every endpoint with 0.3 ns of margin.
+
+In a7, the configuration kept, the flow took 42 CPU-s in synthesis, 76 in global placement, 27
+in the clock tree, 138 in global routing with its repairs and 791 in detailed routing, of which
+655 in its iterations and 72 in pin access. That is 20.4 CPU-minutes against about 20 planned,
+and 12.6 minutes of wall time on two threads.
