@@ -37,7 +37,7 @@ while the sequencer runs. Unlisted addresses read as 0.
 | address | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | 0x0003 | [0] PRBS15 (0 selects PRBS7), [1] re-seed on lost lock, [2] count errors, [3] `cal_en` |
-| 0x01 | COMMAND | w | | [0] start training, [1] restart the checker, [2] clear the error counters (each bit a one-cycle pulse) |
+| 0x01 | COMMAND | w | 0 | [0] start training (the one write that a controller needs), [1] restart the checker, [2] clear the error counters; each bit is a one-cycle pulse, and the register reads 0 |
 | 0x02 | STATUS | r | 0 | [0] training busy, [1] training done, [2] locked, [3] lock failed, [6:4] training step, [11:8] seeds used |
 | 0x03 | FLAGS | r | 0 | [5:0] time-out of steps 1 to 6, [6] low search clipped, [7] high search clipped, [8] W_PU range empty, [9] W_PD range empty, [10] self-test range empty |
 | 0x04 | OFFSET_FLAGS | r | 0 | [3:0] unit whose decisions did not flip over the trim range |
@@ -50,7 +50,7 @@ while the sequencer runs. Unlisted addresses read as 0.
 | 0x10 - 0x13 | TRIM0 - TRIM3 | rw | 32 | [5:0] |
 | 0x14 | SETTLE | rw | 16 | [7:0] cycles waited after a code write, on top of the 16-cycle pipeline |
 | 0x15 | WINDOW | rw | 2048 | [11:0] 16-bit words counted per measurement (0 is taken as 1); at least one period of the pattern, so 8 for PRBS7 and 2048 for PRBS15 |
-| 0x16 | BUDGET_1_3 | rw | 0x5294 | cycle budgets of steps 1 to 3, each 2^n cycles: [4:0] n of the offset step, [9:5] of the lock, [14:10] of the anchor |
+| 0x16 | BUDGET_1_3 | rw | 0x5294 | cycle budgets of steps 1 to 3, each 2^n cycles: [4:0] n of the offset step, [9:5] of the lock, [14:10] of the anchor (n = 20 at reset) |
 | 0x17 | SEED_LIMIT | rw | 8 | [3:0] seeds allowed before lock failed is raised |
 | 0x18 | ERR_TOTAL | r | 0 | every wrong bit |
 | 0x19 | ERR_AFTER1 | r | 0 | wrong bits whose reference predecessor is 1 |

@@ -52,3 +52,37 @@ about 30 CPU-s, and the first PRBS7 training at tt did not match Icarus even wor
 because the first offset measurement saw the trim write late. The training's own cycles
 (357,000 at tt) were not shortened, because a different settle time, window or budget would
 change the codes.
+
+## Second round: more cases in less time
+
+**What failed.** The review's cases (training from reset, the slow fall on two patterns, the
+self-test against the model and a time-out case per step) add a PRBS15 training, a PRBS7
+training and six short runs to the bench, which already took 349.7 CPU-s for 16 cases and the
+reset test (`python3 tb/run_cases.py --jobs 2`, commit 348c7a2, machine load 9 to 15). CI runs
+the bench twice, once more for the fault logic_classes, against about 6 CPU-minutes each.
+
+**Cause.** Six PRBS15 trainings of about 357,000 cycles each are most of the bench. Under
+`perf`, Icarus spent most of a training cycle in behavioural code that reads vectors through
+dynamic casts: the loop that adds each word's ones per unit, the saturating-add function of
+the checker's six counters, and an `always_comb` block for the reference bits that Icarus wakes
+on every bit of the history. A plain Verilog test bench written for this measurement and not
+kept, which trains on ideal PRBS15 data, took 20.1 CPU-s for 150,000 cycles.
+
+**Fix.** The loop is unrolled, the counters add through continuous assignments one bit wider
+than the counter, and the reference bits are continuous assignments, with no change to the
+logic. That bench then took 11.6 to 13 CPU-s (runs on a loaded machine vary by about a
+third). Writing the population counts as adder trees instead of `$countones` made it slower
+(31.5 CPU-s), so `$countones` stays. The short cases run one after another in one simulator
+(`SHARED` in `tb/run_cases.py`), which saves a start-up each, and the corner cases train from
+reset, so the training from reset values needs no run of its own.
+
+| run (`python3 tb/run_cases.py --jobs 2`) | cases | CPU-s | wall |
+|---|---|---|---|
+| commit 348c7a2 | 16 and the reset test | 349.7 | 7:58 |
+| this round | 23 and the reset test | 250.0 | 2:22 |
+| the same with signoff/faults/logic_classes.patch applied (`--root` a patched copy) | 23 and the reset test | 307.7 (12 failures) | 2:42 |
+
+The machine's load fell from about 12 to about 7 between the first and the last of these runs,
+which accounts for part of the drop in CPU time. An earlier full run of this round, before the
+last RTL changes and at a load of about 10, took 288.8 CPU-s. Both runs stay within the 6
+CPU-minutes that CI allows each.
