@@ -29,10 +29,10 @@ prints:
 A missing report, a missing or unparsed figure, a slack with no timed path, or a router count
 that differs from its report stops the script with a message and a non-zero exit.
 
-One run took 25.0 CPU-minutes and 15.5 minutes of wall time on two threads of a shared machine
-(`NUM_CORES=2 python3 flow/run.py --dir build/flow_a6`), 18.3 CPU-minutes of it in detailed
-routing. `--no-flow` checks a run folder that is already routed. The attempts that led to this
-configuration are in `doc/design-notes/flow.md`.
+One run took 19.7 CPU-minutes and 12.5 minutes of wall time on two threads of a shared machine
+(`NUM_CORES=2 python3 flow/run.py`), 12.2 CPU-minutes of it in detailed routing and 2.9 in
+global routing with its repairs. `--no-flow` checks a run folder that is already routed. The
+attempts that led to this configuration are in `doc/design-notes/flow.md`.
 
 ## Corners and constraints
 

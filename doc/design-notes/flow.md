@@ -150,4 +150,6 @@ first two paths, and the repair now covers every endpoint with 0.3 ns of margin.
 In a7, the configuration kept, the flow took 42 CPU-s in synthesis, 76 in global placement, 27
 in the clock tree, 138 in global routing with its repairs and 791 in detailed routing, of which
 655 in its iterations and 72 in pin access. That is 20.4 CPU-minutes against about 20 planned,
-and 12.6 minutes of wall time on two threads.
+and 12.6 minutes of wall time on two threads. The same configuration run once more as the
+last run (`NUM_CORES=2 python3 flow/run.py`) gave the same routed figures in 19.7 CPU-minutes
+and 12.5 minutes of wall time.
