@@ -36,7 +36,7 @@ module prbs_check (
   localparam logic [8:0] LOST_LIMIT   = 9'd64;
 
   check_state_t state;
-  logic [15:1]  history;     // reference bits, newest in bit 15
+  logic [31:11] bits;        // this word's reference in [31:16], the five bits before it below
   logic         last_wrong;  // last bit of the previous word was received wrong
   logic [3:0]   block_words;
   logic [8:0]   block_errors;
@@ -50,23 +50,25 @@ module prbs_check (
   logic [4:0]  n_run0;
   logic [4:0]  n_run1;
 
-  // The recurrence is unrolled in vector slices, PRBS7 b[n] = b[n-6] ^ b[n-7] and PRBS15
-  // b[n] = b[n-14] ^ b[n-15], so each slice only uses bits already known.
-  logic [31:11] bits;
-  logic [31:9] bits7;
-  logic [31:1] bits15;
+  // The next word's reference is worked out a cycle ahead, from the 15 bits before it (the
+  // received ones when seeding), so that the word's own cycle holds only the compare and the
+  // counts. The recurrence is unrolled in vector slices, PRBS7 b[n] = b[n-6] ^ b[n-7] and
+  // PRBS15 b[n] = b[n-14] ^ b[n-15], so each slice only uses bits already known.
+  logic [15:1]  history;     // the 15 reference bits before the next word, newest in bit 15
+  logic [31:11] next_bits;
+  logic [31:9]  bits7;
+  logic [31:1]  bits15;
 
-  always_comb begin
-    bits7[15:9]   = history[15:9];
-    bits7[21:16]  = bits7[15:10] ^ bits7[14:9];
-    bits7[27:22]  = bits7[21:16] ^ bits7[20:15];
-    bits7[31:28]  = bits7[25:22] ^ bits7[24:21];
-    bits15[15:1]  = history;
-    bits15[29:16] = bits15[15:2] ^ bits15[14:1];
-    bits15[31:30] = bits15[17:16] ^ bits15[16:15];
-  end
+  assign history       = (state == C_SEED) ? word16[15:1] : bits[31:17];
+  assign bits7[15:9]   = history[15:9];
+  assign bits7[21:16]  = bits7[15:10] ^ bits7[14:9];
+  assign bits7[27:22]  = bits7[21:16] ^ bits7[20:15];
+  assign bits7[31:28]  = bits7[25:22] ^ bits7[24:21];
+  assign bits15[15:1]  = history;
+  assign bits15[29:16] = bits15[15:2] ^ bits15[14:1];
+  assign bits15[31:30] = bits15[17:16] ^ bits15[16:15];
 
-  assign bits      = prbs15 ? bits15[31:11] : bits7[31:11];
+  assign next_bits = prbs15 ? bits15[31:11] : bits7[31:11];
   assign reference = bits[31:16];
   assign wrong     = word16 ^ reference;
 
@@ -135,7 +137,7 @@ module prbs_check (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= C_IDLE;
-      history      <= '0;
+      bits         <= '0;
       last_wrong   <= 1'b0;
       block_words  <= '0;
       block_errors <= '0;
@@ -147,7 +149,7 @@ module prbs_check (
       case (state)
         C_SEED: begin
           if (may_seed) begin
-            history      <= word16[15:1];
+            bits         <= next_bits;
             last_wrong   <= 1'b0;
             block_words  <= '0;
             block_errors <= '0;
@@ -161,7 +163,7 @@ module prbs_check (
         // A block ends here a cycle after its last word, while the first word of the next
         // block is already being scored.
         C_ACCEPT, C_LOCKED: begin
-          history     <= reference[15:1];
+          bits        <= next_bits;
           last_wrong  <= wrong[15];
           block_words <= block_words + 4'd1;
           if (scored) block_errors <= block_end ? '0 : block_sum;
@@ -183,12 +185,20 @@ module prbs_check (
   assign locked    = (state == C_LOCKED);
   assign lock_fail = (state == C_FAIL);
 
-  // saturating counters
-  function automatic logic [15:0] saturate(input logic [15:0] count, input logic [4:0] add);
-    logic [16:0] sum;
-    sum = {1'b0, count} + 17'(add);
-    return sum[16] ? 16'hFFFF : sum[15:0];
-  endfunction
+  // saturating counters, each sum one bit wider than its counter
+  logic [16:0] sum_total;
+  logic [16:0] sum_after1;
+  logic [16:0] sum_after0;
+  logic [16:0] sum_run0;
+  logic [16:0] sum_run1;
+  logic [16:0] sum_words;
+
+  assign sum_total  = {1'b0, err_total} + 17'(total_q);
+  assign sum_after1 = {1'b0, err_after1} + 17'(after1_q);
+  assign sum_after0 = {1'b0, err_after0} + 17'(after0_q);
+  assign sum_run0   = {1'b0, err_run0} + 17'(run0_q);
+  assign sum_run1   = {1'b0, err_run1} + 17'(run1_q);
+  assign sum_words  = {1'b0, words} + 17'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -206,12 +216,12 @@ module prbs_check (
       err_run1   <= '0;
       words      <= '0;
     end else if (tally) begin
-      err_total  <= saturate(err_total, total_q);
-      err_after1 <= saturate(err_after1, after1_q);
-      err_after0 <= saturate(err_after0, after0_q);
-      err_run0   <= saturate(err_run0, run0_q);
-      err_run1   <= saturate(err_run1, run1_q);
-      words      <= saturate(words, 5'd1);
+      err_total  <= sum_total[16] ? '1 : sum_total[15:0];
+      err_after1 <= sum_after1[16] ? '1 : sum_after1[15:0];
+      err_after0 <= sum_after0[16] ? '1 : sum_after0[15:0];
+      err_run0   <= sum_run0[16] ? '1 : sum_run0[15:0];
+      err_run1   <= sum_run1[16] ? '1 : sum_run1[15:0];
+      words      <= sum_words[16] ? '1 : sum_words[15:0];
     end
   end
 
