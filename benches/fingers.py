@@ -25,6 +25,9 @@ def device(line):
             raise BenchError(f"unreadable device line: {line}")
         key, value = word.split("=", 1)
         parameters[key.lower()] = value
+    # a size given by an expression belongs to a schematic, which is left as it is
+    if any(value.startswith("{") for value in parameters.values()):
+        return None
     for key in ("w", "l", *AREAS):
         try:
             float(parameters.get(key, "x"))

@@ -107,6 +107,7 @@ Vcal{k} cal{k} 0 {{vdd}}
 {trims}
 Xu{k} d{k} v_ref v_hi v_lo op{prev} on{prev} clk{k} cal{k} {bits} op{k} on{k} q{k} qb{k} vdd vss nbias dfe_unit
 Cw_op{k} op{k} 0 40f $ est. wire, 200 um M3 to the next unit's mux
+Cw_q{k} q{k} 0 22f $ est. 100 um M2 to the deserialiser, as in dq_rx, and its flop's input gate
 Cw_on{k} on{k} 0 40f $ est. wire, 200 um M3 to the next unit's mux
 """
 

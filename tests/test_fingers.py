@@ -65,6 +65,13 @@ def test_garbled_device_and_open_subcircuit_fail(tmp_path):
         fingers.merge_netlist(broken, tmp_path / "out.spice")
 
 
+def test_devices_sized_by_expressions_are_left_alone():
+    lines = ["xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as=1 pd=1 ps=1",
+             "xmp y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as=1 pd=1 ps=1"]
+    merged, before, after = fingers.merge_block(lines)
+    assert merged == lines and (before, after) == (0, 0)
+
+
 def test_merge_only_without_mismatch():
     assert fingers.without_mismatch("* tt\n.param MC_MM_SWITCH=0\n")
     assert not fingers.without_mismatch("* tt\n.param MC_MM_SWITCH=1\n")

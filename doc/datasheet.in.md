@@ -52,8 +52,9 @@ Ports
 | `vdd`, `vss` | supply | | 1.8 V core |
 | `vddq`, `vddq_ref` | supply | | VDDQ for the termination and the ladder |
 
-The logic's ports and its register map are in `doc/registers.md`. The controller writes one
-start bit (CONTROL bit 1) and reads STATUS until the sequencer reports done. The trained codes,
+The logic's ports and its register map are in `doc/registers.md`. The registers reset to the
+setup that trains (PRBS15, a 2048-word window), so the controller writes one start bit (0x0001
+to COMMAND, address 0x01) and reads STATUS until the sequencer reports done. The trained codes,
 the open VREF range of the self-test and a time-out flag for each training step are then
 readable, and every code can be written by hand instead.
 
