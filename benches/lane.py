@@ -38,6 +38,7 @@ LINES = (("v_ref", "a_ref"), ("v_hi", "a_hi"), ("v_lo", "a_lo"))
 SUMMER_OUT = ("sump", "sumn")
 OPTIONS = "num_threads=1 method=gear klu bypass=1 rshunt=1e12 vntol=1e-5 abstol=1e-10"
 MAX_STEP = 25e-12
+PROGRESS_MARKS = 10
 
 
 class LaneError(Exception):
@@ -145,7 +146,27 @@ def saves():
     return names
 
 
-def lane_deck(setup, title, bits, codes, delay, initial, tstop, ui=UI):
+def transient_control(tstop, raw, marks=PROGRESS_MARKS):
+    """A .control section that runs the transient with a pause at every mark and writes raw.
+
+    signoff's own ngspice settings turn off the reference-value lines, so the deck pauses at
+    each tenth of the run, where ngspice reports the stop at once on its unbuffered stderr,
+    and resumes. A pause costs a few extra time points after it and no iteration of note.
+    """
+    lines = [".control"]
+    for mark in range(1, marks + 1):
+        if mark < marks:
+            lines.append(f"stop when time > {tstop * mark / marks:.6g}")
+        if mark == 1:
+            lines.append(f"tran {MAX_STEP:.3g} {tstop:.6g}")
+        else:
+            lines.append("resume")
+        lines.append("delete all")
+    lines += [f"write {raw}", ".endc"]
+    return lines
+
+
+def lane_deck(setup, title, bits, codes, delay, initial, tstop, ui=UI, raw=None):
     controls = []
     for name in ("a_ref", "a_hi", "a_lo"):
         controls += bus(name, codes[name], 7)
@@ -200,10 +221,10 @@ def lane_deck(setup, title, bits, codes, delay, initial, tstop, ui=UI):
     lines += [
         "",
         ".save " + " ".join(saves()),
-        f".tran {MAX_STEP:.3g} {tstop:.6g}",
         f".option {OPTIONS}",
-        ".end",
     ]
+    lines += transient_control(tstop, raw) if raw else [f".tran {MAX_STEP:.3g} {tstop:.6g}"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -540,7 +561,7 @@ class TransientWatch:
     lines, and calls report(time, fraction) once at the start and once for each mark
     (every tenth of tstop by default) that the run passes."""
 
-    VALUE = re.compile(rb"Reference value\s*:\s*(\S+)")
+    VALUE = re.compile(rb"Reference value\s*:\s*(\S+)|condition met: stop\s+when time > (\S+)")
 
     def __init__(self, tstop, report, marks=10):
         self.tstop = tstop
@@ -559,7 +580,7 @@ class TransientWatch:
             if not match:
                 continue
             try:
-                time = float(match[1])
+                time = float(match[1] or match[2])
             except ValueError:
                 continue
             self.reached = time if self.reached is None else max(self.reached, time)
@@ -570,8 +591,8 @@ class TransientWatch:
 
 
 def simulate_watched(folder, name, deck, watch):
-    """Run a deck with a .tran line in batch mode, feeding its output to watch as it comes,
-    and read its raw file."""
+    """Run a deck in batch mode, feeding its output to watch as it comes, and read its raw
+    file, NAME.raw."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
@@ -580,8 +601,13 @@ def simulate_watched(folder, name, deck, watch):
     if raw.exists():
         raw.unlink()
     with open(log, "wb") as handle:
-        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), f"{name}.sp"], cwd=folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        # a deck with its own .control section writes the raw file itself, and a -r beside
+        # it leaves no file at all
+        command = ["ngspice", "-b", f"{name}.sp"]
+        if ".control" not in deck:
+            command[2:2] = ["-r", str(raw)]
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT)
         watch.pid = process.pid
         while chunk := process.stdout.read1(1 << 16):
             handle.write(chunk)
@@ -659,7 +685,8 @@ def run(setup, emit, rate=RATES["1.6"], progress=None):
         name, title = "lane", f"{rate.title}, {setup.corner}"
         if len(pieces) > 1:
             name, title = f"lane_{k}", f"{title}, bits {start} to {start + len(sent) - 1}"
-        deck = lane_deck(setup, title, sent, codes, delay, state["ic"], tstop, rate.ui)
+        deck = lane_deck(setup, title, sent, codes, delay, state["ic"], tstop, rate.ui,
+                         raw=f"{name}.raw")
 
         def report(time, fraction):
             own = process_cpu(watch.pid) if watch.pid else None

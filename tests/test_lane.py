@@ -297,3 +297,34 @@ def test_simulate_watched_fails_on_a_broken_deck(tmp_path):
     watch = lane.TransientWatch(1e-9, lambda time, fraction: None)
     with pytest.raises(lane.bench_setup.BenchError):
         lane.simulate_watched(tmp_path, "broken", deck, watch)
+
+
+def test_transient_control_pauses_at_each_tenth_and_writes_its_raw():
+    lines = lane.transient_control(10e-9, "lane.raw")
+    assert lines[0] == ".control" and lines[-2:] == ["write lane.raw", ".endc"]
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
+    assert stops == pytest.approx([k * 1e-9 for k in range(1, 10)])
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert lines.count("resume") == 9
+    # every stop is deleted before the next, or the condition would hold at every step
+    assert lines.count("delete all") == 10
+
+
+def test_watch_reads_the_pauses_of_a_controlled_run():
+    seen = []
+    watch = lane.TransientWatch(10e-9, lambda time, fraction: seen.append(fraction))
+    watch.feed(b"42: condition met: stop  when time > 1e-09\ndoAnalyses: Too many iter")
+    watch.feed(b"ations without convergence\n43: condition met: stop  when time > 2e-09\n")
+    watch.feed(b"44: condition met: stop  when time > nonsense\n")
+    assert seen == pytest.approx([0.1, 0.2])
+
+
+def test_controlled_deck_runs_to_its_end(tmp_path):
+    deck = "\n".join(["* rc", "V1 a 0 PULSE(0 1 0 10p 10p 1n 2n)", "R1 a b 1k", "C1 b 0 1p",
+                      ".save v(b)", ".option num_threads=1",
+                      *lane.transient_control(4e-9, "rc.raw", marks=4), ".end", ""])
+    seen = []
+    watch = lane.TransientWatch(4e-9, lambda time, fraction: seen.append(fraction), marks=4)
+    data = lane.simulate_watched(tmp_path, "rc", deck, watch)
+    assert data["time"][-1] == pytest.approx(4e-9)
+    assert seen == pytest.approx([0.25, 0.5, 0.75])

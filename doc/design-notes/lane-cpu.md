@@ -240,3 +240,22 @@ The lane as it stands was run at ss and at 2.0 Gb/s as well, with these figures 
 | `python3 benches/rx.py lane --corner tt --dir build/lane/tt1` | 192, 48, 41, 1,231, 1,513 | 0 | 484.8 | 3.254 | 4.880 | 3.51 |
 | `python3 benches/rx.py lane --corner ss --dir build/lane/ss1` | 206, 57, 36, 1,144, 1,444 | 0 | 351.5 | 3.408 | 4.366 | 3.21 |
 | `python3 benches/rx.py lane2g --corner tt --dir build/lane2g/tt1` | 168, 56, 48, 1,560, 1,833 | 0 | 333.4 | 3.265 | 4.331 | 5.34 |
+
+## Progress of the long deck under signoff
+
+**What failed.** Under `signoff sim` the long deck printed no progress: `make lane` stopped at
+"long deck ... started" for the whole transient (about 22 minutes at tt).
+
+**Cause.** signoff's own ngspice settings hold `set norefvalue`, so ngspice writes no "Reference
+value" lines, which the lane read its simulated time from. Unsetting the variable in our own
+settings did not bring them back (ngspice 45 printed none with `unset norefvalue`, nor with
+`norefvalue` set to 0 or false).
+
+**Fix.** The long deck runs its transient from a `.control` section that pauses at each tenth of
+the run (`stop when time > T`, `resume`, `delete all`) and writes its raw file itself. ngspice
+reports each pause at once on its unbuffered error stream, and the lane prints the simulated
+time and the CPU so far from it. ngspice 45 reports the first pause as "Too many iterations
+without convergence", which is not an error here. On a 30 ns copy of the tt deck (extracted
+unit, run side by side) the paused run took 199 CPU-s against 195 for the plain one, with 2,327
+time points against 2,306, and its waveforms moved by the width of a time step at the edges
+(summer outputs within 20 mV at the same instant on an edge, clocks within about 1.5 ps).
