@@ -305,3 +305,101 @@ Review of the first transistor lane
      - ``tests/test_model_lane.py`` on the first lane's tt edges: exact sub-eyes 202.1/201.4 mV
        against 207.0/206.3 mV by the ten-bit enumeration; hand-worked long-tail case in
        ``tests/test_model_pda.py`` (pass).
+
+Review of the signed-off slice
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - S1
+     - The loop row was judged on a capacitance-only extraction, while the loop path had long
+       single poly fingers; with resistance the loop deck at ss gave 747 ps against 531 ps.
+     - high
+     - @@S1FIX
+     - @@S1RUN
+   * - S2
+     - The bench TX was built of fixed widths under the receiver's corner header, so it left its
+       own specification at ss and ff (66.2 / 52.1 ohm and 165 / 92 ps at ss).
+     - high
+     - Widths of the driver chosen per corner, as ZQ and slew calibration would
+       (``benches/txcal.py``); every deck places the driver through ``tx_instance``, which
+       refuses a corner without an entry.
+     - @@S2RUN
+   * - S3
+     - The trim's current from one summer load put the vth device in triode at ss at the high
+       level, and no bench measured the gain there with the trim at its ends.
+     - medium
+     - @@S3FIX
+     - @@S3RUN
+   * - S4
+     - The stretch row held VREF at a PRBS7 anchor 2 to 5 codes above the trained one, so it
+       measured VREF misplacement and was printed as met.
+     - high
+     - The row takes the code that the sequencer loads (step 3's rule on PRBS15); the figure
+       with VREF free is printed beside it; the row stands unmet in ``signoff/pending``
+       (``asym-margin-stretch``) with the analysis in design note asym-margin-anchor.
+     - @@S4RUN ``tests/test_model_anchor.py``:
+       ``test_single_weight_one_code_off_the_anchor_loses``, ``test_free_vref_leaves_only_tap_parity``
+       and ``test_optimum_anchor_is_the_trained_one`` pass.
+   * - S5
+     - The model's V_mid, optima and margins used PRBS7 while training uses PRBS15, and the eye
+       labelled at the sampler was taken at the pad.
+     - medium
+     - One pattern rule: V_mid and every optimum and margin by step 3's rule on the training
+       pattern; PRBS7 only for the lane's own eye; every eye names its node.
+     - ``tests/test_model_anchor.py`` and ``tests/test_datasheet.py``
+       (``test_model_rows_name_their_node_and_pattern``) pass; the datasheet rows are
+       regenerated from the CI run (@@RUN).
+   * - S6
+     - Registers reset to PRBS7 and a 64-word window, and the datasheet named the re-seed
+       enable as the start bit.
+     - high
+     - Reset values are the working setup (PRBS15, 2048 words); COMMAND bit 0 starts training;
+       the register map and datasheet give every reset value.
+     - cocotb ``l9_train_tt``, ``r4_train_ss`` and ``r4_train_ff`` train from the reset
+       values with one write, no flag: @@S6RUN
+   * - S7
+     - L10's case as written (a run's bit above the held V_HI) was not in the bench, and on
+       PRBS7 the search loaded wrong codes without a flag.
+     - medium
+     - The case is added on the 450 ps-fall slice (``logic_slow_fall``); a clipped search
+       raises its flag and never loads codes silently.
+     - cocotb ``s7_zero_above_held_hi`` (PRBS15) and ``s7_zero_above_held_hi_prbs7``: @@S7RUN
+   * - S8
+     - No case checked the self-test range, the empty flags or the time-outs of steps 3 to 6.
+     - medium
+     - Corner cases assert no empty flag and a self-test range that holds the trained VREF and
+       matches the model's open range within one code (``tb/open_range.py``); one case a step
+       with a one-cycle budget expects that step's time-out flag.
+     - cocotb corner cases as for S6, and ``s8_timeout_offset``, ``s8_timeout_lock``,
+       ``s8_timeout_anchor``, ``s8_timeout_w_pu``, ``s8_timeout_w_pd`` and
+       ``s8_timeout_selftest``: @@S8RUN
+   * - S9
+     - Listed misses were matched by case name only, so a new failure inside a listed case was
+       hidden.
+     - low
+     - Each listed miss names the checks it is expected to fail (``LISTED_MISSES`` in
+       ``tb/run_cases.py``); any other failure counts.
+     - ``tests/test_tb_cases.py`` (``test_a_listed_case_failing_another_check_counts``,
+       ``test_listed_miss_verdicts``) pass; the two listed misses fail only their named checks
+       in @@RUN.
+   * - S10
+     - The ``summer_load`` fault called its slip an earlier sizing that never existed.
+     - low
+     - The patch's first lines say what the slip is.
+     - Read: @@S10RUN
+   * - S11
+     - The pulse deck clocked no sampler, and the loop deck gave unit k+1 trim code 1 against
+       its comment's 32.
+     - low
+     - The pulse deck clocks the samplers from the running state, as the lane does (design
+       note blocks-pulse-clocked); the loop deck sets unit k+1 to code 32; the unit's loop
+       bench prints its CPU time.
+     - @@S11RUN
