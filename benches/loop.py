@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner import corners, header_text  # noqa: E402
 from run_deck import cell_text  # noqa: E402
 from setup import UNIT_BLOCKS, UNIT_FILE, BenchError, UnitNets, bench_netlist  # noqa: E402
+from steps import cpu_seconds  # noqa: E402
 from trim import TrimError, ramp_trips  # noqa: E402
 
 LEAVES = ("bias", *UNIT_BLOCKS)
@@ -143,7 +144,7 @@ Cw_fbp opk 0 {wire} $ est. wire, 200 um M3, unit 3 back to unit 0
 Cw_fbn onk 0 {wire} $ est. wire, 200 um M3, unit 3 back to unit 0
 
 * unit k+1, trim at the electrical zero
-Xn dn v_ref v_hi v_lo opk onk ckn cal high low low low low low opn onn qn qbn vdd vss nbias dfe_unit
+Xn dn v_ref v_hi v_lo opk onk ckn cal {zero} opn onn qn qbn vdd vss nbias dfe_unit
 Cw_opn opn 0 {wire} $ est. wire to the next unit
 Cw_onn onn 0 {wire} $ est. wire to the next unit
 
@@ -330,7 +331,7 @@ def code_figures(header, netlist, folder, vdd, vddq, summer_gain, code, centre):
     run_folder.mkdir(parents=True, exist_ok=True)
     deck = LOOP_DECK.format(
         common=common, code=code, ref=TAP_REF, drive=overdrive / summer_gain, bits=bits(code),
-        centre=centre, data_delay=0, data_width=PERIOD - 60e-12,
+        zero=bits(32), centre=centre, data_delay=0, data_width=PERIOD - 60e-12,
         data_period=2 * PERIOD, delay_k=PERIOD / 2, delay_n=PERIOD / 2 + SAMPLE_DELAY,
         width=PERIOD / 2 - 50e-12, period=PERIOD, wire=FEEDBACK_WIRE,
         stop=CYCLES * PERIOD + PERIOD / 2, max_step=MAX_STEP, data=run_folder / "loop.dat",
@@ -438,6 +439,7 @@ def main():
                  "line_disturbance_mv", "reset_residue_mv", "overdrive_mv", "summer_k_mv", "step_mv",
                  "mux_switches"):
         print(f"{name} = {figures[name]:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"note: {figures['source']}, corner {args.corner}, run folder {folder}", file=sys.stderr)
 
 
