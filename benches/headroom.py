@@ -21,7 +21,8 @@ REACH = 0.040
 
 CODES = tuple(range(64))
 MIDDLE = 32
-SWEEP = 0.12
+# wide enough for the trip at either end of the trim with a load off by half its value
+SWEEP = 0.25
 SWEEP_STEP = 0.001
 
 PAIR_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
@@ -126,16 +127,19 @@ def transfer(folder, level):
 
 
 def reach_codes(offset):
-    """The codes nearest the middle whose offset reaches -REACH and +REACH (V)."""
+    """The codes nearest the middle whose offset reaches -REACH and +REACH (V). A side that
+    no code reaches takes its end code, so a unit that the trim cannot centre still prints
+    its gain and margin there."""
     steps = [offset[code + 1] - offset[code] for code in CODES[:-1]]
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
         raise BenchError("the trim's offset is not monotonic in its code")
     ends = {}
     for sign in (-1, 1):
         found = [code for code in CODES if sign * offset[code] >= REACH]
-        if not found:
-            raise BenchError(f"no trim code reaches {sign * REACH * 1e3:+.0f} mV")
-        ends[sign] = min(found, key=lambda code: abs(code - MIDDLE))
+        if found:
+            ends[sign] = min(found, key=lambda code: abs(code - MIDDLE))
+        else:
+            ends[sign] = max(CODES, key=lambda code: sign * offset[code])
     return ends
 
 
@@ -160,6 +164,7 @@ def headroom_figures(setup, level=None):
         "end_step_mv": 1e3 * min(abs(offset[low + 1] - offset[low]),
                                  abs(offset[high] - offset[high - 1])),
         "margin_mv": {code: 1e3 * min(margins[code].values()) for code in (low, MIDDLE, high)},
+        "reach_mv": {sign: 1e3 * offset[code] for sign, code in ends.items()},
     }
 
 
@@ -169,6 +174,8 @@ def figures_of(result):
         "summer_high_level_v": result["level_v"],
         "trim_code_minus40": result["codes"][-1],
         "trim_code_plus40": result["codes"][1],
+        "trim_reach_minus_mv": result["reach_mv"][-1],
+        "trim_reach_plus_mv": result["reach_mv"][1],
         "summer_gain_high_mid": result["gain_mid"],
         "summer_gain_high_trim_low": result["gain_ends"][low],
         "summer_gain_high_trim_high": result["gain_ends"][high],

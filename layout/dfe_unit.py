@@ -328,7 +328,7 @@ FLOORPLAN = [
      ["Xlatch.XMqp1", "Xlatch.XMqp2", "Xsamp.XMcr1", "Xsamp.XMb2pp", "Xsamp.XMb1pp",
       "Xsamp.XMr3", "Xsamp.XMr1", "Xsamp.XM5", "Xsamp.XM6", "Xsamp.XMr2", "Xsamp.XMr4",
       "Xsamp.XMb1np", "Xsamp.XMb2np", "Xsamp.XMcr2", "Xlatch.XMbp1", "Xlatch.XMbp2"]),
-    (["Xsum.XRp", "Xsamp.XMdp", ("pair", "Xsum.XM1", "Xsum.XM2", "AABBBBAA"),
+    (["Xsum.XRp", "Xsamp.XMdp", ("pair", "Xsum.XM1", "Xsum.XM2", "AABBBBAAAABBBBAA"),
       ("pair", "Xsamp.XM1", "Xsamp.XM2", "ABBA"), "Xsamp.XMtail", "Xsamp.XMdn",
       ("flip", "Xsum.XRn"), "Xsum.XMtail"], []),
     (["Xsum.XMcaln", "Xsum.XMsdn", "Xsum.XMctn", "Xmux.XMwref_n", "Xmux.XMwhi_n",

@@ -21,9 +21,9 @@ XMctp vref calb dg vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.
 
 * input pair
 * Native devices carry 150 uA near zero Vgs, so the tail follows the inputs down (0.60 V
-* at 0.61 V in, ss) and the drains still sit 0.19 V above the gates at 1.2 V in, ss.
-XM1 outn dg tail vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=14 nf=4 ad=2.03 as=3.05 pd=8.16 ps=12.16 $ gm near 1.2 mS at 150 uA, kept narrow for the load on vth
-XM2 outp vth tail vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=14 nf=4 ad=2.03 as=3.05 pd=8.16 ps=12.16 $ matched to XM1
+* at 0.61 V in, ss).
+XM1 outn dg tail vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=8 ad=2.32 as=2.61 pd=10.32 ps=11.61 $ 2 um fingers, gain 1.5 at the high level with 40 mV of trim at ss
+XM2 outp vth tail vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 nf=8 ad=2.32 as=2.61 pd=10.32 ps=11.61 $ matched to XM1
 
 * tail, a plain copy of the bias reference
 XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 x 50 uA, same W and L as the reference, 0.3 V of drain is ample

@@ -56,9 +56,9 @@ def test_reach_codes_nearest_the_middle():
     assert ends == {-1: 48, 1: 16}
 
 
-def test_reach_codes_fail_when_short():
-    with pytest.raises(setup.BenchError):
-        headroom.reach_codes(linear_offsets(0.001))
+def test_reach_codes_take_the_end_when_short():
+    # 1 mV a code reaches 32 mV below and 31 mV above
+    assert headroom.reach_codes(linear_offsets(0.001)) == {-1: 63, 1: 0}
 
 
 def test_reach_codes_refuse_a_fold():
