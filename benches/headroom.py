@@ -91,9 +91,15 @@ def headroom_deck(setup, folder, level, devices):
             f"alter vd = {level + ABOVE:.6g}",
             "op",
         ]
+        # Vds is taken unsigned because the extraction may name either end the drain. Each
+        # figure is held in a variable and echoed at the end, so that no ngspice note on
+        # convergence lands inside a line.
         for index, (path, _) in enumerate(devices):
-            lines += [f"let margin = {path}[vds] - {path}[vdsat]",
-                      f"echo \"margin {code} {index} $&margin\""]
+            lines += [f"let margin = abs({path}[vds]) - {path}[vdsat]",
+                      f"set margin_{code}_{index} = \"$&margin\""]
+    for code in CODES:
+        lines += [f"echo \"margin {code} {index} $margin_{code}_{index}\""
+                  for index in range(len(devices))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

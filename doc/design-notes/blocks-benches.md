@@ -21,7 +21,7 @@ them. A fault in the weight mux reruns the short one.
 | fault | row | bench rerun at each corner |
 |---|---|---|
 | `crossed_selects` | `weights_step_min` (was `w_step_min`) | `weights`, about 0.4 to 1 CPU-minute |
-| `summer_load` | `train_timeouts` | `blocks` |
+| `summer_load` | `summer_gain_high_trim` (was `train_timeouts`) | `summer`, about 0.5 CPU-minute |
 | `logic_classes` | `logic_failures` | `logic` |
 
 With the crossed selects applied the weights bench gives `w_step_min_mv` of -8.77 mV and
@@ -35,7 +35,9 @@ The locked rows name their figures `blocks.*` (the weights, `trim_range_mv`, `lo
 must print all of them. The model's rows need the slice of the same run, which holds the pulse
 responses, the summer's gain and lag, the weight tables, the trim's step and trip, the line's
 time constant and the clock path's jitter, and benches share no results. The `summer_load`
-fault must move a model row, so it reruns `blocks`. Trim and loop benches of their own would
+fault first had to move a model row and reran `blocks`. It is now aimed at the short `summer`
+bench, whose gain with the trim at its ends falls to 1.34 at ss with the mistyped load (1.52 at
+tt and 1.66 at ff, a copy with the patch applied and `signoff sim signoff/dq.toml summer`). Trim and loop benches of their own would
 only add their CPU, because no fault or row of `signoff/dq.toml` asks for them alone, and the
 loop on the drawn unit with resistance is already `signoff/dfe_unit.toml`'s bench.
 
