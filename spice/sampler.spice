@@ -2,7 +2,7 @@
 .subckt sampler inp inn clk outp outn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss nbias
 
 * clocked tail
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 m=6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ scaled with the latch, 2.5 um fingers to cut the poly on clk
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=2 ad=2.175 as=4.35 pd=0.58 ps=16.16 $ scaled with the latch, so the wire on tail and the integrating nodes costs less
 
 * input pair
 * Each side is two 4.5 um fingers, drawn ABBA, with the junctions of a two-finger device.
