@@ -32,8 +32,9 @@ schematic, unless it says model. The lane rows come from `benches/rx.py lane`, w
 the blocks at its corner, trains the RTL sequencer on the model of that corner and then runs the
 whole transistor deck once with the sequencer's codes, from the running state of the clock path
 and ladder. The block and model rows come from `benches/rx.py blocks`, the offset row from
-`benches/offset.py` over 30 mismatch samples at tt, the logic rows from `tb/run_cases.py` and
-the flow rows from `flow/run.py`. `doc/datasheet.md` gives the same run's figures as a user of
+`benches/offset.py` over 30 mismatch samples at tt, the summer's rows with the trim at its ends
+from `benches/headroom.py` (bench `summer`, not yet in that run), the logic rows from
+`tb/run_cases.py` and the flow rows from `flow/run.py`. `doc/datasheet.md` gives the same run's figures as a user of
 the IP needs them, margins, trim and weight tables included.
 
 | row of the specification | limit | tt | ss | ff |
@@ -99,13 +100,15 @@ the devices by its own floorplan table. Devices sit in row pairs: an nmos row wi
 below, a pmos row with its vdd rail above, both over continuous tap strips, and one channel of
 met2 tracks between them. Gate heads face the channel, supplies go straight to the rails, and a
 net used in more than one channel climbs on a met3 spine. The summer's native input pair is
-common-centroid (AABBBBAA, equal drain columns) and the sampler's input pair interdigitated
+common-centroid (AABBBBAAAABBBBAA, equal drain columns) and the sampler's input pair interdigitated
 (ABBA), each with field poly at both ends. Fingers up to 3 um wide are strapped in li, as the
 kit's standard cells do. Every port is labelled on its metal in the top cell.
 
 `signoff run signoff/dfe_unit.toml` checks the unit alone: DRC in the kit's KLayout deck and in
-Magic, LVS by Magic and netgen, extraction (capacitance only), and the loop row on two extracted
-units with the 40 fF wire between them. The plot (`make plots`) shows diffusion, poly, li, met1
+Magic, LVS by Magic and netgen, extraction with resistance, and the loop row on two extracted
+units with the 40 fF wire between them. The slice's benches take the unit's capacitance-only
+extraction for their cost, so the loop row of `signoff/dq.toml` is capacitance-only
+(`doc/design-notes/dfe-loop-resistance.md` compares the two). The plot (`make plots`) shows diffusion, poly, li, met1
 (blue), met2 (magenta) and met3 (cyan).
 
 | figure of the drawn unit | value | run |
@@ -194,11 +197,10 @@ CI
 the flow scripts are missing, runs `make test`, prints `signoff/pending`, draws the DFE unit
 (`make layout`) and runs `signoff run` on every configuration in `signoff/`. The unit's
 configuration runs on two cores beside the main one. It prints the wall time and each bench's
-and fault's CPU time (`benches/cpu_report.py`). The loop bench prints no CPU time of its own, so
-the report lists its runs as "no figure". Four faults are planted in copies by `signoff run`,
+and fault's CPU time (`benches/cpu_report.py`). Four faults are planted in copies by `signoff run`,
 each aimed at a short check: crossed weight-mux selects must fail `w_step_min` in the blocks
-bench, a summer load resistor left at an old length must fail `train_timeouts` through the model
-(it does at tt and ss, and at ff the model still finds a trim), run classes taken from the
+bench, a summer load resistor with a mistyped length must fail `summer_gain_high_trim` in the
+summer bench (it does at ss), run classes taken from the
 received bits must fail `logic_failures`, and a via1 left out where the seln wires meet their
 track must fail the unit's LVS. The two circuit faults patch `spice/`, and their build step
 draws the unit again from the patched schematic before the benches run.
@@ -222,7 +224,7 @@ Layout of the project
 |---|---|
 | `spice/` | one file per block, the parents `dfe_unit` and `dq_rx`, and behavioural views in `spice/behav/` |
 | `layout/` | the DFE unit's layout script (`dfe_unit.py`) and the kit's layers and rule values it draws to (`kit.py`) |
-| `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks`, `lane` and `lane2g`), the offset, sampler-noise and crossed-corner benches and the waveform measurements |
+| `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks`, `lane` and `lane2g`), the offset, summer-headroom, sampler-noise and crossed-corner benches and the waveform measurements |
 | `model/` | peak-distortion model, margins, BER estimate, budgets (`python3 -m model.budget`), behavioural receiver |
 | `rtl/`, `tb/` | the logic, its cocotb bench on the model and the Icarus reset test |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd, and its own timing of the routed logic |

@@ -69,16 +69,27 @@ resistance it took away, because Magic's lump is in the diffusion, not in the li
 close to what an earlier attempt recorded (618.5 / 751.8 / 516.5 ps with resistance at tt / ss /
 ff, 573.5 ps capacitance-only at ss).
 
-With resistance the kept layout gives 602.9, 718.4 and 496.3 ps at tt, ss and ff (`signoff sim
-signoff/dfe_unit.toml loop --corner C`, commit 4f9ddd8), so the row stays open at tt and ss and
-is listed in `signoff/pending`. Its bench costs 426, 432 and 443 CPU-seconds at tt, ss and ff,
-because Magic lists every finger with a gate node of its own, so no finger merges, and the
-resistor mesh adds about 900 nodes. Thinning the mesh (branches under 1 ohm merged, over
+With resistance the kept layout gives 624.0, 736.9 and 513.9 ps at tt, ss and ff (`signoff run
+signoff/dfe_unit.toml -j 3`, commit 099376a), so the row stays open at tt and ss and is listed in
+`signoff/pending`. Capacitance-only, the blocks bench gives 419.7 and 519.8 ps at tt and ss
+(`signoff sim signoff/dq.toml blocks --corner C`, commit 61a8cc7, the same circuit; 425.9 and
+536.9 ps before). Part
+of that is unit k+1's trim code: on the layout as it was, code 32 instead of code 1 took the
+capacitance-only loop at ss from 537.4 to 530.4 ps, because code 1 sank 31 units from one
+summer output of unit k+1. The unit's configuration costs 20.1 CPU-minutes, 384, 382 and 418
+CPU-seconds of it the loop bench at tt, ss and ff, because Magic lists every finger with a
+gate node of its own, so no finger merges, and the resistor mesh adds about 900 nodes. Thinning the mesh (branches under 1 ohm merged, over
 20 kohm dropped) moved the loop by 1 ps and saved no time (101.5 against 96.8 CPU-seconds for
 one code at ss). Device bypass in the loop deck moved it by 1 ps (712.9 against 713.9 ps) and
 saved 12 % (128.6 against 146.2 CPU-seconds), too little to meet the budget, so the shared deck
 keeps its options.
 
+The extra fingers also cost the offset bench, which simulates the capacitance-only unit with
+mismatch on and so merges no fingers either: one sample at tt takes 78.9 and 78.5 CPU-seconds
+for seeds 1 and 2 against 63.7 and 58.5 before, with residuals of 4.73 and 4.40 mV against 5.43
+and 4.96 mV (`python3 benches/offset.py --row-levels --corner tt --seed N`, `SIGNOFF_HEADER` a
+tt header with `MC_MM_SWITCH=1`, `SIGNOFF_NETLIST` the bias and the extracted unit).
+
 **Left open.** Contacting each gate at both ends needs a second head row between the diffusion
 and the rail and an li return beside the strip, which this generator does not draw yet; the
-poly lumps alone are worth 36 ps at most (row 2 of the first table).
+poly lumps alone are worth 36 ps at most (first table).
