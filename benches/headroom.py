@@ -6,16 +6,14 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from setup import THRESHOLD_LINES, BenchError, Setup, run_deck, supplies  # noqa: E402
 from steps import cpu_seconds  # noqa: E402
 from sweeps import read_columns, slope_at, zero_crossing  # noqa: E402
 
-# The blocks bench puts the long-run high level at 0.918, 0.919 and 0.906 VDDQ at tt, ss and
-# ff, so the bench takes 0.92 VDDQ, at or above it at every corner.
-HIGH_LEVEL = 0.92
+# The blocks bench puts the long-run high level at 0.919, 0.920 and about 0.906 VDDQ at tt, ss
+# and ff, so the bench takes 0.925 VDDQ, above it at every corner.
+HIGH_LEVEL = 0.925
 ABOVE = 0.030
 REACH = 0.040
 

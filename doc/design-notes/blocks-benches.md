@@ -36,8 +36,8 @@ must print all of them. The model's rows need the slice of the same run, which h
 responses, the summer's gain and lag, the weight tables, the trim's step and trip, the line's
 time constant and the clock path's jitter, and benches share no results. The `summer_load`
 fault first had to move a model row and reran `blocks`. It is now aimed at the short `summer`
-bench, whose gain with the trim at its ends falls to 1.34 at ss with the mistyped load (1.52 at
-tt and 1.66 at ff, a copy with the patch applied and `signoff sim signoff/dq.toml summer`). Trim and loop benches of their own would
+bench, whose gain with the trim at its ends falls to 1.33 at ss with the mistyped load (1.52 at
+tt, a copy with the patch applied and `signoff sim signoff/dq.toml summer`). Trim and loop benches of their own would
 only add their CPU, because no fault or row of `signoff/dq.toml` asks for them alone, and the
 loop on the drawn unit with resistance is already `signoff/dfe_unit.toml`'s bench.
 
