@@ -3,8 +3,8 @@
 **What failed.** The trim sinks its current from one summer load, so at the long-run high
 level the load it draws from drops and the pair's drain headroom with it. Nothing measured the
 summer there with the trim applied. The new summer bench (`benches/headroom.py`, bench `summer`
-in `signoff/dq.toml`) does: at 0.92 VDDQ, which is at or above the blocks bench's long-run high
-level at every corner (0.918, 0.919 and 0.906 VDDQ at tt, ss and ff), it sweeps d at every trim
+in `signoff/dq.toml`) does: at 0.925 VDDQ, above the blocks bench's long-run high level at
+every corner (0.919 and 0.920 VDDQ at tt and ss, about 0.906 at ff), it sweeps d at every trim
 code with the mux and sampler in reset, takes the trip point and the gain there, and picks the
 codes nearest mid-scale that move the trip by 40 mV each way. With d and vth 30 mV higher it
 reads Vds - Vdsat of every finger of the pair. On the 14 um pair at ss the codes were 16 and 48,
@@ -21,8 +21,8 @@ is 14 %. Splitting the trim between both loads would not help, because the diffe
 still needs the full current on one side unless the other side is sourced.
 
 Schematic, `python3 benches/headroom.py --corner C --dir build/unit/DIR` (the bench outside
-signoff simulates the schematic unit), gain at the code that reaches 40 mV on the weaker side
-and the pair's smallest margin at the +30 mV point:
+signoff simulates the schematic unit) in its first version at 0.92 VDDQ, gain at the code that
+reaches 40 mV on the weaker side and the pair's smallest margin at the +30 mV point:
 
 | pair / loads | tt codes, gain, margin | ss codes, gain, margin | ff codes, gain, margin |
 |---|---|---|---|
@@ -37,14 +37,14 @@ cost the capacitance-only loop at ss 43 ps on an otherwise equal layout (attempt
 `dfe-loop-resistance.md`). The 16 um pair alone gave 539.3 ps against 537.4 ps for the unit as
 it was (that run still had unit k+1 at code 1).
 
-On the extracted unit (`signoff sim signoff/dq.toml summer --corner C`, commit 354b230, capacitance
-only, the rows `summer_gain_high_trim` and `summer_pair_margin`):
+On the extracted unit at 0.925 VDDQ (`signoff sim signoff/dq.toml summer --corner C`, commit
+a652770, capacitance only, the rows `summer_gain_high_trim` and `summer_pair_margin`):
 
 | corner | codes at -40 / +40 mV | gain, weaker side | gain at mid-code | trim step | pair margin at +30 mV |
 |---|---|---|---|---|---|
-| tt | 52 / 12 | 1.88 | 2.01 | 2.06 mV | 114 mV |
-| ss | 49 / 15 | 1.51 | 1.72 | 2.44 mV | 14 mV |
-| ff | 55 / 9 | 2.10 | 2.19 | 1.79 mV | 210 mV |
+| tt | 52 / 12 | 1.87 | 2.00 | 2.06 mV | 108 mV |
+| ss | 49 / 16 | 1.51 | 1.71 | 2.46 mV | 8 mV |
+| ff | 55 / 9 | 2.10 | 2.19 | 1.78 mV | 203 mV |
 
-The extracted unit keeps less at ss than the schematic (1.51 against 1.58, 14 against 21 mV),
-so there is little room left there. The bench costs 21 to 42 CPU-seconds a corner.
+At 0.92 VDDQ the extracted unit gave 1.51 and 14 mV at ss, less than the schematic (1.58 and
+21 mV), so there is little room left there. The bench costs 15 to 26 CPU-seconds a corner.
