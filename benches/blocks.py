@@ -262,8 +262,7 @@ def measure(setup, figures=None, model_rows=True, ui=UI, loop=True, clock=None):
             "clock", ckpath.clock_figures, setup.header, setup.netlist, folder / "clock",
             setup.vdd, ckpath.HALF_SWING, 2 * ui)),
     }
-    # The summer's headroom (headroom.headroom_figures, at the long-run high level with the
-    # trim's codes) will run as a step after summer and trim.
+    # The summer's headroom with the trim at its ends is the summer bench's (benches/headroom.py).
     loop_codes = _loop_module().TRIM_CODES if loop else ()
     for code in loop_codes:
         steps[f"loop{code}"] = (("summer", "trips"), lambda done, code=code: ledger.run(
