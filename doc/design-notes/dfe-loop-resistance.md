@@ -69,20 +69,24 @@ resistance it took away, because Magic's lump is in the diffusion, not in the li
 close to what an earlier attempt recorded (618.5 / 751.8 / 516.5 ps with resistance at tt / ss /
 ff, 573.5 ps capacitance-only at ss).
 
-With resistance the kept layout gives 624.0, 736.9 and 513.9 ps at tt, ss and ff (`signoff run
-signoff/dfe_unit.toml -j 3`, commit 099376a), so the row stays open at tt and ss and is listed in
-`signoff/pending`. Capacitance-only, the blocks bench gives 419.7 and 519.8 ps at tt and ss
-(`signoff sim signoff/dq.toml blocks --corner C`, commit 61a8cc7, the same circuit; 425.9 and
-536.9 ps before). Part
-of that is unit k+1's trim code: on the layout as it was, code 32 instead of code 1 took the
-capacitance-only loop at ss from 537.4 to 530.4 ps, because code 1 sank 31 units from one
-summer output of unit k+1. The unit's configuration costs 20.1 CPU-minutes, 384, 382 and 418
-CPU-seconds of it the loop bench at tt, ss and ff, because Magic lists every finger with a
-gate node of its own, so no finger merges, and the resistor mesh adds about 900 nodes. Thinning the mesh (branches under 1 ohm merged, over
-20 kohm dropped) moved the loop by 1 ps and saved no time (101.5 against 96.8 CPU-seconds for
-one code at ss). Device bypass in the loop deck moved it by 1 ps (712.9 against 713.9 ps) and
-saved 12 % (128.6 against 146.2 CPU-seconds), too little to meet the budget, so the shared deck
-keeps its options.
+With resistance the kept layout gives 624.0, 732.4 and 509.4 ps at tt, ss and ff (`signoff run
+signoff/dfe_unit.toml -j 3`, commit 6767258, trim codes 0 and 63 of unit k; 624.0, 736.9 and
+513.9 ps with code 32 as well at commit 099376a), so the row stays open at tt and ss and is
+listed in `signoff/pending`. Capacitance-only, the blocks bench gives 419.7 and 519.8 ps at tt
+and ss (`signoff sim signoff/dq.toml blocks --corner C`, commit 61a8cc7, the same circuit;
+425.9 and 536.9 ps before). Part of that is unit k+1's trim code: on the layout as it was, code
+32 instead of code 1 took the capacitance-only loop at ss from 537.4 to 530.4 ps, because code 1
+sank 31 units from one summer output of unit k+1.
+
+With all three codes the unit's configuration cost 20.1 CPU-minutes, 384, 382 and 418
+CPU-seconds of it the loop bench at tt, ss and ff, because Magic lists every finger with a gate
+node of its own, so no finger merges, and the resistor mesh adds about 900 nodes. Code 32 was
+never the slowest code, so the unit's configuration now runs codes 0 and 63 only, and the whole
+run costs 7.1 CPU-minutes (136, 128 and 150 CPU-seconds of loop, commit 6767258). Thinning the
+mesh (branches under 1 ohm merged, over 20 kohm dropped) moved the loop by 1 ps and saved no
+time (101.5 against 96.8 CPU-seconds for one code at ss). Device bypass in the loop deck moved
+it by 1 ps (712.9 against 713.9 ps) and saved 12 % (128.6 against 146.2 CPU-seconds), so the
+deck that the blocks bench shares keeps its options.
 
 The extra fingers also cost the offset bench, which simulates the capacitance-only unit with
 mismatch on and so merges no fingers either: one sample at tt takes 78.9 and 78.5 CPU-seconds
