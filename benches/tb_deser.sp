@@ -92,38 +92,78 @@ cwo8 clk_word 0 20f
 cwo9 clk100 0 20f
 
 * setup and hold of one nibble flop, on its own copy of the clock buffer
-* Each ck0 cycle moves the data edge 5 ps closer to the clock edge, before it for
-* the setup flop and after it for the hold flop, and flips the data's polarity.
-vckc ckc_ideal 0 pulse(0 {vdd} {tc0-5p} 10p 10p {per/2-10p} {per})
-xckca ckc_ideal ckc_b vdd_bench 0 deser_inv wn=0.84 wp=1.68
-xckcb ckc_b ckc vdd_bench 0 deser_inv wn=2.52 wp=5.04
-cckc ckc 0 16f $ the other flops on the nibble clock
+* Each ck0 cycle moves the data edge 6 ps later for the setup flop and 6 ps earlier for
+* the hold flop, and flips the data's polarity. tlag is about the flop clock's delay
+* after its ideal source, so that both sweeps pass through the flop's aperture.
+.param tlag={vdd < 1.75 ? 170p : vdd > 1.85 ? 100p : 125p}
+vckc0 ckc0_ideal 0 pulse(0 {vdd} {tc0-5p} 10p 10p {per/2-10p} {per})
+vckc180 ckc180_ideal 0 pulse(0 {vdd} {tc0-per/2-5p} 10p 10p {per/2-10p} {per})
+xbufc0 ckc0_ideal ckc0 vdd_bench 0 bench_buf
+xbufc180 ckc180_ideal ckc180 vdd_bench 0 bench_buf
+clinec0 ckc0 0 60f $ phase line and its sampler
+clinec180 ckc180 0 60f $ phase line and its sampler
+xckc0a ckc0 ckc0c vdd_bench 0 deser_inv wn=0.84 wp=1.68
+xckc0b ckc0c ckc vdd_bench 0 deser_inv wn=1.26 wp=2.52
+xckc180a ckc180 ckc180c vdd_bench 0 deser_inv wn=0.84 wp=1.68
+xckc180b ckc180c ckc_b vdd_bench 0 deser_inv wn=1.26 wp=2.52
+cckc ckc 0 10f $ the other three nibble flops and wire
+cckcb ckc_b 0 10f $ the other three nibble flops and wire
 vds ds_src 0 pwl(0 0
-+ {tc0+1*per-50p} 0 {tc0+1*per-50p+tr} {vdd} {tc0+2*per-45p} {vdd} {tc0+2*per-45p+tr} 0 {tc0+3*per-40p} 0 {tc0+3*per-40p+tr} {vdd}
-+ {tc0+4*per-35p} {vdd} {tc0+4*per-35p+tr} 0 {tc0+5*per-30p} 0 {tc0+5*per-30p+tr} {vdd} {tc0+6*per-25p} {vdd} {tc0+6*per-25p+tr} 0
-+ {tc0+7*per-20p} 0 {tc0+7*per-20p+tr} {vdd} {tc0+8*per-15p} {vdd} {tc0+8*per-15p+tr} 0 {tc0+9*per-10p} 0 {tc0+9*per-10p+tr} {vdd}
-+ {tc0+10*per-5p} {vdd} {tc0+10*per-5p+tr} 0 {tc0+11*per} 0 {tc0+11*per+tr} {vdd} {tc0+12*per+5p} {vdd} {tc0+12*per+5p+tr} 0
-+ {tc0+13*per+10p} 0 {tc0+13*per+10p+tr} {vdd} {tc0+14*per+15p} {vdd} {tc0+14*per+15p+tr} 0 {tc0+15*per+20p} 0 {tc0+15*per+20p+tr} {vdd}
-+ {tc0+16*per+25p} {vdd} {tc0+16*per+25p+tr} 0 {tc0+17*per+30p} 0 {tc0+17*per+30p+tr} {vdd} {tc0+18*per+35p} {vdd} {tc0+18*per+35p+tr} 0
-+ {tc0+19*per+40p} 0 {tc0+19*per+40p+tr} {vdd} {tc0+20*per+45p} {vdd} {tc0+20*per+45p+tr} 0 {tc0+21*per+50p} 0 {tc0+21*per+50p+tr} {vdd}
-+ {tc0+22*per+55p} {vdd} {tc0+22*per+55p+tr} 0 {tc0+23*per+60p} 0 {tc0+23*per+60p+tr} {vdd} {tc0+24*per+65p} {vdd} {tc0+24*per+65p+tr} 0)
++ {tc0+1*per+tlag-220p} 0 {tc0+1*per+tlag-220p+tr} {vdd} {tc0+2*per+tlag-214p} {vdd} {tc0+2*per+tlag-214p+tr} 0 {tc0+3*per+tlag-208p} 0 {tc0+3*per+tlag-208p+tr} {vdd}
++ {tc0+4*per+tlag-202p} {vdd} {tc0+4*per+tlag-202p+tr} 0 {tc0+5*per+tlag-196p} 0 {tc0+5*per+tlag-196p+tr} {vdd} {tc0+6*per+tlag-190p} {vdd} {tc0+6*per+tlag-190p+tr} 0
++ {tc0+7*per+tlag-184p} 0 {tc0+7*per+tlag-184p+tr} {vdd} {tc0+8*per+tlag-178p} {vdd} {tc0+8*per+tlag-178p+tr} 0 {tc0+9*per+tlag-172p} 0 {tc0+9*per+tlag-172p+tr} {vdd}
++ {tc0+10*per+tlag-166p} {vdd} {tc0+10*per+tlag-166p+tr} 0 {tc0+11*per+tlag-160p} 0 {tc0+11*per+tlag-160p+tr} {vdd} {tc0+12*per+tlag-154p} {vdd} {tc0+12*per+tlag-154p+tr} 0
++ {tc0+13*per+tlag-148p} 0 {tc0+13*per+tlag-148p+tr} {vdd} {tc0+14*per+tlag-142p} {vdd} {tc0+14*per+tlag-142p+tr} 0 {tc0+15*per+tlag-136p} 0 {tc0+15*per+tlag-136p+tr} {vdd}
++ {tc0+16*per+tlag-130p} {vdd} {tc0+16*per+tlag-130p+tr} 0 {tc0+17*per+tlag-124p} 0 {tc0+17*per+tlag-124p+tr} {vdd} {tc0+18*per+tlag-118p} {vdd} {tc0+18*per+tlag-118p+tr} 0
++ {tc0+19*per+tlag-112p} 0 {tc0+19*per+tlag-112p+tr} {vdd} {tc0+20*per+tlag-106p} {vdd} {tc0+20*per+tlag-106p+tr} 0 {tc0+21*per+tlag-100p} 0 {tc0+21*per+tlag-100p+tr} {vdd}
++ {tc0+22*per+tlag-94p} {vdd} {tc0+22*per+tlag-94p+tr} 0 {tc0+23*per+tlag-88p} 0 {tc0+23*per+tlag-88p+tr} {vdd} {tc0+24*per+tlag-82p} {vdd} {tc0+24*per+tlag-82p+tr} 0)
 vdh dh_src 0 pwl(0 {vdd} {tc0+per/2} {vdd} {tc0+per/2+tr} 0
-+ {tc0+1*per+110p} 0 {tc0+1*per+110p+tr} {vdd} {tc0+2*per+105p} {vdd} {tc0+2*per+105p+tr} 0 {tc0+3*per+100p} 0 {tc0+3*per+100p+tr} {vdd}
-+ {tc0+4*per+95p} {vdd} {tc0+4*per+95p+tr} 0 {tc0+5*per+90p} 0 {tc0+5*per+90p+tr} {vdd} {tc0+6*per+85p} {vdd} {tc0+6*per+85p+tr} 0
-+ {tc0+7*per+80p} 0 {tc0+7*per+80p+tr} {vdd} {tc0+8*per+75p} {vdd} {tc0+8*per+75p+tr} 0 {tc0+9*per+70p} 0 {tc0+9*per+70p+tr} {vdd}
-+ {tc0+10*per+65p} {vdd} {tc0+10*per+65p+tr} 0 {tc0+11*per+60p} 0 {tc0+11*per+60p+tr} {vdd} {tc0+12*per+55p} {vdd} {tc0+12*per+55p+tr} 0
-+ {tc0+13*per+50p} 0 {tc0+13*per+50p+tr} {vdd} {tc0+14*per+45p} {vdd} {tc0+14*per+45p+tr} 0 {tc0+15*per+40p} 0 {tc0+15*per+40p+tr} {vdd}
-+ {tc0+16*per+35p} {vdd} {tc0+16*per+35p+tr} 0 {tc0+17*per+30p} 0 {tc0+17*per+30p+tr} {vdd} {tc0+18*per+25p} {vdd} {tc0+18*per+25p+tr} 0
-+ {tc0+19*per+20p} 0 {tc0+19*per+20p+tr} {vdd} {tc0+20*per+15p} {vdd} {tc0+20*per+15p+tr} 0 {tc0+21*per+10p} 0 {tc0+21*per+10p+tr} {vdd}
-+ {tc0+22*per+5p} {vdd} {tc0+22*per+5p+tr} 0 {tc0+23*per} 0 {tc0+23*per+tr} {vdd} {tc0+24*per-5p} {vdd} {tc0+24*per-5p+tr} 0)
++ {tc0+1*per+tlag+40p} 0 {tc0+1*per+tlag+40p+tr} {vdd} {tc0+2*per+tlag+34p} {vdd} {tc0+2*per+tlag+34p+tr} 0 {tc0+3*per+tlag+28p} 0 {tc0+3*per+tlag+28p+tr} {vdd}
++ {tc0+4*per+tlag+22p} {vdd} {tc0+4*per+tlag+22p+tr} 0 {tc0+5*per+tlag+16p} 0 {tc0+5*per+tlag+16p+tr} {vdd} {tc0+6*per+tlag+10p} {vdd} {tc0+6*per+tlag+10p+tr} 0
++ {tc0+7*per+tlag+4p} 0 {tc0+7*per+tlag+4p+tr} {vdd} {tc0+8*per+tlag-2p} {vdd} {tc0+8*per+tlag-2p+tr} 0 {tc0+9*per+tlag-8p} 0 {tc0+9*per+tlag-8p+tr} {vdd}
++ {tc0+10*per+tlag-14p} {vdd} {tc0+10*per+tlag-14p+tr} 0 {tc0+11*per+tlag-20p} 0 {tc0+11*per+tlag-20p+tr} {vdd} {tc0+12*per+tlag-26p} {vdd} {tc0+12*per+tlag-26p+tr} 0
++ {tc0+13*per+tlag-32p} 0 {tc0+13*per+tlag-32p+tr} {vdd} {tc0+14*per+tlag-38p} {vdd} {tc0+14*per+tlag-38p+tr} 0 {tc0+15*per+tlag-44p} 0 {tc0+15*per+tlag-44p+tr} {vdd}
++ {tc0+16*per+tlag-50p} {vdd} {tc0+16*per+tlag-50p+tr} 0 {tc0+17*per+tlag-56p} 0 {tc0+17*per+tlag-56p+tr} {vdd} {tc0+18*per+tlag-62p} {vdd} {tc0+18*per+tlag-62p+tr} 0
++ {tc0+19*per+tlag-68p} 0 {tc0+19*per+tlag-68p+tr} {vdd} {tc0+20*per+tlag-74p} {vdd} {tc0+20*per+tlag-74p+tr} 0 {tc0+21*per+tlag-80p} 0 {tc0+21*per+tlag-80p+tr} {vdd}
++ {tc0+22*per+tlag-86p} {vdd} {tc0+22*per+tlag-86p+tr} 0 {tc0+23*per+tlag-92p} 0 {tc0+23*per+tlag-92p+tr} {vdd} {tc0+24*per+tlag-98p} {vdd} {tc0+24*per+tlag-98p+tr} 0)
 rsrcs ds_src ds 1k
 rsrch dh_src dh 1k
 cwires ds 0 20f
 cwireh dh 0 20f
-xfs ds ckc qs qsb vdd_bench 0 deser_dff
-xfh dh ckc qh qhb vdd_bench 0 deser_dff
-cqs qs 0 3f $ next flop and wire
-cqh qh 0 3f
+xfs ds ckc ckc_b qs vdd_bench 0 deser_dff wn=0.84 wp=1.68
+xfh dh ckc ckc_b qh vdd_bench 0 deser_dff wn=0.84 wp=1.68
+xqs qs qsb vdd_bench 0 deser_inv $ the nibble's own inverter
+xqh qh qhb vdd_bench 0 deser_inv
+cqs qsb 0 4f $ two flop inputs and wire
+cqh qhb 0 4f
+
+* dynamic nodes at rest: four unit flops whose clock stops after one rising edge
+* The data flips once the stage is off, which leaves a single off device between the
+* stored node and the opposite rail, the worst case for leakage. The slave pair is
+* held with ck low and the master pair with ck high.
+.param tr0=5n
+vckr ckr_src 0 pwl(0 0 {tr0} 0 {tr0+tr} {vdd} {tr0+per/2} {vdd} {tr0+per/2+tr} 0)
+vckm ckm_src 0 pwl(0 0 {tr0} 0 {tr0+tr} {vdd})
+xckra ckr_src ckrb vdd_bench 0 deser_inv wn=0.84 wp=1.68
+xckrb ckrb ckr vdd_bench 0 deser_inv wn=1.26 wp=2.52
+xckma ckm_src ckmb vdd_bench 0 deser_inv wn=0.84 wp=1.68
+xckmb ckmb ckm vdd_bench 0 deser_inv wn=1.26 wp=2.52
+vdq1 dq1_src 0 pwl(0 0 1n {vdd} {tr0+per/2+300p} {vdd} {tr0+per/2+300p+tr} 0)
+vdq0 dq0_src 0 pwl(0 0 {tr0+per/2+300p} 0 {tr0+per/2+300p+tr} {vdd})
+vdm1 dm1_src 0 pwl(0 0 {tr0+300p} 0 {tr0+300p+tr} {vdd})
+vdm0 dm0_src 0 pwl(0 0 1n {vdd} {tr0+300p} {vdd} {tr0+300p+tr} 0)
+rdq1 dq1_src dq1 1k
+rdq0 dq0_src dq0 1k
+rdm1 dm1_src dm1 1k
+rdm0 dm0_src dm0 1k
+xrq1 dq1 ckr ckrb rq1 vdd_bench 0 deser_dff
+xrq0 dq0 ckr ckrb rq0 vdd_bench 0 deser_dff
+xrm1 dm1 ckm ckmb rm1 vdd_bench 0 deser_dff
+xrm0 dm0 ckm ckmb rm0 vdd_bench 0 deser_dff
+xlq1 rq1 lq1 vdd_bench 0 deser_inv $ lightest load of a flop, one flop input
+xlq0 rq0 lq0 vdd_bench 0 deser_inv
+xlm1 rm1 lm1 vdd_bench 0 deser_inv
+xlm0 rm0 lm0 vdd_bench 0 deser_inv
 
 .tran 5p {tstop} 0 10p
 
@@ -426,6 +466,7 @@ let vsupply = v(vdd_dut)[length(time) - 1]
 * flop setup and hold: the last offset with clock-to-q within 10 % of its value
 * in the first two cycles (data rising, then falling)
 let tc0 = 2e-9
+let tr0 = 5e-9
 let tsu = -1
 let thold = -1
 let sweep = 0
@@ -489,7 +530,74 @@ while sweep lt 2
   let sweep = sweep + 1
 end
 
+* dynamic nodes: the drift toward the other rail over the longest hold, half a word-clock
+* period, from 200 ps after the clock edge (the clock's own kick has settled by then), and
+* the time to cross the midpoint; a node that never crosses is given the rest of the run
+let hold_longest = per
+let tslave = -1
+let tmaster = -1
+let tmark = tr0 - 200e-12
+meas tran tmaster when v(ckm)=$vmv rise=1 td=$&tmark > /dev/null
+let tmark = tr0 + per / 4
+meas tran tslave when v(ckr)=$vmv fall=1 td=$&tmark > /dev/null
+if (tslave lt 0) or (tmaster lt 0)
+  echo "ERROR: rest clock edges missing"
+  quit 1
+end
+let dynamic_droop = -1
+let dynamic_retention = 1
+let dynamic_retention_reached = 0
+let c = 0
+foreach node rq1 rq0 xrm1.m xrm0.m
+  if c lt 2
+    let tstart = tslave
+  else
+    let tstart = tmaster
+  end
+  let tlook = tstart + hold_longest
+  let tsettle = tstart + 200e-12
+  let vstart = -10
+  let vlook = -10
+  meas tran vstart find v($node) at=$&tsettle > /dev/null
+  meas tran vlook find v($node) at=$&tlook > /dev/null
+  if (vstart lt -1) or (vlook lt -1)
+    echo "ERROR: rest node $node not sampled"
+    quit 1
+  end
+  if (vstart lt 1.8 * vmid) and (vstart gt 0.2 * vmid)
+    echo "ERROR: rest node $node not at a rail when its hold starts"
+    quit 1
+  end
+  if vstart gt vmid
+    let drift = vstart - vlook
+  else
+    let drift = vlook - vstart
+  end
+  if drift lt 0
+    let drift = 0
+  end
+  if drift gt dynamic_droop
+    let dynamic_droop = drift
+  end
+  let tcross = -1
+  meas tran tcross when v($node)=$vmv cross=1 td=$&tstart > /dev/null
+  if tcross gt 0
+    let kept = tcross - tstart
+    let dynamic_retention_reached = 1
+  else
+    let kept = tend - tstart
+  end
+  if kept lt dynamic_retention
+    let dynamic_retention = kept
+  end
+  let c = c + 1
+end
+
 setplot const
+let dynamic_droop_mv = 1e3 * tran1.dynamic_droop
+let dynamic_retention_ns = 1e9 * tran1.dynamic_retention
+let dynamic_retention_reached = tran1.dynamic_retention_reached
+let dynamic_hold_ns = 1e9 * tran1.hold_longest
 let ck_buffer_ps = 1e12 * tran1.tbb
 let nibble_clock_insertion_ps = 1e12 * tran1.tins
 let d_delay_min_ps = 1e12 * tran1.delay_min
@@ -515,7 +623,7 @@ let hold_time_ps = 1e12 * tran1.thold
 let nibble_setup_slack_ps = 1e12 * (setup_raw - tran1.tsu)
 let nibble_hold_slack_ps = 1e12 * (hold_raw - tran1.thold)
 let ok = 0
-let ok = (setup_time_ps gt -500) and (hold_time_ps gt -500) and (setup_raw lt 0.9) and (hold_raw lt 0.9) and (d_delay_max_ps gt 0) and (deser_power_mw gt 0) and (word_bits_checked gt 0)
+let ok = (setup_time_ps gt -500) and (hold_time_ps gt -500) and (setup_raw lt 0.9) and (hold_raw lt 0.9) and (d_delay_max_ps gt 0) and (deser_power_mw gt 0) and (word_bits_checked gt 0) and (dynamic_droop_mv ge 0)
 if ok eq 0
   echo "ERROR: a result is missing"
   quit 1
@@ -525,6 +633,7 @@ print nibble_setup_slack_ps nibble_hold_slack_ps setup_time_ps hold_time_ps
 print d_delay_min_ps d_delay_max_ps data_edges ck_buffer_ps nibble_clock_insertion_ps
 print clk_word_period_min_ps clk_word_period_max_ps clk100_period_min_ps clk100_period_max_ps
 print clk100_skew_ps divider_bad_periods word_delay_min_ps word_delay_max_ps deser_power_mw
+print dynamic_hold_ns dynamic_droop_mv dynamic_retention_ns dynamic_retention_reached
 quit 0
 .endc
 .end
