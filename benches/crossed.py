@@ -190,6 +190,8 @@ BLOCKS = {
         ("nibble_setup_slack_ps", 0.0, None, "nibble capture setup"),
         ("nibble_hold_slack_ps", 0.0, None, "nibble capture hold"),
         ("deser_latency_ps", None, 1875.0, "deserialiser 3 UI (latency budget)"),
+        ("dynamic_droop_mv", None, 180.0, "dynamic nodes drift under a tenth of VDD over the longest hold"),
+        ("dynamic_retention_ns", 25.0, None, "dynamic nodes hold ten times the longest hold, 2.5 ns"),
     ]),
     "bench TX": ("txcal.py (tb_tx.sp)", tx, [
         ("tx_pu_ohm", 57.0, 63.0, "bench part, 60 ohm +- 5 % at 0.7 VDDQ"),

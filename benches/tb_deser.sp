@@ -1,4 +1,4 @@
-* deserialiser: PRBS7 nibbles to words from a supply ramp, latency, nibble-register slack, power
+* deserialiser: PRBS7 nibbles to words from a supply ramp, latency, nibble-register slack, power, dynamic hold
 .include header.spice
 .include cells.spice
 .option num_threads=1

@@ -29,6 +29,10 @@ xsp1 sp m vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.
 xsp2 q ckb sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xsn2 q ck sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+
+* The stage that is off has no DC state, which cost the lane's operating point 2,300
+* iterations of gmin stepping instead of 170. Both stored nodes start at zero, a legal state.
+.ic v(m)=0 v(q)=0
 .ends deser_dff
 
 .subckt deser d0 d1 d2 d3 ck0 ck90 ck180 ck270 word0 word1 word2 word3 word4 word5 word6 word7

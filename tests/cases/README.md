@@ -29,3 +29,6 @@ bias and divider changes; the blocks bench in CI measures its own slice at each 
 The `flow_*` files are hand-written: router log and DRC report excerpts in OpenROAD's form, and
 `flow/run.py` session output with known figures. One lacks its hold slack and one is
 unconstrained, and `flow/run.py` must refuse both, as it must the garbled DRC report.
+`deser_ss_print.txt` is not hand-written: it is the figure block of the deserialiser bench's log at
+ss, from `python3 benches/run_deck.py benches/tb_deser.sp --corner ss --dir build/deser/ss --cells
+deser` (schematic), for the crossed-corner checks of the dynamic nodes.
