@@ -95,6 +95,8 @@ cwo9 clk100 0 20f
 * Each ck0 cycle moves the data edge 6 ps later for the setup flop and 6 ps earlier for
 * the hold flop, and flips the data's polarity. tlag is about the flop clock's delay
 * after its ideal source, so that both sweeps pass through the flop's aperture.
+* The flop's clock pair comes from ck0 and ck180 copies as in the block, and the ck180
+* copy starts half a period early so that the first edge already has its ckb.
 .param tlag={vdd < 1.75 ? 170p : vdd > 1.85 ? 100p : 125p}
 vckc0 ckc0_ideal 0 pulse(0 {vdd} {tc0-5p} 10p 10p {per/2-10p} {per})
 vckc180 ckc180_ideal 0 pulse(0 {vdd} {tc0-per/2-5p} 10p 10p {per/2-10p} {per})

@@ -26,9 +26,9 @@ xmn1 mn d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.
 
 * slave, transparent while ck is high
 xsp1 sp m vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; as the master
-xsp2 q ckb sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xsn2 q ck sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xsp2 q ckb sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; as xsp1
+xsn2 q ck sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; as the master
+xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; as xsn2
 
 * The stage that is off has no DC state, which cost the lane's operating point 2,300
 * iterations of gmin stepping instead of 170. Both stored nodes start at zero, a legal state.
@@ -42,7 +42,7 @@ xsn1 sn m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.
 * Each flop clock pair is taken from two opposite phases through equal buffers, so ck and
 * ckb cross together (ck180 falls as ck0 rises) and the four phase lines see the same load.
 xi0a ck0 ck0c vdd vss deser_inv wn=0.84 wp=1.68 ; light load on the phase line
-xi0b ck0c nck vdd vss deser_inv wn=1.26 wp=2.52 ; four flop clocks and wire, about 15 fF, slow enough to centre the capture
+xi0b ck0c nck vdd vss deser_inv wn=1.26 wp=2.52 ; four flop clocks and wire, about 15 fF
 xi180a ck180 ck180c vdd vss deser_inv wn=0.84 wp=1.68 ; as ck0
 xi180b ck180c nckb vdd vss deser_inv wn=1.26 wp=2.52 ; as ck0
 xi90a ck90 ck90c vdd vss deser_inv wn=0.84 wp=1.68 ; as ck0
@@ -57,7 +57,7 @@ Cw_dckb dckb vss 2f ; est. wire, alongside dck
 * nibble register on ck0
 * The rising edge of ck0 lies in the window where d0 to d3 all hold one nibble. The
 * inverted nibble is buffered because it fans out to the first-nibble and word flops.
-xa0 d0 nck nckb a0 vdd vss deser_dff wn=0.84 wp=1.68 ; double strength, short aperture
+xa0 d0 nck nckb a0 vdd vss deser_dff wn=0.84 wp=1.68 ; double strength, the minimum flop's setup at ss left 74 ps of slack
 xa1 d1 nck nckb a1 vdd vss deser_dff wn=0.84 wp=1.68
 xa2 d2 nck nckb a2 vdd vss deser_dff wn=0.84 wp=1.68
 xa3 d3 nck nckb a3 vdd vss deser_dff wn=0.84 wp=1.68

@@ -30,7 +30,7 @@ its decoder sweep needs gmin stepping).
 | summer | `unit_tb_summer.sp` | gain 1.5 to 3 at both long-run levels and V_mid, 65 ps |
 | sampler, srlatch | `unit_tb_sampler.sp` | sampler and latch 350 ps of the latency budget |
 | wmux, loop | `loop.py` | the 560 ps row of `loop_delay` (520 ps design target) |
-| deser | `tb_deser.sp` | no wrong bit, capture slack, 3 UI of the latency budget |
+| deser | `tb_deser.sp` | no wrong bit, capture slack, 3 UI of the latency budget, dynamic nodes held |
 | bench TX | `tb_tx.sp` | printed only, since it is a part of the bench |
 
 ## Results
@@ -60,6 +60,23 @@ the 500 ps to which the schematic is designed. Everything else passes. The bias 
 crossing (31.5 uA when cold, 81.7 and 86.9 uA when hot), the clock path holds its duty, hops and
 jitter, the termination stays within 55.4 to 65.8 ohm, and the sampler and the deserialiser keep
 their budgets. The open items are taken one by one further down.
+
+The deserialiser has since been rebuilt from clocked-CMOS flops (`design-notes/deser-lean.md`),
+so its rows in the tables below are of the static design. Its own bench was rerun at the four
+crossings on commit b53bb16 (`python3 benches/crossed.py --block deser --jobs 1 --dir
+build/crossed/deser`, schematic, 81 CPU-s), with two more checks on its dynamic nodes: the drift
+over the longest hold (2.5 ns) must stay under a tenth of VDD, and no node may reach the
+midpoint within ten times that hold. Every figure passes.
+
+| crossing | setup slack (ps) | hold slack (ps) | latency (ps) | drift over 2.5 ns (mV) | retention (ns) |
+|---|---|---|---|---|---|
+| slow and cold | 75.5 | 196.9 | 1590 | 4.8 | over 61.6 |
+| fast and hot at low supply | 83.6 | 176.2 | 1497 | 46.5 | over 61.7 |
+| slow devices, low passives | 97.1 | 200.9 | 1582 | 5.8 | over 61.6 |
+| fast devices, high passives | 186.6 | 211.2 | 1454 | 4.1 | over 61.7 |
+
+No word bit was wrong at any crossing. A retention given as "over" means that no node crossed
+the midpoint before the end of the run.
 
 Three information figures deserve a word. The bias's time to 40 uA is not measured at the two
 cold crossings, because the reference settles at its own constant-gm current of about 31 uA

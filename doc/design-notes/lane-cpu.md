@@ -259,3 +259,12 @@ without convergence", which is not an error here. On a 30 ns copy of the tt deck
 unit, run side by side) the paused run took 199 CPU-s against 195 for the plain one, with 2,327
 time points against 2,306, and its waveforms moved by the width of a time step at the edges
 (summer outputs within 20 mV at the same instant on an edge, clocks within about 1.5 ps).
+
+## Lean deserialiser
+
+The deserialiser was rebuilt from clocked-CMOS flops, 200 MOS instead of 436
+(`deser-lean.md`). The tt long deck of `python3 benches/rx.py lane --dir build/lane/tt2`
+(commit b53bb16, schematic) took 691 CPU-s, against 943 s for a copy of the same deck with the
+old block run beside it, with no error in 508 bits. The whole lane cost 872 CPU-s at tt and
+638 at ss. The long deck is still 1.36 CPU-s a compared bit at tt, above the one second
+planned, and the ladder (618 MOS) and the DFE units (360) are now most of the deck's 1,266 MOS.
