@@ -81,7 +81,13 @@ flop's own clock crossing, so the hold time comes out negative. The slack at the
 counts, and the smallest slack at any of the three corners is 97 ps (setup at ss) against
 96 ps (hold at ss) before. At ss the data arrives later (the bench's
 latch delay is 250 to 500 ps there, against 250 to 400 ps at tt and ff), so the setup side is
-the smaller one.
+the smaller one. The crossed corners, which use the same 500 ps, are tighter. The worst slack
+there is 75 ps (setup, slow and cold) and 84 ps (setup, fast and hot at low supply), against
+96 ps (hold, slow devices with low passives) for the static block.
+
+The words now change 278 to 387 ps after clk_word at ff, which is still under the logic's
+0.3 ns minimum input delay, though less so than before (224 ps). clk100 rises up to 23 ps ahead
+of clk_word (12 ps before), inside the flow's 50 ps hold uncertainty.
 
 **What failed.** The first cut had minimum master devices and took each flop's ckb from the
 first inverter of its own clock buffer, which led ck by about 60 ps. By the bench's criterion
