@@ -146,6 +146,14 @@ tt, so the plan's one CPU-second a bit is still not met, and these runs are outs
 the schematic unit, so they do not replace the CI figures in `signoff/pending`. The machine was
 shared with other runs, and the same 30 ns copy took 116 CPU-s at one time and 51 at another.
 
+The bench was also run under signoff with the extracted unit, `signoff sim signoff/dq.toml lane
+--corner tt` on commit 34fb355 (extracted dfe_unit, other blocks schematic). It compared 508 bits
+with no error, with a worst eye of 474.6 mV, 3.18 UI of latency (3.33 UI in the CI run that
+`signoff/pending` cites) and 5.23 pJ/bit (5.31 before). The whole bench took 622 CPU-s, or
+10.4 CPU-minutes, of which the long deck took 463, at a time when the machine was less loaded
+than for the runs above, so the figure is not directly comparable with the CI run's 26.4.
+It was not run at ss or ff under signoff.
+
 A copy of the tt2 deck cut to 30 ns (about 48 bits) and run with `rusage all`, new and old
 side by side, shows where the saving comes from.
 
