@@ -183,6 +183,12 @@ async def r4_train_ff(dut):
 
 
 @cocotb.test()
+async def r4_train_ff_calibrated(dut):
+    """The ff slice measured with the calibrated bench driver, trained from reset (R4, S6)."""
+    await corner_case(dut, "ff_calibrated")
+
+
+@cocotb.test()
 async def r4_train_ff_prbs7(dut):
     """ff pulse responses trained on PRBS7, which clips the high search (a listed miss)."""
     await corner_case(dut, "ff", bits=PRBS7)

@@ -28,6 +28,10 @@ CASE = re.compile(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", re.M)
 LISTED_MISSES = {
     "r4_train_ff_prbs7": (("not_clipped", "w_pu", "w_pd"),
                           "training on PRBS7 clips the high search at ff (ff-anchor-clip)"),
+    "r4_train_ff_calibrated": (("not_clipped",),
+                               "the high search raises its clipped flag on the ff slice of the "
+                               "calibrated driver, with every code on its optimum "
+                               "(ff-anchor-clip)"),
     "l10_second_zero_below_last_prbs7": (("low_anchor",),
                                          "on PRBS7 the sixth 0 of the dip is never classed "
                                          "(anchor-run-dip)"),

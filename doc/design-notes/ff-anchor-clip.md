@@ -21,3 +21,21 @@ and 88, and ff trains to VREF 41, W_PU 6 and W_PD 6 against PRBS15's optimum of 
 with no clipped range (`python3 tb/train.py --slice tests/cases/slice_ff.json --prbs 15`,
 113 CPU-s). Training therefore runs on PRBS15, and the corner cases of the logic bench train on it. The
 PRBS7 case stays in the bench as the listed miss `r4_train_ff_prbs7`.
+
+## The ff slice of the calibrated driver
+
+**What failed.** With the bench driver calibrated to 60 and 40 ohm and 120 and 80 ps at ff, the
+blocks bench's training at ff raises `train_flag_clipped_high` (CI run of commit 2bfb9e2). The
+codes are right: VREF 45, W_PU 6 and W_PD 6 against the optimum 45, 6 and 6, failing taps 32
+and 87 against the model's levels at taps 32.45 and 86.33, no time-out and a self-test range of
+37 to 52. The cocotb case `r4_train_ff_calibrated` trains that slice
+(`tests/cases/slice_ff_calibrated.json`, copied from the run's `blocks/ff/slice.json`) from the
+reset values and fails only its `not_clipped` check (`python3 tb/run_cases.py --case
+r4_train_ff_calibrated`).
+
+**Cause.** Not yet found. The high anchor lies six taps below the ladder's top, so the search did
+not run off the string. The flag is also raised when a bit after a 0 still fails with V_LO held
+at its lowest setting, which this slice's lower VOL and slower fall edge at ff may cause.
+
+**Fix.** None yet. The case stays in the logic bench as a listed miss that names `not_clipped`,
+and the item stays open in `signoff/pending` (`ff-anchor-clip`).

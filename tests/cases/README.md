@@ -32,3 +32,13 @@ unconstrained, and `flow/run.py` must refuse both, as it must the garbled DRC re
 `deser_ss_print.txt` is not hand-written: it is the figure block of the deserialiser bench's log at
 ss, from `python3 benches/run_deck.py benches/tb_deser.sp --corner ss --dir build/deser/ss --cells
 deser` (schematic), for the crossed-corner checks of the dynamic nodes.
+`tx_edges-ascii-raw.txt` is a hand-written ngspice ascii raw file of the bench driver's deck
+(60 and 40 ohm, 120 and 80 ps edges by construction), and `tx_edges_garbled-ascii-raw.txt` the
+same run garbled, which `benches/txcal.py` must refuse.
+`fingers_extracted.spice` is a hand-written extracted cell for `benches/fingers.py`: two fingers
+of one device drawn both ways round, a finger of another width, a resistor and two devices that
+share nets but not their model, so only the first pair may merge.
+`slice_ff_calibrated.json` is generated, not hand-written: the ff slice of the blocks bench in
+the CI run of commit 2bfb9e2 (extracted DFE unit, calibrated bench driver), copied from that
+run's `blocks/ff/slice.json`, the file that `--write-case` copies. The logic bench trains it
+from reset (`r4_train_ff_calibrated`).
