@@ -80,9 +80,10 @@ sank 31 units from one summer output of unit k+1.
 
 With all three codes the unit's configuration cost 20.1 CPU-minutes, 384, 382 and 418
 CPU-seconds of it the loop bench at tt, ss and ff, because Magic lists every finger with a gate
-node of its own, so no finger merges, and the resistor mesh adds about 900 nodes. Code 32 was
-never the slowest code, so the unit's configuration now runs codes 0 and 63 only, and the whole
-run costs 7.1 CPU-minutes (136, 128 and 150 CPU-seconds of loop, commit 6767258). Thinning the
+node of its own, so no finger merges, and the resistor mesh adds about 900 nodes. Codes 0 and 63
+alone cost 7.1 CPU-minutes (136, 128 and 150 CPU-seconds of loop, commit 6767258), and 12.5 in
+the CI run of commit 2bfb9e2 beside the main configuration. The row is defined as the worst of
+codes 0, 32 and 63, so the unit's configuration runs all three, which CI's budget allows. Thinning the
 mesh (branches under 1 ohm merged, over 20 kohm dropped) moved the loop by 1 ps and saved no
 time (101.5 against 96.8 CPU-seconds for one code at ss). Device bypass in the loop deck moved
 it by 1 ps (712.9 against 713.9 ps) and saved 12 % (128.6 against 146.2 CPU-seconds), so the
