@@ -70,9 +70,11 @@ def offset_figures(folder):
 def collect(run, unit):
     spec = run / "spec"
     figures = {}
-    for bench in ("lane", "blocks"):
+    for bench in ("lane", "blocks", "summer"):
         for corner in CORNERS:
             figures[f"{bench}.{corner}"] = printed(spec / bench / corner / "command.log")
+    for corner in CORNERS:
+        figures[f"unitloop.{corner}"] = printed(unit / "spec" / "loop" / corner / "command.log")
     for corner in CORNERS:
         figures[f"model.{corner}"] = model_figures(spec / "blocks" / corner / "slice.json")
     figures["lane2g.tt"] = printed(spec / "lane2g" / "tt" / "command.log")

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the slice was reviewed before any circuit existed, and a second set of cases was
-read against the plan later. Every finding below was fixed in the plan or in the design. The
+read against the plan later. Every finding below was fixed in the plan or in the design, or
+stands open in ``signoff/pending`` where its test or run says so. The
 table gives, for each, the failing case, its severity, the fix, and the test or run that covers
 it with its latest result. "Not yet" means that the part the run needs is not built; such a
 finding also stands in ``signoff/pending``.
@@ -255,16 +256,19 @@ Review of the first transistor lane
      - Lane at tt: 45 CPU-minutes under ``signoff sim`` (long deck 28), 24 at ss; over the 25
        planned (pending lane-cpu). On the extracted unit 27.3, 24.5 and 31.6 CPU-minutes at tt,
        ss and ff, without the model rows and loop decks ahead of the long deck (CI run of commit
-       f776148). ``.ci/run`` prints each bench's CPU time.
+       f776148), and 14.5, 12.4 and 16.0 CPU-minutes with the lean deserialiser (CI run of commit abbdbbb).
+       ``.ci/run`` prints each bench's CPU time.
    * - L7
      - CI took 88 minutes, 37 of them the fault's rerun of the tt lane.
      - high
      - Faults aimed at the blocks and logic benches; the ladder leaner (716 instances from
        1,065).
-     - The circuit faults run on the blocks bench (crossed_selects, summer_load, each drawn
-       again into the unit before the benches run), the logic fault on the logic bench
-       (logic_classes) and the layout fault (select_via) on the unit's LVS. Every fault caught
-       in the CI run of commit f776148, whose wall time was 49.4 minutes (``.ci/run`` prints it).
+     - The circuit faults run on short benches of their own (crossed_selects on the
+       ``weights`` bench, summer_load on the ``summer`` bench, each drawn again into the unit
+       before the benches run), the logic fault on the logic bench (logic_classes) and the
+       layout fault (select_via) on the unit's LVS. Every fault caught in the CI run of commit
+       abbdbbb, whose wall time was 24.3 minutes and CPU time 148 CPU-minutes (``.ci/run``
+       prints both).
    * - L8
      - The lane chose its codes with its own eye code while the plan puts the model in
        ``model/``.
@@ -322,8 +326,14 @@ Review of the signed-off slice
      - The loop row was judged on a capacitance-only extraction, while the loop path had long
        single poly fingers; with resistance the loop deck at ss gave 747 ps against 531 ps.
      - high
-     - @@S1FIX
-     - @@S1RUN
+     - The mux devices on selp, seln, hi_on and lo_on and the sampler's clocked tail drawn in
+       fingers of at most 3 um; the unit's own configuration extracts with resistance
+       (``parasitics = "rc"``); the lane keeps capacitance only for its cost, with that reason
+       beside the cell. Gates contacted at both ends are not drawn yet.
+     - ``signoff run signoff/dfe_unit.toml`` (CI run of commit abbdbbb): loop with resistance 624.0, 736.9 and 513.9 ps
+       at tt, ss and ff against 560 ps, open in ``signoff/pending``; capacitance only 419.7,
+       519.8 and 317.0 ps (blocks bench, same run). At ss before the redraw 772.9 ps with
+       resistance and 537.4 ps without; fifteen attempts in design note dfe-loop-resistance.
    * - S2
      - The bench TX was built of fixed widths under the receiver's corner header, so it left its
        own specification at ss and ff (66.2 / 52.1 ohm and 165 / 92 ps at ss).
@@ -331,13 +341,21 @@ Review of the signed-off slice
      - Widths of the driver chosen per corner, as ZQ and slew calibration would
        (``benches/txcal.py``); every deck places the driver through ``tx_instance``, which
        refuses a corner without an entry.
-     - @@S2RUN
+     - Blocks bench (CI run of commit abbdbbb): pull-up 60.00, 60.00 and 59.90 ohm, pull-down
+       40.00, 40.00 and 40.00 ohm, edges 119.8 / 80.0, 120.0 / 80.0 and 119.7 / 79.9 ps at tt,
+       ss and ff, rows ``tx_pu``, ``tx_pd``, ``tx_rise`` and ``tx_fall`` met; every lane and
+       model row of that run is on the calibrated driver.
    * - S3
      - The trim's current from one summer load put the vth device in triode at ss at the high
        level, and no bench measured the gain there with the trim at its ends.
      - medium
-     - @@S3FIX
-     - @@S3RUN
+     - The summer pair widened to 16 um in eight 2 um fingers, which raises both gm and the
+       pair's headroom; the loads stay at 4.2 um. A short ``summer`` bench measures the gain and
+       the pair's Vds - Vdsat at 0.925 VDDQ with the trim codes that reach +-40 mV.
+     - ``summer`` bench (CI run of commit abbdbbb): gain 1.87, 1.51 and 2.10 (row at least
+       1.5), Vds - Vdsat 108, 8.4 and 203 mV 30 mV higher (row at least 0), trim codes 52 / 12,
+       49 / 16 and 55 / 9, trim step at the high level 2.06, 2.46 and 1.78 mV at tt, ss and ff.
+       The ``summer_load`` fault fails its gain row (design note summer-trim-headroom).
    * - S4
      - The stretch row held VREF at a PRBS7 anchor 2 to 5 codes above the trained one, so it
        measured VREF misplacement and was printed as met.
@@ -345,7 +363,8 @@ Review of the signed-off slice
      - The row takes the code that the sequencer loads (step 3's rule on PRBS15); the figure
        with VREF free is printed beside it; the row stands unmet in ``signoff/pending``
        (``asym-margin-stretch``) with the analysis in design note asym-margin-anchor.
-     - @@S4RUN ``tests/test_model_anchor.py``:
+     - Blocks bench (CI run of commit abbdbbb): 4.2, 0.8 and 6.0 % at the trained anchor, 0.0,
+       0.8 and 0.0 % with VREF free, stretch row not met and pending. ``tests/test_model_anchor.py``:
        ``test_single_weight_one_code_off_the_anchor_loses``, ``test_free_vref_leaves_only_tap_parity``
        and ``test_optimum_anchor_is_the_trained_one`` pass.
    * - S5
@@ -356,7 +375,7 @@ Review of the signed-off slice
        pattern; PRBS7 only for the lane's own eye; every eye names its node.
      - ``tests/test_model_anchor.py`` and ``tests/test_datasheet.py``
        (``test_model_rows_name_their_node_and_pattern``) pass; the datasheet rows are
-       regenerated from the CI run (@@RUN).
+       regenerated from the CI run (the CI run of commit abbdbbb).
    * - S6
      - Registers reset to PRBS7 and a 64-word window, and the datasheet named the re-seed
        enable as the start bit.
@@ -364,14 +383,17 @@ Review of the signed-off slice
      - Reset values are the working setup (PRBS15, 2048 words); COMMAND bit 0 starts training;
        the register map and datasheet give every reset value.
      - cocotb ``l9_train_tt``, ``r4_train_ss`` and ``r4_train_ff`` train from the reset
-       values with one write, no flag: @@S6RUN
+       values with one write, no flag: pass in the logic bench of the CI run of commit abbdbbb (tests/cases slices). The blocks
+       bench's own training at ff raises the clipped flag with every code on its optimum
+       (``r4_train_ff_calibrated``, a listed miss on ``not_clipped``, pending
+       ``ff-anchor-clip``).
    * - S7
      - L10's case as written (a run's bit above the held V_HI) was not in the bench, and on
        PRBS7 the search loaded wrong codes without a flag.
      - medium
      - The case is added on the 450 ps-fall slice (``logic_slow_fall``); a clipped search
        raises its flag and never loads codes silently.
-     - cocotb ``s7_zero_above_held_hi`` (PRBS15) and ``s7_zero_above_held_hi_prbs7``: @@S7RUN
+     - cocotb ``s7_zero_above_held_hi`` (PRBS15) and ``s7_zero_above_held_hi_prbs7``: both pass in the CI run of commit abbdbbb, with the mended search.
    * - S8
      - No case checked the self-test range, the empty flags or the time-outs of steps 3 to 6.
      - medium
@@ -380,7 +402,7 @@ Review of the signed-off slice
        with a one-cycle budget expects that step's time-out flag.
      - cocotb corner cases as for S6, and ``s8_timeout_offset``, ``s8_timeout_lock``,
        ``s8_timeout_anchor``, ``s8_timeout_w_pu``, ``s8_timeout_w_pd`` and
-       ``s8_timeout_selftest``: @@S8RUN
+       ``s8_timeout_selftest``: all pass in the CI run of commit abbdbbb.
    * - S9
      - Listed misses were matched by case name only, so a new failure inside a listed case was
        hidden.
@@ -389,12 +411,14 @@ Review of the signed-off slice
        ``tb/run_cases.py``); any other failure counts.
      - ``tests/test_tb_cases.py`` (``test_a_listed_case_failing_another_check_counts``,
        ``test_listed_miss_verdicts``) pass; the two listed misses fail only their named checks
-       in @@RUN.
+       in the CI run of commit abbdbbb.
    * - S10
      - The ``summer_load`` fault called its slip an earlier sizing that never existed.
      - low
      - The patch's first lines say what the slip is.
-     - Read: @@S10RUN
+     - Read: the patch's first lines say that one load resistor has a mistyped length
+       (l = 1.4 um for 4.2 um); it fails ``summer_gain_high_trim`` in the ``summer`` bench (CI
+       run of commit abbdbbb).
    * - S11
      - The pulse deck clocked no sampler, and the loop deck gave unit k+1 trim code 1 against
        its comment's 32.
@@ -402,4 +426,7 @@ Review of the signed-off slice
      - The pulse deck clocks the samplers from the running state, as the lane does (design
        note blocks-pulse-clocked); the loop deck sets unit k+1 to code 32; the unit's loop
        bench prints its CPU time.
-     - @@S11RUN
+     - Blocks bench (CI run of commit abbdbbb): loop_ps 419.7, 519.8 and 317.0 ps with unit
+       k+1 at code 32 (530.4 ps against 537.4 ps at ss from the code alone, design note
+       dfe-loop-resistance); the unit's loop bench prints ``cpu_s`` and the CI report lists
+       its runs.

@@ -67,7 +67,8 @@ def test_weight_table_has_sixteen_codes_in_corner_order():
 def test_template_names_only_known_groups():
     template = (ROOT / "doc" / "datasheet.in.md").read_text()
     groups = {key.rpartition(".")[0].split(".")[0] for key, _ in datasheet.FIELD.findall(template)}
-    assert groups <= {"", "lane", "blocks", "model", "lane2g", "flow", "logic", "offset", "unit", "table"}
+    assert groups <= {"", "lane", "blocks", "summer", "model", "lane2g", "flow", "logic", "offset", "unit",
+                      "unitloop", "table"}
     assert "{{run}}" in template
 
 

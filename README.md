@@ -26,67 +26,85 @@ drawn (`layout/dfe_unit.py`), and its extracted netlist stands in all four units
 Results
 -------
 
-Every figure below comes from the CI run of commit f776148 on a clean clone (`bash .ci/run`,
-empty HOME), with the drawn DFE unit extracted in all four units and every other block from its
-schematic, unless it says model. The lane rows come from `benches/rx.py lane`, which measures
-the blocks at its corner, trains the RTL sequencer on the model of that corner and then runs the
-whole transistor deck once with the sequencer's codes, from the running state of the clock path
-and ladder. The block and model rows come from `benches/rx.py blocks`, the offset row from
-`benches/offset.py` over 30 mismatch samples at tt, the summer's rows with the trim at its ends
-from `benches/headroom.py` (bench `summer`, not yet in that run), the logic rows from
-`tb/run_cases.py` and the flow rows from `flow/run.py`. `doc/datasheet.md` gives the same run's figures as a user of
-the IP needs them, margins, trim and weight tables included.
+Every figure below comes from the CI run of commit abbdbbb on a clean clone (`bash .ci/run`,
+empty HOME), with the drawn DFE unit extracted (capacitance only) in all four units and every
+other block from its schematic, unless it says model. The bench driver is calibrated at each
+corner, as a DRAM driver after ZQ and slew calibration would be (`benches/txcal.py`). The lane
+rows come from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL
+sequencer on the model of that corner and then runs the whole transistor deck once with the
+sequencer's codes, from the running state of the clock path and ladder. The block and model rows
+come from `benches/rx.py blocks`, the weight rows of the plan also from the short `weights`
+bench, the summer's rows with the trim at its ends from the `summer` bench
+(`benches/headroom.py`), the offset row from `benches/offset.py` over 30 mismatch samples at
+tt, the logic rows from `tb/run_cases.py` and the flow rows from `flow/run.py`.
+`doc/datasheet.md` gives the same run's figures as a user of the IP needs them, margins, trim
+and weight tables included.
 
-| row of the specification | limit | tt | ss | ff |
+| row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | at least 508 | 508 | 508 | 508 |
-| eye height at the summer output, worst unit | at least 80 mV | 461 mV | 341 mV | 540 mV |
-| pad crossing of a word's last bit to its capture | at most 6 UI | 3.33 UI | 3.47 UI | 3.14 UI |
-| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 5.31 pJ/bit | 4.77 | 5.93 |
-| model eye against the transistors | at most 20 % | 2.6 % | 5.6 % | 15.1 % |
-| trim range, smaller side, worst unit | at least 40 mV | 66.5 mV | 73.2 mV | 59.5 mV |
+| eye height at the summer output, worst unit | at least 80 mV | 487.7 mV | 443.1 mV | 485.8 mV |
+| pad crossing of a word's last bit to its capture | at most 6 UI | 3.18 UI | 3.34 UI | 3.09 UI |
+| receiver energy, termination excluded (held at tt) | at most 12 pJ/bit | 5.21 pJ/bit | 4.66 | 5.83 |
+| model eye against the transistors | at most 20 % | 3.7 % | 2.6 % | 16.3 % |
+| trim range, smaller side, worst unit | at least 40 mV | 65.9 mV | 73.1 mV | 57.7 mV |
 | W_PU and W_PD at code 0 | at most 4 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 | W_PU and W_PD at code 15, smaller | at least 120 mV | 131.6 mV | 125.0 mV | 138.2 mV |
 | smallest weight step | at least 6 mV | 8.77 mV | 8.34 mV | 9.21 mV |
 | largest weight step | at most 10 mV | 8.77 mV | 8.34 mV | 9.21 mV |
-| DFE loop, sampler clock to weight settled, worst trim code | at most 560 ps | 426 ps | 537 ps | 317 ps |
-| trained weights against the optimum (model) | at most 2 codes | 1 | 1 | 0 |
+| DFE loop, sampler clock to weight settled, worst trim code (capacitance only) | at most 560 ps | 419.7 ps | 519.8 ps | 317.0 ps |
+| trained weights against the optimum (model) | at most 2 codes | 0 | 0 | 0 |
 | training time-outs (model) | 0 | 0 | 0 | 0 |
-| asymmetric over single-weight timing margin (stretch, model) | at least 25 % | 31.6 % | 49.1 % | 139.3 % |
-| offset after trim, worst of 30 samples (tt only) | at most 10 mV | 9.90 mV (3.10 to 9.90) | | |
+| asymmetric over single-weight timing margin at the trained VREF (stretch, model) | at least 25 % | 4.2 %, not met | 0.8 %, not met | 6.0 %, not met |
+| offset after trim, worst of 30 samples (tt only) | at most 10 mV | 7.48 mV (3.08 to 7.48) | | |
 | PRBS7 at 2.0 Gb/s, errors in bits compared (stretch, tt only) | 0 in at least 508 | 0 in 508 | | |
-| logic bench failures (once) | 0 | 0 of 16 cases | | |
-| logic bench cases (once) | at least 5 | 16 | | |
-| worst setup slack of the routed logic, slow corner, 5 % derate | at least 0 ns | 0.216 ns | | |
-| worst hold slack of the routed logic, fast corner, 5 % derate | at least 0 ns | 0.090 ns | | |
+| logic bench failures (once) | 0 | 0 of 25 cases | | |
+| logic bench cases (once) | at least 5 | 25 | | |
+| worst setup slack of the routed logic, slow corner, 5 % derate | at least 0 ns | 0.330 ns | | |
+| worst hold slack of the routed logic, fast corner, 5 % derate | at least 0 ns | 0.091 ns | | |
 | routing DRC, antenna and unrouted-net violations | 0 | 0 | | |
+| bench driver pull-up at 0.7 VDDQ (plan) | 57 to 63 ohm | 60.00 ohm | 60.00 ohm | 59.90 ohm |
+| bench driver pull-down at 0.7 VDDQ (plan) | 38 to 42 ohm | 40.00 ohm | 40.00 ohm | 40.00 ohm |
+| bench driver rise, 20 to 80 % into 60 ohm (plan) | 108 to 132 ps | 119.8 ps | 120.0 ps | 119.7 ps |
+| bench driver fall, 20 to 80 % into 60 ohm (plan) | 72 to 88 ps | 80.0 ps | 80.0 ps | 79.9 ps |
+| summer gain above the long-run high level, trim at +-40 mV (plan) | at least 1.5 | 1.87 | 1.51 | 2.10 |
+| summer pair's Vds - Vdsat 30 mV higher, trim at +-40 mV (plan) | at least 0 mV | 108 mV | 8.4 mV | 203 mV |
 
-Every row is met, and `signoff run signoff/dq.toml` ends SIGNOFF PASS. The offset row is met by
-0.1 mV in its worst sample, with the summer's cal tie on the V_REF line
-(`doc/design-notes/offset-extracted.md`). The stretch row's figure takes V_mid by the training
-rule over PRBS7, the lane's pattern. Beside the rows, the same runs print these figures:
+The rows marked plan are the project's own rows in `signoff/dq.toml`; the others are the
+specification's. `signoff run signoff/dq.toml` ends SIGNOFF PASS: the stretch row gates nothing,
+and it is not met. With VREF where the sequencer puts it, a weight pair is a single weight plus a
+VREF shift of at most one ladder step, and this driver's first post-cursors differ by about one
+step, so the pair gains a few percent at most; with VREF free for both the gain is 0.0, 0.8 and
+0.0 % (`doc/design-notes/asym-margin-anchor.md`, pending `asym-margin-stretch`). Every margin,
+optimum and V_mid of the model uses the training rule on PRBS15; PRBS7 is the lane's own
+pattern. Beside the rows, the same runs print these figures:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained VREF, W_PU, W_PD (model, PRBS15) | 41, 6, 7 | 40, 6, 9 | 41, 6, 7 |
-| trims of the four units (model, PRBS15) | 33 | 34 | 33 |
-| training time (model, 100 MHz cycles) | 347,061 | 352,747 | 350,213 |
-| ckbuf duty at half clock swing, worst hop error | 50.07 %, 0.25 ps | 49.94 %, 0.91 ps | 50.15 %, 0.05 ps |
-| clock jitter, ckbuf over every stage | 0.39 ps rms | 0.57 ps rms | 0.26 ps rms |
-| input-referred noise, summer and sampler (model input) | 0.64 mV rms | 0.79 mV rms | 0.52 mV rms |
-| of it the sampler's own noise at the summer input | 0.33 mV rms | 0.40 mV rms | 0.30 mV rms |
-| summer step time constant, mux in reset | 61.7 ps | 82.5 ps | 45.6 ps |
-| threshold-line disturbance at the sampling instants, lane | 3.75 mV | 3.66 mV | 4.33 mV |
-| sampling-phase error from the first compared bit, lane | 12.7 ps | 16.5 ps | 12.9 ps |
-| 2.0 Gb/s lane: worst eye, latency, energy (tt) | 321 mV, 3.30 UI, 4.75 pJ/bit | | |
+| trained VREF, W_PU, W_PD (model, PRBS15, from reset) | 41, 7, 7 | 36, 8, 9 | 45, 6, 6 |
+| trims of the four units (model) | 34 | 35 | 34 |
+| training time (model, 100 MHz cycles) | 362,499 | 418,279 | 323,588 |
+| training flags (model) | none | none | high search clipped, codes on their optimum |
+| clock jitter, ckbuf over every stage | 0.39 ps rms | 0.57 ps rms | 0.25 ps rms |
+| input-referred noise, summer and sampler (model input) | 0.60 mV rms | 0.74 mV rms | 0.49 mV rms |
+| summer step time constant, mux in reset | 68.1 ps | 84.0 ps | 52.8 ps |
+| summer gain at the long-run high level, trim at mid-code | 2.00 | 1.71 | 2.19 |
+| trim codes that reach -40 and +40 mV, trim step at the high level | 52 / 12, 2.06 mV | 49 / 16, 2.46 mV | 55 / 9, 1.78 mV |
+| threshold-line disturbance at the sampling instants, lane | 3.44 mV | 3.83 mV | 4.36 mV |
+| sampling-phase error from the first compared bit, lane | 11.2 ps | 16.2 ps | 12.1 ps |
+| 2.0 Gb/s lane: worst eye, latency, energy (tt) | 327 mV, 3.20 UI, 4.64 pJ/bit | | |
 
-A transient run proves only its own count of bits, and ngspice's devices are noiseless in
-transient, so no bit error rate is claimed from the transistors. The model's BER estimate states
-the noise and jitter that it assumes. The channel is the project's own model, and no compliance
-with a standard is claimed. What is still short of the plan (compute budgets, the ladder's kick,
-the termination's spread, the summer's step at ss, the divider's power-up phase and the crossed
-corners) stands in `signoff/pending`, each with its figure and its attempts.
+The training at ff raises the high search's clipped flag on this run's slice although every code
+lands on its optimum. Its cause is not yet found, and the logic bench keeps the case as a listed
+miss (`r4_train_ff_calibrated`, pending `ff-anchor-clip`). A transient run proves only its own
+count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is claimed
+from the transistors. The model's BER estimate states the noise and jitter that it assumes. The
+channel is the project's own model, and no compliance with a standard is claimed. What is still
+short of the plan (the loop with resistance, the stretch row, the ladder's kick, the
+termination's spread, the summer's step, the divider's power-up phase, the long deck's and the
+offset bench's compute and the crossed corners) stands in `signoff/pending`, each with its
+figure and its attempts.
 
 The drawn DFE unit
 ------------------
@@ -100,33 +118,29 @@ the devices by its own floorplan table. Devices sit in row pairs: an nmos row wi
 below, a pmos row with its vdd rail above, both over continuous tap strips, and one channel of
 met2 tracks between them. Gate heads face the channel, supplies go straight to the rails, and a
 net used in more than one channel climbs on a met3 spine. The summer's native input pair is
-common-centroid (AABBBBAAAABBBBAA, equal drain columns) and the sampler's input pair interdigitated
-(ABBA), each with field poly at both ends. Fingers up to 3 um wide are strapped in li, as the
-kit's standard cells do. Every port is labelled on its metal in the top cell.
+common-centroid (AABBBBAAAABBBBAA, equal drain columns) and the sampler's input pair
+interdigitated (ABBA), each with field poly at both ends. Fingers up to 3 um wide are strapped
+in li, as the kit's standard cells do. The mux devices on selp, seln, hi_on and lo_on and the
+sampler's clocked tail are drawn in fingers of at most 3 um, because each poly finger reaches
+its gate through one contact at one end. Every port is labelled on its metal in the top cell.
 
 `signoff run signoff/dfe_unit.toml` checks the unit alone: DRC in the kit's KLayout deck and in
 Magic, LVS by Magic and netgen, extraction with resistance, and the loop row on two extracted
-units with the 40 fF wire between them. The slice's benches take the unit's capacitance-only
-extraction for their cost, so the loop row of `signoff/dq.toml` is capacitance-only
-(`doc/design-notes/dfe-loop-resistance.md` compares the two). The plot (`make plots`) shows diffusion, poly, li, met1
-(blue), met2 (magenta) and met3 (cyan).
+units with the 40 fF wire between them, at trim codes 0, 32 and 63. The slice's benches take the
+unit's capacitance-only extraction for their cost, so the loop row of `signoff/dq.toml` is
+capacitance-only. With resistance the loop is over its row at tt and ss, and the configuration
+ends SIGNOFF OPEN with that row in `signoff/pending`
+(`doc/design-notes/dfe-loop-resistance.md` gives where the resistance sits and every attempt).
+The plot (`make plots`) shows diffusion, poly, li, met1 (blue), met2 (magenta) and met3 (cyan).
 
 | figure of the drawn unit | value | run |
 |---|---|---|
-| area | 4800 um2 (49.8 x 96.4 um) | `signoff run signoff/dfe_unit.toml`, CI run of commit f776148 |
-| wiring capacitance, all nets | 506 fF | same run |
+| area | 4975 um2 (56.3 x 88.4 um) | `signoff run signoff/dfe_unit.toml`, CI run of commit abbdbbb |
+| wiring capacitance and resistors, all nets | 490 fF, 6,567 resistors | same run |
 | devices and ports matched by LVS | 92 devices (parallel fingers merged) and 21 ports | same run |
-| DFE loop at tt, ss and ff (extracted) | 425.9, 537.5 and 317.2 ps | same run |
-
-Extracted against schematic, for the figures that the wiring moves (schematic: the CI run of
-commit 648b7d9, with the first-cut loop sizes; extracted: the CI run of commit f776148, with the
-sizes of `doc/design-notes/dfe-loop-extracted.md` and the cal tie on V_REF):
-
-| figure | schematic tt / ss / ff | extracted tt / ss / ff |
-|---|---|---|
-| DFE loop | 376 / 488 / 277 ps | 426 / 537 / 317 ps |
-| worst eye at the summer output | 474 / 352 / 544 mV | 461 / 341 / 540 mV |
-| receiver energy | 4.60 / 4.12 / 5.18 pJ/bit | 5.31 / 4.77 / 5.93 pJ/bit |
+| DFE loop at tt, ss and ff, with resistance | 624.0, 736.9 and 513.9 ps | same run |
+| DFE loop at tt, ss and ff, capacitance only | 419.7, 519.8 and 317.0 ps | blocks bench of the same run |
+| DFE loop at ss before the short fingers, with resistance / capacitance only | 772.9 / 537.4 ps | `doc/design-notes/dfe-loop-resistance.md` |
 
 The logic through OpenROAD
 --------------------------
@@ -148,7 +162,7 @@ Set-up and use
 Two commands do all set-up on a fresh machine and run the work:
 
 ```
-make lane     # installs the Python packages, draws the DFE unit, runs the lane bench at tt (about 27 CPU-minutes)
+make lane     # installs the Python packages, draws the DFE unit, runs the lane bench at tt (about 14 CPU-minutes)
 make test     # installs the Python packages, lints and synthesises the logic, runs the tests
 ```
 
@@ -184,38 +198,41 @@ W_PU and W_PD it keeps the code that gives the widest error-free range centred o
 counted on bits after a 1 and after a 0, with the other threshold held. A last VREF scan reports
 the open range. The registers are in `doc/registers.md`.
 
-Training must run on PRBS15 (CONTROL bit 0). PRBS7 has one run of six 0s, straight after its
-run of seven 1s, so its long-run levels set the anchor high and the high search clips at ff.
-Both cases are kept in the logic bench as listed misses (`r4_train_ff_prbs7`,
-`l10_second_zero_below_last_prbs7`), printed by the bench and not counted in its failures. The
-lane itself still sends PRBS7, as the specification's rows ask.
+The registers reset to the setup that trains (PRBS15, a window of 2048 words), so one write of
+COMMAND bit 0 starts training. PRBS7 has one run of six 0s, straight after its run of seven 1s,
+so its long-run levels set the anchor high and the high search clips at ff. Both cases are kept
+in the logic bench as listed misses that name the checks they fail (`r4_train_ff_prbs7`,
+`l10_second_zero_below_last_prbs7`), printed by the bench and not counted in its failures, as
+is the ff slice of the calibrated driver (`r4_train_ff_calibrated`, above). The lane itself
+still sends PRBS7, as the specification's rows ask. `make lane` prints each step as it starts
+and ends, and the long deck's simulated time at each tenth of its run.
 
 CI
 --
 
 `.ci/run` installs what it uses (Magic and netgen among the tools) and fails if OpenROAD or
 the flow scripts are missing, runs `make test`, prints `signoff/pending`, draws the DFE unit
-(`make layout`) and runs `signoff run` on every configuration in `signoff/`. The unit's
-configuration runs on two cores beside the main one. It prints the wall time and each bench's
-and fault's CPU time (`benches/cpu_report.py`). Four faults are planted in copies by `signoff run`,
-each aimed at a short check: crossed weight-mux selects must fail `w_step_min` in the blocks
-bench, a summer load resistor with a mistyped length must fail `summer_gain_high_trim` in the
-summer bench (it does at ss), run classes taken from the
-received bits must fail `logic_failures`, and a via1 left out where the seln wires meet their
-track must fail the unit's LVS. The two circuit faults patch `spice/`, and their build step
-draws the unit again from the patched schematic before the benches run.
+(`make layout`) and runs `signoff run` on every configuration in `signoff/`. It sizes its
+parallel runs by `nproc`: with six cores or more the unit's configuration runs on two of them
+beside the main one, and on a smaller machine the configurations run one after the other on
+every core. It prints each bench's and fault's CPU time (`benches/cpu_report.py`) and, at the
+end, the wall time and the CPU time of the whole run.
 
-signoff runs the stretch rows' bench after the binding ones and the offset samples, so the
-2.0 Gb/s lane starts about 17 minutes into the main run. It runs its bits as two decks side by
-side so that it does not set the end of the run alone (`doc/design-notes/lane-2g.md`).
+Four faults are planted in copies by `signoff run`, each aimed at a short bench: crossed
+weight-mux selects must fail `weights_step_min` in the `weights` bench, a summer load resistor
+with a mistyped length must fail `summer_gain_high_trim` in the `summer` bench, run classes
+taken from the received bits must fail `logic_failures`, and a via1 left out where the seln
+wires meet their track must fail the unit's LVS. The two circuit faults patch `spice/`, and
+their build step draws the unit again from the patched schematic before the benches run.
 
-The CI run of commit f776148 (clean clone, empty HOME) took 49.4 minutes of wall time: 39.4
-for the main run of `dq.toml`, 8.7 for its faults, and 9.2 for the unit's configuration beside
-them, 259 CPU-minutes in all, with two ngspice runs of the crossed corners sharing the machine.
-Both configurations ended SIGNOFF PASS. The lanes at 1.6 Gb/s cost 23 to 31 CPU-minutes each,
-the 2.0 Gb/s lane 24, the offset bench 51 over its 30 samples, the flow 39 (18 minutes of wall
-time on four threads) and the blocks bench 7 to 8 a corner. The ff lane set the end of the main
-run.
+The CI run of commit abbdbbb (clean clone, empty HOME, 8 cores) took 24.3 minutes of wall time
+and 148 CPU-minutes in all, against 60 and 180. `signoff/dq.toml` ended SIGNOFF PASS and
+`signoff/dfe_unit.toml` SIGNOFF OPEN, with only its loop row with resistance open. The lanes
+at 1.6 Gb/s cost 14.5, 12.4 and 16.0 CPU-minutes, the 2.0 Gb/s lane 13.4, the offset bench 36.4 over
+its 30 samples, the flow 12.8, the blocks bench 3.3 to 3.7 a corner and the unit's
+configuration 18.5. In the CI run of commit f776148, before the lean deserialiser
+(`doc/design-notes/deser-lean.md`) and the merged fingers of the extracted unit, a lane cost 23
+to 31 CPU-minutes.
 
 Layout of the project
 ---------------------
@@ -224,7 +241,7 @@ Layout of the project
 |---|---|
 | `spice/` | one file per block, the parents `dfe_unit` and `dq_rx`, and behavioural views in `spice/behav/` |
 | `layout/` | the DFE unit's layout script (`dfe_unit.py`) and the kit's layers and rule values it draws to (`kit.py`) |
-| `benches/` | bench parts (TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks`, `lane` and `lane2g`), the offset, summer-headroom, sampler-noise and crossed-corner benches and the waveform measurements |
+| `benches/` | bench parts (the calibrated TX, channel, link, clock source, PRBS), block decks, `rx.py` (`blocks`, `weights`, `lane` and `lane2g`), the summer-headroom (`summer`), offset, sampler-noise and crossed-corner benches and the waveform measurements |
 | `model/` | peak-distortion model, margins, BER estimate, budgets (`python3 -m model.budget`), behavioural receiver |
 | `rtl/`, `tb/` | the logic, its cocotb bench on the model and the Icarus reset test |
 | `flow/` | the logic through the stock OpenROAD flow on sky130hd, and its own timing of the routed logic |

@@ -82,14 +82,19 @@ Results
 | latency, pad crossing of a word's last bit to its capture | extracted | at most 6 UI | {{lane.tt.latency_ui:.2f}} UI | {{lane.ss.latency_ui:.2f}} UI | {{lane.ff.latency_ui:.2f}} UI |
 | receiver energy, termination excluded | extracted | at most 12 pJ/bit (tt) | {{lane.tt.energy_pj_per_bit:.2f}} pJ/bit | {{lane.ss.energy_pj_per_bit:.2f}} pJ/bit | {{lane.ff.energy_pj_per_bit:.2f}} pJ/bit |
 | model eye against the transistors | model and extracted | at most 20 % | {{lane.tt.model_eye_error_pct:.1f}} % | {{lane.ss.model_eye_error_pct:.1f}} % | {{lane.ff.model_eye_error_pct:.1f}} % |
-| DFE loop, sampler clock to weight settled, worst trim code | extracted | at most 560 ps | {{blocks.tt.loop_ps:.0f}} ps | {{blocks.ss.loop_ps:.0f}} ps | {{blocks.ff.loop_ps:.0f}} ps |
+| DFE loop, sampler clock to weight settled, worst trim code | extracted, capacitance only | at most 560 ps | {{blocks.tt.loop_ps:.0f}} ps | {{blocks.ss.loop_ps:.0f}} ps | {{blocks.ff.loop_ps:.0f}} ps |
+| the same on the drawn unit alone, not met at tt and ss | extracted with resistance | at most 560 ps | {{unitloop.tt.loop_ps:.0f}} ps | {{unitloop.ss.loop_ps:.0f}} ps | {{unitloop.ff.loop_ps:.0f}} ps |
 | trim range, smaller side, worst unit | extracted | at least 40 mV | {{blocks.tt.trim_range_mv:.1f}} mV | {{blocks.ss.trim_range_mv:.1f}} mV | {{blocks.ff.trim_range_mv:.1f}} mV |
 | weight at code 0 | extracted | at most 4 mV | {{blocks.tt.w_zero_mv:.1f}} mV | {{blocks.ss.w_zero_mv:.1f}} mV | {{blocks.ff.w_zero_mv:.1f}} mV |
 | weight at code 15, smaller of W_PU and W_PD | extracted | at least 120 mV | {{blocks.tt.w_full_mv:.1f}} mV | {{blocks.ss.w_full_mv:.1f}} mV | {{blocks.ff.w_full_mv:.1f}} mV |
 | weight step, smallest and largest | extracted | 6 to 10 mV | {{blocks.tt.w_step_min_mv:.2f}} to {{blocks.tt.w_step_max_mv:.2f}} mV | {{blocks.ss.w_step_min_mv:.2f}} to {{blocks.ss.w_step_max_mv:.2f}} mV | {{blocks.ff.w_step_min_mv:.2f}} to {{blocks.ff.w_step_max_mv:.2f}} mV |
 | trained weights against the optimum | model | at most 2 codes | {{blocks.tt.train_w_error_codes:.0f}} | {{blocks.ss.train_w_error_codes:.0f}} | {{blocks.ff.train_w_error_codes:.0f}} |
 | training time-outs | model | 0 | {{blocks.tt.train_timeouts:.0f}} | {{blocks.ss.train_timeouts:.0f}} | {{blocks.ff.train_timeouts:.0f}} |
-| timing margin at 1e-12, best weight pair over best single weight, both at the trained VREF (stretch) | model | at least 25 % | {{blocks.tt.asym_margin_gain_pct:.1f}} % | {{blocks.ss.asym_margin_gain_pct:.1f}} % | {{blocks.ff.asym_margin_gain_pct:.1f}} % |
+| timing margin at 1e-12, best weight pair over best single weight, both at the trained VREF (stretch, not met) | model | at least 25 % | {{blocks.tt.asym_margin_gain_pct:.1f}} % | {{blocks.ss.asym_margin_gain_pct:.1f}} % | {{blocks.ff.asym_margin_gain_pct:.1f}} % |
+| summer gain above the long-run high level, trim at +-40 mV | extracted | at least 1.5 | {{summer.tt.summer_gain_high_trim:.2f}} | {{summer.ss.summer_gain_high_trim:.2f}} | {{summer.ff.summer_gain_high_trim:.2f}} |
+| summer pair's Vds - Vdsat 30 mV higher, trim at +-40 mV | extracted | at least 0 mV | {{summer.tt.pair_margin_trim_mv:.0f}} mV | {{summer.ss.pair_margin_trim_mv:.1f}} mV | {{summer.ff.pair_margin_trim_mv:.0f}} mV |
+| bench driver pull-up and pull-down at 0.7 VDDQ | schematic | 60 and 40 ohm +-5 % | {{blocks.tt.tx_pu_ohm:.1f}}, {{blocks.tt.tx_pd_ohm:.1f}} ohm | {{blocks.ss.tx_pu_ohm:.1f}}, {{blocks.ss.tx_pd_ohm:.1f}} ohm | {{blocks.ff.tx_pu_ohm:.1f}}, {{blocks.ff.tx_pd_ohm:.1f}} ohm |
+| bench driver rise and fall, 20 to 80 % into 60 ohm | schematic | 120 and 80 ps +-10 % | {{blocks.tt.tx_rise_ps:.0f}}, {{blocks.tt.tx_fall_ps:.0f}} ps | {{blocks.ss.tx_rise_ps:.0f}}, {{blocks.ss.tx_fall_ps:.0f}} ps | {{blocks.ff.tx_rise_ps:.0f}}, {{blocks.ff.tx_fall_ps:.0f}} ps |
 
 The weight rows are read on the ladder and weight mux at the summer's input, which the lane
 runs with the drawn unit. The offset after trim is judged at tt over 30 mismatch samples

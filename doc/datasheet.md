@@ -10,7 +10,7 @@ eye. The slice trains itself from PRBS data: its logic trims each sampler's offs
 between the long-run levels and sets both weights, with no register written by the controller
 beyond the start bit.
 
-The figures in this datasheet come from the CI run of commit f776148 (a clean clone, bash .ci/run with an empty HOME), unless a row names another run. Each is
+The figures in this datasheet come from the CI run of commit abbdbbb (clean clone, empty HOME), unless a row names another run. Each is
 marked by its source: *extracted* (the drawn DFE unit's extracted netlist in all four units,
 every other block from its schematic), *schematic* (blocks from their schematics alone) or
 *model* (the peak-distortion model in `model/`, fed with the pulse responses and block figures
@@ -52,8 +52,9 @@ Ports
 | `vdd`, `vss` | supply | | 1.8 V core |
 | `vddq`, `vddq_ref` | supply | | VDDQ for the termination and the ladder |
 
-The logic's ports and its register map are in `doc/registers.md`. The controller writes one
-start bit (CONTROL bit 1) and reads STATUS until the sequencer reports done. The trained codes,
+The logic's ports and its register map are in `doc/registers.md`. The registers reset to the
+setup that trains (PRBS15, a 2048-word window), so the controller writes one start bit (0x0001
+to COMMAND, address 0x01) and reads STATUS until the sequencer reports done. The trained codes,
 the open VREF range of the self-test and a time-out flag for each training step are then
 readable, and every code can be written by hand instead.
 
@@ -77,33 +78,38 @@ Results
 |---|---|---|---|---|---|
 | PRBS7 bit errors | extracted | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | extracted | at least 508 | 508 | 508 | 508 |
-| eye height at the summer output, worst unit | extracted | at least 80 mV | 461 mV | 341 mV | 540 mV |
-| latency, pad crossing of a word's last bit to its capture | extracted | at most 6 UI | 3.33 UI | 3.47 UI | 3.14 UI |
-| receiver energy, termination excluded | extracted | at most 12 pJ/bit (tt) | 5.31 pJ/bit | 4.77 pJ/bit | 5.93 pJ/bit |
-| model eye against the transistors | model and extracted | at most 20 % | 2.6 % | 5.6 % | 15.1 % |
-| DFE loop, sampler clock to weight settled, worst trim code | extracted | at most 560 ps | 426 ps | 537 ps | 317 ps |
-| trim range, smaller side, worst unit | extracted | at least 40 mV | 66.5 mV | 73.2 mV | 59.5 mV |
+| eye height at the summer output, worst unit | extracted | at least 80 mV | 488 mV | 443 mV | 486 mV |
+| latency, pad crossing of a word's last bit to its capture | extracted | at most 6 UI | 3.18 UI | 3.34 UI | 3.09 UI |
+| receiver energy, termination excluded | extracted | at most 12 pJ/bit (tt) | 5.21 pJ/bit | 4.66 pJ/bit | 5.83 pJ/bit |
+| model eye against the transistors | model and extracted | at most 20 % | 3.7 % | 2.6 % | 16.3 % |
+| DFE loop, sampler clock to weight settled, worst trim code | extracted, capacitance only | at most 560 ps | 420 ps | 520 ps | 317 ps |
+| the same on the drawn unit alone, not met at tt and ss | extracted with resistance | at most 560 ps | 624 ps | 737 ps | 514 ps |
+| trim range, smaller side, worst unit | extracted | at least 40 mV | 65.9 mV | 73.1 mV | 57.7 mV |
 | weight at code 0 | extracted | at most 4 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 | weight at code 15, smaller of W_PU and W_PD | extracted | at least 120 mV | 131.6 mV | 125.0 mV | 138.2 mV |
 | weight step, smallest and largest | extracted | 6 to 10 mV | 8.77 to 8.77 mV | 8.34 to 8.34 mV | 9.21 to 9.21 mV |
-| trained weights against the optimum | model | at most 2 codes | 1 | 1 | 0 |
+| trained weights against the optimum | model | at most 2 codes | 0 | 0 | 0 |
 | training time-outs | model | 0 | 0 | 0 | 0 |
-| asymmetric over single-weight timing margin (stretch) | model | at least 25 % | 31.6 % | 49.1 % | 139.3 % |
+| timing margin at 1e-12, best weight pair over best single weight, both at the trained VREF (stretch, not met) | model | at least 25 % | 4.2 % | 0.8 % | 6.0 % |
+| summer gain above the long-run high level, trim at +-40 mV | extracted | at least 1.5 | 1.87 | 1.51 | 2.10 |
+| summer pair's Vds - Vdsat 30 mV higher, trim at +-40 mV | extracted | at least 0 mV | 108 mV | 8.4 mV | 203 mV |
+| bench driver pull-up and pull-down at 0.7 VDDQ | schematic | 60 and 40 ohm +-5 % | 60.0, 40.0 ohm | 60.0, 40.0 ohm | 59.9, 40.0 ohm |
+| bench driver rise and fall, 20 to 80 % into 60 ohm | schematic | 120 and 80 ps +-10 % | 120, 80 ps | 120, 80 ps | 120, 80 ps |
 
 The weight rows are read on the ladder and weight mux at the summer's input, which the lane
 runs with the drawn unit. The offset after trim is judged at tt over 30 mismatch samples
-(extracted): 3.1 to 9.9 mV, 0 of the
+(extracted): 3.1 to 7.5 mV, 0 of the
 30 samples over the 10 mV limit. The logic bench ran
-16 cases with 0 failures.
+25 cases with 0 failures.
 
 ### Latency and power
 
 | figure | source | tt | ss | ff |
 |---|---|---|---|---|
-| latency in time | extracted | 2.08 ns | 2.17 ns | 1.96 ns |
-| receiver power at 1.6 Gb/s, termination excluded | extracted | 8.5 mW | 7.6 mW | 9.5 mW |
-| sampling-phase error from the first compared bit | extracted | 12.7 ps | 16.5 ps | 12.9 ps |
-| threshold-line disturbance at the sampling instants | extracted | 3.75 mV | 3.66 mV | 4.33 mV |
+| latency in time | extracted | 1.99 ns | 2.09 ns | 1.93 ns |
+| receiver power at 1.6 Gb/s, termination excluded | extracted | 8.3 mW | 7.5 mW | 9.3 mW |
+| sampling-phase error from the first compared bit | extracted | 11.2 ps | 16.2 ps | 12.1 ps |
+| threshold-line disturbance at the sampling instants | extracted | 3.44 mV | 3.83 mV | 4.36 mV |
 
 Latency is counted from the pad's crossing of a word's last bit to the rising edge of
 `clk_word` that captures the word. The logic adds its own two 100 MHz stages (word pairing and
@@ -111,28 +117,36 @@ the checker) behind that edge.
 
 ### Margins (model)
 
-The model judges the slice at the sampler with the optimum codes, and states the noise and
-jitter it assumes: the input-referred noise of the summer with the sampler as its load and, in
-quadrature, the sampler's own noise over its integration time, and the clock path's jitter, all
-measured by the same run.
+The model judges the slice at the sampler, where the summer's pole and its delay have already
+acted on the data, and states the noise and jitter it assumes: the input-referred noise of the
+summer with the sampler as its load and, in quadrature, the sampler's own noise over its
+integration time, and the clock path's jitter, all measured by the same run. VREF sits where
+the sequencer trains it, at the midpoint of the two long-run levels of PRBS15 that the
+training's anchor step finds, rounded as the sequencer rounds it. The optimum weights centre the worst-case sub-eyes at
+D_RX (the pad), as the training row takes them. Every eye below names its node.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| optimum VREF, W_PU, W_PD (codes) | 43, 4, 9 | 41, 5, 10 | 45, 2, 11 |
-| trained VREF, W_PU, W_PD (codes, PRBS15) | 41, 6, 7 | 40, 6, 9 | 41, 6, 7 |
-| first post-cursor p_PU[1], p_PD[1] | 118.1, 111.6 mV | 112.8, 139.5 mV | 126.1, 115.5 mV |
-| eye at the sampler after a 1, after a 0 | 153, 153 mV | 152, 129 mV | 133, 136 mV |
-| voltage margin, asymmetric and best single weight | 138, 98 mV | 109, 73 mV | 125, 45 mV |
-| timing margin at 1e-12, optimum codes | 291 ps | 261 ps | 258 ps |
-| timing margin at 1e-12, widest pair and best single weight | 293, 223 ps | 281, 188 ps | 264, 110 ps |
-| log10 BER estimate at the sampling phase | -2367 | -902 | -2960 |
-| noise assumed (rms, input-referred) | 0.64 mV | 0.79 mV | 0.52 mV |
-| jitter assumed (rms) | 0.56 ps | 0.81 ps | 0.36 ps |
+| VREF at the trained anchor, optimum W_PU, W_PD (codes) | 41, 7, 7 | 36, 8, 9 | 45, 6, 6 |
+| trained VREF, W_PU, W_PD (codes, PRBS15) | 41, 7, 7 | 36, 8, 9 | 45, 6, 6 |
+| first post-cursor p_PU[1], p_PD[1] at D_RX | 130.7, 123.8 mV | 129.0, 140.9 mV | 115.4, 104.0 mV |
+| worst DFE eye at D_RX after a 1, after a 0 | 151, 152 mV | 176, 172 mV | 133, 140 mV |
+| worst DFE eye at the sampler after a 1, after a 0, input-referred | 141, 142 mV | 152, 148 mV | 125, 132 mV |
+| voltage margin at the sampler, weight pair and best single weight | 141, 128 mV | 148, 141 mV | 125, 119 mV |
+| timing margin at 1e-12, optimum codes | 276 ps | 286 ps | 278 ps |
+| timing margin at 1e-12, widest pair and best single weight | 289, 277 ps | 289, 287 ps | 297, 280 ps |
+| the same with VREF free for each | 289, 289 ps | 289, 287 ps | 297, 297 ps |
+| pair over single weight, trained VREF and VREF free | 4.2, 0.0 % | 0.8, 0.8 % | 6.0, 0.0 % |
+| log10 BER estimate at the sampling phase | -2169 | -2040 | -3015 |
+| noise assumed (rms, input-referred) | 0.60 mV | 0.74 mV | 0.49 mV |
+| jitter assumed (rms) | 0.55 ps | 0.80 ps | 0.36 ps |
 
-The model takes V_mid over PRBS7 here, the lane's pattern, so these margins and the stretch row
-above describe the lane's data. The BER estimate is Gaussian in both noise and jitter and far
-below any count a simulation could confirm, so it only shows that the margin is set by
-intersymbol interference and offset, not by noise.
+The weights and VREF share one ladder step, so a weight pair is a single weight with VREF moved
+to within one tap. With VREF free the pair gains only that tap's parity, and at the trained
+VREF the gain mostly measures how far the anchor sits from the single weight's own best VREF
+(`doc/design-notes/asym-margin-anchor.md`). The BER estimate is Gaussian in both noise and
+jitter and far below any count a simulation could confirm, so it only shows that the margin is
+set by intersymbol interference and offset, not by noise.
 
 ### Trim and weights
 
@@ -143,10 +157,10 @@ sampler's kick on the data gate add.
 
 | unit | trim step tt (mV) | ss | ff | trained code tt | ss | ff |
 |---|---|---|---|---|---|---|
-| 0 | 2.13 | 2.37 | 1.90 | 33 | 34 | 33 |
-| 1 | 2.13 | 2.37 | 1.90 | 33 | 34 | 33 |
-| 2 | 2.13 | 2.37 | 1.90 | 33 | 34 | 33 |
-| 3 | 2.13 | 2.37 | 1.90 | 33 | 34 | 33 |
+| 0 | 2.09 | 2.34 | 1.85 | 34 | 35 | 34 |
+| 1 | 2.09 | 2.34 | 1.85 | 34 | 35 | 34 |
+| 2 | 2.09 | 2.34 | 1.85 | 34 | 35 | 34 |
+| 3 | 2.09 | 2.34 | 1.85 | 34 | 35 | 34 |
 
 Weights in mV against the code (the ladder from its schematic, the weight mux
 in the extracted unit, read at the summer's input):
@@ -172,8 +186,8 @@ in the extracted unit, read at the summer's input):
 
 ### Training
 
-The sequencer trains on PRBS15 in 347,061 cycles of the 100 MHz clock at
-tt (352,747 at ss and 350,213 at ff), trained on the
+The sequencer trains on PRBS15 in 362,499 cycles of the 100 MHz clock at
+tt (418,279 at ss and 323,588 at ff), trained on the
 model of each corner (model). Its steps are the trim search, the PRBS lock, the long-run anchors
 for VREF, W_PU and W_PD on their own classes of bits, and a final VREF scan whose open range is
 the self-test (codes 32 to 50
@@ -181,11 +195,11 @@ at tt).
 
 ### Area
 
-The DFE unit is drawn in 4801 um2 with 506 fF of wiring on
-its nets (extracted), so the four units take 19,202 um2. The logic,
-placed and routed by the stock OpenROAD flow on sky130hd, has 7,647 cells in a core of
-149,954 um2, with 0.216 ns of setup slack at the slow corner,
-0.090 ns of hold slack at the fast corner (both with a 5 % derate) and
+The DFE unit is drawn in 4975 um2 with 490 fF of wiring on
+its nets (extracted), so the four units take 19,900 um2. The logic,
+placed and routed by the stock OpenROAD flow on sky130hd, has 7,771 cells in a core of
+152,620 um2, with 0.330 ns of setup slack at the slow corner,
+0.091 ns of hold slack at the fast corner (both with a 5 % derate) and
 0 routing, antenna and unrouted-net violations. The flow's own LVS (`make lvs`) fails as
 installed and was not run on the logic. The other analog blocks are not drawn, so the slice's
 total area is not given.
@@ -194,8 +208,8 @@ total area is not given.
 
 At 2.0 Gb/s and tt, with a 1 GHz forwarded clock, the same slice and the same training on the
 model of that rate, the lane (two decks side by side over one PRBS7 sequence) compared 508 PRBS7 bits with
-0 errors (extracted), a worst eye of 321 mV and
-4.75 pJ/bit.
+0 errors (extracted), a worst eye of 327 mV and
+4.64 pJ/bit.
 
 Plots
 -----
@@ -204,7 +218,7 @@ Plots
 |---|---|
 | ![channel loss](plots/channel_loss.png) | channel model (`make channel`) |
 | ![eye tt](plots/lane_eye_tt.png) ![eye ss](plots/lane_eye_ss.png) ![eye ff](plots/lane_eye_ff.png) | summer-output eyes of the lane at tt, ss and ff, extracted |
-| ![bathtub](plots/bathtub_tt.png) | model bathtub at tt from the same run's slice |
+| ![bathtub](plots/bathtub_tt.png) | model bathtub at the sampler at tt from the same run's slice, VREF at the trained anchor |
 | ![training trace](plots/training_trace_tt.png) | the sequencer's codes over the training at tt, model |
 | ![layout](plots/dfe_unit_layout.png) | the DFE unit's layout |
 
@@ -214,8 +228,10 @@ folders.
 What is not claimed
 -------------------
 
-The offset after trim meets its limit with little room: its worst sample is
-9.90 mV against 10 mV. The termination moves outside 60 ohm +-15 % at ss and ff,
+The stretch row for the timing margin is not claimed. Its figure comes from the model at the
+VREF that the sequencer trains to and stands in `signoff/pending` with the analysis of its
+design note. The offset after trim meets its limit with little room: its worst sample is
+7.48 mV against 10 mV. The termination moves outside 60 ohm +-15 % at ss and ff,
 the pad's ESD capacitance outside 200 fF +-10 %, and the threshold lines' disturbance is above
 the 2 mV budget of the plan at every corner. The crossed corners (slow and cold, fast and hot at
 low supply, passives against devices) were run outside CI and are recorded in
