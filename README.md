@@ -96,7 +96,8 @@ pattern. Beside the rows, the same runs print these figures:
 | 2.0 Gb/s lane: worst eye, latency, energy (tt) | 327 mV, 3.20 UI, 4.64 pJ/bit | | |
 
 The training at ff raises the high search's clipped flag on this run's slice although every code
-lands on its optimum. Its cause is not yet found, and the logic bench keeps the case as a listed
+lands on its optimum: one error after a 0 that lowering the held V_LO does not remove takes V_LO
+to its last tap (`doc/design-notes/ff-anchor-clip.md`). The logic bench keeps the case as a listed
 miss (`r4_train_ff_calibrated`, pending `ff-anchor-clip`). A transient run proves only its own
 count of bits, and ngspice's devices are noiseless in transient, so no bit error rate is claimed
 from the transistors. The model's BER estimate states the noise and jitter that it assumes. The

@@ -33,9 +33,15 @@ and 87 against the model's levels at taps 32.45 and 86.33, no time-out and a sel
 reset values and fails only its `not_clipped` check (`python3 tb/run_cases.py --case
 r4_train_ff_calibrated`).
 
-**Cause.** Not yet found. The high anchor lies six taps below the ladder's top, so the search did
-not run off the string. The flag is also raised when a bit after a 0 still fails with V_LO held
-at its lowest setting, which this slice's lower VOL and slower fall edge at ff may cause.
+**Cause.** The flag comes from the held threshold, not from the ladder's end. While V_HI scans
+up, V_LO starts at its lock tap and is lowered one tap and measured again while any bit after a 0
+is wrong, down to 15 taps below the lock VREF (tap 38 here). The trace of `python3 tb/train.py
+--slice tests/cases/slice_ff_calibrated.json --trace build/ffclip/trace.csv` shows one error
+after a 0 at every V_LO from 45 down to 39, which lowering V_LO does not remove, and 554 errors at
+tap 38, where V_LO has reached the levels of 0s that follow a 1 and a 0. The search then runs on
+with V_LO at 38 and raises the flag, and the high anchor it finds (87) is still half a step above
+the model's level. The source of the single error is not found yet.
 
-**Fix.** None yet. The case stays in the logic bench as a listed miss that names `not_clipped`,
+**Fix.** None yet. Lowering V_LO only while its errors fall would keep it off the 0 levels, but
+the single error must be understood first. The case stays in the logic bench as a listed miss that names `not_clipped`,
 and the item stays open in `signoff/pending` (`ff-anchor-clip`).
