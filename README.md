@@ -227,7 +227,11 @@ wires meet their track must fail the unit's LVS. The two circuit faults patch `s
 their build step draws the unit again from the patched schematic before the benches run.
 
 The CI run of commit abbdbbb (clean clone, empty HOME, 8 cores) took 24.3 minutes of wall time
-and 148 CPU-minutes in all, against 60 and 180. `signoff/dq.toml` ended SIGNOFF PASS and
+and 148 CPU-minutes in all, against 60 and 180. The same work cost 138 CPU-minutes in 23.4
+minutes at commit 2bfb9e2 and 182 CPU-minutes in 29.1 minutes at commit 1948628, which changed
+only documents, with every bench 20 to 30 % dearer in CPU time than at abbdbbb. CPU time on this
+virtual machine grows with the host's load, so the budget holds with little margin (pending
+`ci-cpu`). `signoff/dq.toml` ended SIGNOFF PASS and
 `signoff/dfe_unit.toml` SIGNOFF OPEN, with only its loop row with resistance open. The lanes
 at 1.6 Gb/s cost 14.5, 12.4 and 16.0 CPU-minutes, the 2.0 Gb/s lane 13.4, the offset bench 36.4 over
 its 30 samples, the flow 12.8, the blocks bench 3.3 to 3.7 a corner and the unit's
