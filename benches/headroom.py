@@ -191,6 +191,18 @@ def figures_of(result):
     }
 
 
+def reach_notes(figures):
+    """A line for each side of the trim that no code reaches, naming the end code used."""
+    notes = []
+    for sign, name in ((-1, "minus"), (1, "plus")):
+        reach = figures[f"trim_reach_{name}_mv"]
+        if sign * reach < 1e3 * REACH:
+            code = figures[f"trim_code_{name}40"]
+            notes.append(f"no trim code reaches {sign * 1e3 * REACH:+.0f} mV; the figures take "
+                         f"code {code:.0f}, where the offset is {reach:+.1f} mV")
+    return notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -205,6 +217,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    for line in reach_notes(figures):
+        print(f"note: {line}", file=sys.stderr)
     print(f"note: {setup.source}, corner {setup.corner}, run folder {setup.folder}",
           file=sys.stderr)
     return 0

@@ -188,7 +188,8 @@ Second review
      - Built that way: every wire between units sits in ``spice/dq_rx.spice`` and the loop
        deck uses the 40 fF unit-3-to-unit-0 wire between two extracted units (``signoff run
        signoff/dfe_unit.toml``): loop_ps 428.9, 542.9 and 318.7 ps at tt, ss and ff (design
-       notes dfe-unit-layout-loop and dfe-loop-extracted).
+       notes dfe-unit-layout-loop and dfe-loop-extracted). The same deck now runs on the unit
+       extracted with resistance: 624.0, 736.9 and 513.9 ps (CI run of commit abbdbbb, pending, S1).
 
 Review of the first transistor lane
 -----------------------------------
@@ -208,9 +209,10 @@ Review of the first transistor lane
      - high
      - Native input pair (nfet_03v3_nvt) on a plain copy of the bias current; gain at least 1.5
        from 30 mV below the long-run low level to 30 mV above the long-run high level.
-     - Blocks bench: gain at the long-run low level, V_mid and the long-run high level
-       2.09/2.04/1.95 (tt), 1.94/1.88/1.66 (ss), 2.40/2.17/2.14 (ff), offsets under 0.01 mV;
-       train_w_error 0, 1 and 1 codes with the model fed those figures. Crossed corners: 0.94
+     - Blocks bench (CI run of commit abbdbbb): gain at the long-run low level, V_mid and the long-run high
+       level 2.21/2.11/2.01 (tt), 2.02/1.95/1.72 (ss), 2.54/2.28/2.19 (ff), offsets under
+       0.01 mV; train_w_error 0 at every corner with the model fed those figures; with the
+       trim at +-40 mV the gain at 0.925 VDDQ is 1.87, 1.51 and 2.10 (``summer`` bench, S3). Crossed corners: 0.94
        fast and hot at low supply and 1.17 with slow devices and low passives at the high level
        (pending crossed-summer-high).
    * - L2
@@ -219,8 +221,8 @@ Review of the first transistor lane
      - high
      - Trim sinks copies of the bias current from one summer load, so its step follows the
        summer gain.
-     - Blocks bench: trim_range 67.1, 73.3 and 60.1 mV, LSB 2.16, 2.38 and 1.94 mV at tt, ss
-       and ff (every unit).
+     - Blocks bench (CI run of commit abbdbbb): trim_range 65.9, 73.1 and 57.7 mV, LSB 2.09, 2.34 and 1.85 mV
+       at tt, ss and ff (every unit).
    * - L3
      - At trim codes 0 and 63 the toggling trip point lies 80 to 105 mV from the slow-ramp one.
      - high
@@ -239,7 +241,8 @@ Review of the first transistor lane
        (669.1 ps at ss after four layouts), so the switches, their gates and the sampler core
        were made faster: 428.9, 542.9 and 318.7 ps at tt, ss and ff on the extracted unit
        (``signoff run signoff/dfe_unit.toml``; design notes dfe-unit-layout-loop and
-       dfe-loop-extracted).
+       dfe-loop-extracted), and 419.7, 519.8 and 317.0 ps capacitance-only in the blocks bench
+       of the CI run of commit abbdbbb. With resistance the row is not met (S1).
    * - L5
      - The lane starts from the balanced DC state, so its line disturbance (47 mV) is mostly
        start-up.
@@ -247,7 +250,8 @@ Review of the first transistor lane
      - ``running_state`` in ``benches/ckpath.py`` gives initial conditions from a short clock-
        path run and the ladder's operating point; the lane starts its data at t = 0.
      - Lane: disturbance 1.98 mV (tt) and 1.99 mV (ss), phase error 6.4 and 4.7 ps, from the
-       first compared bit. The divider's own power-up phase is not fixed (pending ckdiv-phase).
+       first compared bit, in the first lane with the running state; 3.44, 3.83 and 4.36 mV and
+       11.2, 16.2 and 12.1 ps at tt, ss and ff in the CI run of commit abbdbbb (pending ladder-kick). The divider's own power-up phase is not fixed (pending ckdiv-phase).
    * - L6
      - The lane's pulse run was a quarter of its long deck and the trim run rode along.
      - medium
@@ -275,7 +279,7 @@ Review of the first transistor lane
      - medium
      - One model in ``model/``; the lane, the blocks bench, the cocotb bench and the tests call
        it, and ``benches/measure.py`` keeps only waveform measurements.
-     - Lane: model_eye_error_pct 5.9 % (tt) and 3.4 % (ss). The model tests
+     - Lane (CI run of commit abbdbbb): model_eye_error_pct 3.7, 2.6 and 16.3 % at tt, ss and ff. The model tests
        (``tests/test_model_*.py``) run the model's own functions.
    * - L9
      - The skin-effect tail keeps long runs far from the settled levels, so an anchor from VDDQ
@@ -298,7 +302,8 @@ Review of the first transistor lane
      - medium
      - The loop deck drives the sampler with 40 mV less the gain times 10 mV at the summer
        output.
-     - Blocks bench: overdrive 19.6, 21.2 and 18.3 mV at tt, ss and ff in the loop_ps run;
+     - Blocks bench (CI run of commit abbdbbb): overdrive 18.9, 20.5 and 17.2 mV at tt, ss and ff in the loop_ps
+       run;
        ``python3 -m model.budget`` gives 578 ps of timing at tt.
    * - L12
      - A ten-bit enumeration of the double-edge sub-eyes is 5 mV optimistic, and other cuts of

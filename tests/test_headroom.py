@@ -118,3 +118,13 @@ def test_transfer_garbled_sweep_fails(tmp_path):
     (tmp_path / "sweep_17.txt").write_text(" v-sweep diff\n 1.1 0.2\n 1.101 nan\n 1.102\n")
     with pytest.raises(setup.BenchError):
         headroom.transfer(tmp_path, 1.2)
+
+
+def test_an_unreached_trim_side_is_named():
+    reached = {"trim_reach_minus_mv": -40.97, "trim_reach_plus_mv": 40.19,
+               "trim_code_minus40": 49, "trim_code_plus40": 16}
+    assert headroom.reach_notes(reached) == []
+    short = {"trim_reach_minus_mv": 28.57, "trim_reach_plus_mv": 70.65,
+             "trim_code_minus40": 63, "trim_code_plus40": 32}
+    notes = headroom.reach_notes(short)
+    assert len(notes) == 1 and "-40 mV" in notes[0] and "code 63" in notes[0]
