@@ -151,9 +151,9 @@ The logic through OpenROAD
 GDS in `build/flow`, and then times the routed database again for each corner in its own
 OpenROAD session: setup at the slow corner (ss, 1.60 V, 100 C) and hold at the fast corner (ff,
 1.95 V, -40 C), both with a 5 % derate, the 200 MHz word clock and the 100 MHz clock timed as
-related clocks. In the CI run of commit f776148 it placed 7,647 cells in a core of 149,954 um2,
-with 0.216 ns of setup slack, 0.090 ns of hold slack and no routing DRC, antenna or unrouted-net
-violation. Three paths of the logic needed a register stage to meet setup at the slow corner
+related clocks. In the CI run of commit abbdbbb it placed 7,771 cells in a core of 152,620 um2,
+with 0.330 ns of setup slack, 0.091 ns of hold slack and no routing DRC, antenna or unrouted-net
+violation, in 12.8 CPU-minutes (5.5 minutes of wall time). Three paths of the logic needed a register stage to meet setup at the slow corner
 (`doc/design-notes/flow.md`). The flow's own `make lvs` fails as installed, so the logic has no
 LVS here. `flow/README.md` gives the constraints.
 
