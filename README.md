@@ -228,8 +228,9 @@ their build step draws the unit again from the patched schematic before the benc
 
 The CI run of commit abbdbbb (clean clone, empty HOME, 8 cores) took 24.3 minutes of wall time
 and 148 CPU-minutes in all, against 60 and 180. The same work cost 138 CPU-minutes in 23.4
-minutes at commit 2bfb9e2 and 182 CPU-minutes in 29.1 minutes at commit 1948628, which changed
-only documents, with every bench 20 to 30 % dearer in CPU time than at abbdbbb. CPU time on this
+minutes at commit 2bfb9e2, 182 CPU-minutes in 29.1 minutes at commit 1948628, which changed
+only documents, with every bench 20 to 30 % dearer in CPU time than at abbdbbb, and 149
+CPU-minutes in 23.8 minutes at commit edce461. CPU time on this
 virtual machine grows with the host's load, so the budget holds with little margin (pending
 `ci-cpu`). `signoff/dq.toml` ended SIGNOFF PASS and
 `signoff/dfe_unit.toml` SIGNOFF OPEN, with only its loop row with resistance open. The lanes
