@@ -27,6 +27,7 @@ import prbs  # noqa: E402
 import setup as bench_setup  # noqa: E402
 import spiceraw  # noqa: E402
 import txcal  # noqa: E402
+import word_budget  # noqa: E402
 
 UI = 625e-12
 EDGE = 40e-12
@@ -265,6 +266,21 @@ def line_disturbance(levels, tap):
     return float(np.max(np.abs(levels - tap))), float(np.ptp(levels))
 
 
+def word_changes(time, words, edges, level):
+    """Earliest and latest crossing of any word port after the word-clock edge before it, and
+    how many crossings there were."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 2:
+        raise measure.MeasureError("too few word-clock edges to time the word ports")
+    delays = []
+    for wave in words:
+        for instant in measure.crossings(time, wave, level, start=edges[0]):
+            delays.append(instant - edges[np.searchsorted(edges, instant, side="right") - 1])
+    if not delays:
+        raise measure.MeasureError("no word port changed after the first word-clock edge")
+    return min(delays), max(delays), len(delays)
+
+
 def hop_means(edges):
     """Mean interval from each phase's rising edge to the next phase's, in ring order."""
     hops = []
@@ -327,11 +343,13 @@ def analyse(setup, data, bits, plan, count=COMPARED):
     # words at the deserialiser outputs, sampled half a word after their capture edge
     word_clock = measure.crossings(time, vector(data, "v(clk_word)"), half, "rise",
                                    start=launch(plan, 2))
+    words = [vector(data, f"v(word{i})") for i in range(8)]
+    word_early, word_late, word_count = word_changes(time, words, word_clock, half)
     word_clock = word_clock[word_clock + 4 * ui < time[-1]]
     if word_clock.size < count // 8:
         raise LaneError(f"only {word_clock.size} word clocks in the run ({setup.folder})")
-    word_bits = np.array([measure.sample(time, vector(data, f"v(word{i})"), word_clock + 4 * ui)
-                          > half for i in range(8)]).T
+    word_bits = np.array([measure.sample(time, word, word_clock + 4 * ui) > half
+                          for word in words]).T
     received = word_bits.reshape(-1).astype(int).tolist()
     earliest = int(np.floor((word_clock[0] - plan["launch_delay"]) / ui))
     # only alignments that place every compared bit inside the received stream
@@ -369,7 +387,8 @@ def analyse(setup, data, bits, plan, count=COMPARED):
             "latency_words": len(pairs), "latency_uncrossed": uncrossed, "energy": energy,
             "disturbance": disturbance, "spread": spread, "hops": hops, "duty_ck0": duty_ck0,
             "duty_ck": duty_ck, "phase_error": error, "offset": offset, "samples": samples,
-            "compared": count,
+            "compared": count, "word_early": word_early, "word_late": word_late,
+            "word_changes": word_count,
             "unit_first": [min(n for n, _ in samples[unit]) for unit in range(4)]}
 
 
@@ -412,6 +431,9 @@ def merge(parts, starts, bits):
         "duty_ck": float(np.mean([part["duty_ck"] for part in parts])),
         "phase_error": max(part["phase_error"] for part in parts),
         "offset": parts[0]["offset"], "compared": count,
+        "word_early": min(part["word_early"] for part in parts),
+        "word_late": max(part["word_late"] for part in parts),
+        "word_changes": sum(part["word_changes"] for part in parts),
         "unit_first": [min(n for n, _ in samples[unit]) for unit in range(len(PHASES))]}
 
 
@@ -632,6 +654,7 @@ def run(setup, emit, rate=RATES["1.6"], progress=None):
 
     folder = Path(setup.folder)
     progress = progress or Progress(f"{rate.bench} {setup.corner}")
+    budget = word_budget.load()
 
     # the summer outputs are nets of the unit itself, named alike in the schematic and the
     # extracted unit
@@ -759,6 +782,24 @@ def run(setup, emit, rate=RATES["1.6"], progress=None):
     emit("thr_spread_mv", result["spread"] * 1e3)
     emit("latency_words", result["latency_words"])
     emit("latency_words_uncrossed", result["latency_uncrossed"])
+
+    # word ports against the clk_word port edge, and word8's budget in the logic's constraint
+    emit("word_change_min_ns", result["word_early"] * 1e9)
+    emit("word_change_max_ns", result["word_late"] * 1e9)
+    emit("word_changes", result["word_changes"])
+    emit("word_budget_min_ns", budget["min"])
+    emit("word_budget_max_ns", budget["max"])
+    margins = word_budget.margins(budget, result["word_early"] * 1e9, result["word_late"] * 1e9)
+    if budget["from"] == "registers":
+        print("note: word8's budget counts from the registers' clock, a clock tree after the "
+              "clk_word port, so the hold margin printed is at most the true one and the setup "
+              "margin at least", file=sys.stderr)
+    for side, value in margins.items():
+        if value is None:
+            print(f"note: word8's {side} margin is not decided by a budget counted from the "
+                  "registers, so it is not printed", file=sys.stderr)
+        else:
+            emit(f"word_{side}_margin_ns", value)
     steps = list(cpu.items())
     split = {name: seconds - steps[k][1] for k, (name, seconds) in enumerate(steps[1:])}
     return {"corner": setup.corner, "source": parameters["source"], "ui": rate.ui,
@@ -782,7 +823,8 @@ def main(argv=None):
     try:
         setup = bench_setup.Setup.from_args(args, rate.bench)
         summary = run(setup, emit, rate)
-    except (LaneError, measure.MeasureError, bench_setup.BenchError, ModelError) as error:
+    except (LaneError, measure.MeasureError, bench_setup.BenchError, ModelError,
+            word_budget.BudgetError) as error:
         print(f"{rate.bench}: {error}", file=sys.stderr)
         return 1
     except Exception as error:
