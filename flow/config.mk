@@ -29,8 +29,8 @@ export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
 
-# The SDC is read again once the tree is built, so the port delays count from the
-# registers' mean clock arrival.
+# The SDC is read again once the tree is built, so the bus and output delays count from
+# the registers' mean clock arrival.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DQ_ROOT)/flow/post_cts.tcl
 export DQ_SDC = $(SDC_FILE)

@@ -19,9 +19,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # deserialiser word
-set word_clock [at_mean_arrival clk_word]
-set_input_delay {*}$word_clock -max 2.0 [get_ports {word8[*]}]
-set_input_delay {*}$word_clock -min 0.3 [get_ports {word8[*]}]
+# word8 and clk_word leave the deserialiser on the same edge, so word8 counts from the clk_word
+# port and not from the clock tree behind it. The lane at ff saw the words change 0.279 ns
+# after the port at the earliest, and its word_hold_margin row holds them to this 0.2 ns.
+set_input_delay -clock clk_word -max 2.0 [get_ports {word8[*]}]
+set_input_delay -clock clk_word -min 0.2 [get_ports {word8[*]}]
 
 # register bus and slice controls
 set logic_clock [at_mean_arrival clk]

@@ -22,6 +22,16 @@ report_checks -path_delay min -group_path_count 5 -digits 3 > $::env(DQ_DIR)/hol
 puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
 
+# word8 from the deserialiser
+set word_ports [get_ports {word8[*]}]
+report_checks -from $word_ports -path_delay max -digits 3 > $::env(DQ_DIR)/word_setup.rpt
+report_checks -from $word_ports -path_delay min -digits 3 > $::env(DQ_DIR)/word_hold.rpt
+foreach {side name} {max word_setup_slack_ns min word_hold_slack_ns} {
+  set ends [find_timing_paths -from $word_ports -path_delay $side -group_path_count 1]
+  if {[llength $ends] != 1} { error "$name: [llength $ends] timed paths from word8" }
+  puts "$name = [format %.4f [get_property [lindex $ends 0] slack]]"
+}
+
 # routing and size, read at one corner only
 if {$::env(DQ_ROUTING)} {
   check_antennas -report_file $::env(DQ_DIR)/antennas.rpt

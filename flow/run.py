@@ -154,7 +154,9 @@ def corner(work, name, routing):
                DQ_RC_SCALE=scale, DQ_DIR=folder, DQ_ROUTING=int(routing))
     source = folder / "report.log"
     result = {"setup": slack(text, "setup_slack_ns", source),
-              "hold": slack(text, "hold_slack_ns", source)}
+              "hold": slack(text, "hold_slack_ns", source),
+              "word_setup": slack(text, "word_setup_slack_ns", source),
+              "word_hold": slack(text, "word_hold_slack_ns", source)}
     if routing:
         result.update(figures(text, ["unrouted_nets", "cells", "core_area_um2"], source))
         result["antennas"] = antennas(text, source)
@@ -204,6 +206,8 @@ def main():
     print(f"unrouted_nets = {unrouted}")
     print(f"setup_slack_fast_ns = {fast['setup']:.4f}")
     print(f"hold_slack_slow_ns = {slow['hold']:.4f}")
+    print(f"word_setup_slack_ns = {slow['word_setup']:.4f}")
+    print(f"word_hold_slack_ns = {fast['word_hold']:.4f}")
     print(f"cells = {int(slow['cells'])}")
     print(f"core_area_um2 = {slow['core_area_um2']:.0f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

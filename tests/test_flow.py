@@ -24,6 +24,8 @@ def test_figures_of_a_corner():
     text = case("flow_report_slow.log")
     assert run.slack(text, "setup_slack_ns", "case") == pytest.approx(0.4125)
     assert run.slack(text, "hold_slack_ns", "case") == pytest.approx(0.275)
+    assert run.slack(text, "word_setup_slack_ns", "case") == pytest.approx(1.25)
+    assert run.slack(text, "word_hold_slack_ns", "case") == pytest.approx(0.3125)
     found = run.figures(text, ["unrouted_nets", "cells", "core_area_um2"], "case")
     assert found == {"unrouted_nets": 1, "cells": 7412, "core_area_um2": 160000.0}
 

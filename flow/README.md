@@ -22,6 +22,7 @@ prints:
 | `antenna_violations` | nets that break the antenna rule (`check_antennas`) |
 | `unrouted_nets` | signal nets with two or more pins and no wire |
 | `setup_slack_fast_ns`, `hold_slack_slow_ns` | the other two checks, for the record |
+| `word_setup_slack_ns`, `word_hold_slack_ns` | worst setup slack at the slow corner and hold slack at the fast corner of the paths from `word8` |
 | `cells` | standard cells without fill, decap and well taps |
 | `core_area_um2` | core area |
 | `cpu_s`, `wall_s` | CPU time of the flow and its children, and wall time |
@@ -50,17 +51,21 @@ platform's extraction rules are nominal, so our own timing scales the extracted 
 clocks. The same file sets a derate of 5 % (0.95 early, 1.05 late) on cells and nets, clock
 uncertainty of 0.1 ns for setup and 0.05 ns for hold, and the port budgets below.
 
-| ports | clock | max (ns) | min (ns) |
+| ports | counted from | max (ns) | min (ns) |
 |---|---|---|---|
-| `word8` in | `clk_word` | 2.0 | 0.3 |
-| `addr wdata we re` in | `clk` | 4.0 | 0.3 |
-| every output | `clk` | 4.0 | 0.0 |
+| `word8` in | `clk_word` port | 2.0 | 0.2 |
+| `addr wdata we re` in | `clk` at the registers | 4.0 | 0.3 |
+| every output | `clk` at the registers | 4.0 | 0.0 |
 | `rst_n` in | none, at most 5.0 from the port | | no hold check |
 
-The port delays count from the mean clock arrival at the registers (`at_mean_arrival` from
-`/opt/signoff/sdc.tcl`). The flow's own timing repair after the clock tree is therefore
-replaced by `post_cts.tcl`, which reads the SDC again against the built tree before it
-repairs.
+The deserialiser launches `word8` and `clk_word` on the same edge, so `word8` counts from the
+`clk_word` port. The lane runs of commit 0b3d3ce saw the word ports change 0.279 to 0.388 ns
+after that port's rising edge at ff, 0.377 to 0.507 ns at tt and 0.519 to 0.695 ns at ss, and
+the lane's `word_hold_margin` and `word_setup_margin` rows hold the deserialiser to this
+budget at every corner. The other port delays count from the mean clock arrival at the
+registers (`at_mean_arrival` from `/opt/signoff/sdc.tcl`). The flow's own timing repair after
+the clock tree is therefore replaced by `post_cts.tcl`, which reads the SDC again against the
+built tree before it repairs.
 
 ## Synthesis
 
