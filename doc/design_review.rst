@@ -435,3 +435,22 @@ Review of the signed-off slice
        k+1 at code 32 (530.4 ps against 537.4 ps at ss from the code alone, design note
        dfe-loop-resistance); the unit's loop bench prints ``cpu_s`` and the CI report lists
        its runs.
+
+Interfaces of the slice
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - I1
+     - ``word8``'s minimum counted from the logic's clock tree: 0.22 ns optimistic at ff.
+     - medium
+     - Counted from the ``clk_word`` port, 0.2 ns.
+     - Lane row ``word_hold_margin``: words change 0.279 ns after the port at ff (lane runs of
+       commit 0b3d3ce).

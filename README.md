@@ -36,7 +36,10 @@ sequencer's codes, from the running state of the clock path and ladder. The bloc
 come from `benches/rx.py blocks`, the weight rows of the plan also from the short `weights`
 bench, the summer's rows with the trim at its ends from the `summer` bench
 (`benches/headroom.py`), the offset row from `benches/offset.py` over 30 mismatch samples at
-tt, the logic rows from `tb/run_cases.py` and the flow rows from `flow/run.py`.
+tt, the logic rows from `tb/run_cases.py` and the flow rows from `flow/run.py`. The two flow
+slack rows come from a run of `flow/run.py` on commit 71c0bdd, whose constraint counts `word8`
+from the `clk_word` port, and the two word rows hold the word ports of the lane runs of commit
+0b3d3ce to that constraint's budget (`doc/design-notes/word-hold-budget.md`).
 `doc/datasheet.md` gives the same run's figures as a user of the IP needs them, margins, trim
 and weight tables included.
 
@@ -61,8 +64,8 @@ and weight tables included.
 | PRBS7 at 2.0 Gb/s, errors in bits compared (stretch, tt only) | 0 in at least 508 | 0 in 508 | | |
 | logic bench failures (once) | 0 | 0 of 25 cases | | |
 | logic bench cases (once) | at least 5 | 25 | | |
-| worst setup slack of the routed logic, slow corner, 5 % derate | at least 0 ns | 0.330 ns | | |
-| worst hold slack of the routed logic, fast corner, 5 % derate | at least 0 ns | 0.091 ns | | |
+| worst setup slack of the routed logic, slow corner, 5 % derate | at least 0 ns | 0.325 ns | | |
+| worst hold slack of the routed logic, fast corner, 5 % derate | at least 0 ns | 0.094 ns | | |
 | routing DRC, antenna and unrouted-net violations | 0 | 0 | | |
 | bench driver pull-up at 0.7 VDDQ (plan) | 57 to 63 ohm | 60.00 ohm | 60.00 ohm | 59.90 ohm |
 | bench driver pull-down at 0.7 VDDQ (plan) | 38 to 42 ohm | 40.00 ohm | 40.00 ohm | 40.00 ohm |
@@ -70,6 +73,8 @@ and weight tables included.
 | bench driver fall, 20 to 80 % into 60 ohm (plan) | 72 to 88 ps | 80.0 ps | 80.0 ps | 79.9 ps |
 | summer gain above the long-run high level, trim at +-40 mV (plan) | at least 1.5 | 1.87 | 1.51 | 2.10 |
 | summer pair's Vds - Vdsat 30 mV higher, trim at +-40 mV (plan) | at least 0 mV | 108 mV | 8.4 mV | 203 mV |
+| earliest word port change after `clk_word`'s port edge, less `word8`'s 0.2 ns minimum (plan) | at least 0 ns | 0.177 ns | 0.319 ns | 0.079 ns |
+| `word8`'s 2.0 ns maximum less the latest word port change (plan) | at least 0 ns | 1.493 ns | 1.305 ns | 1.612 ns |
 
 The rows marked plan are the project's own rows in `signoff/dq.toml`; the others are the
 specification's. `signoff run signoff/dq.toml` ends SIGNOFF PASS: the stretch row gates nothing,
@@ -151,10 +156,12 @@ The logic through OpenROAD
 GDS in `build/flow`, and then times the routed database again for each corner in its own
 OpenROAD session: setup at the slow corner (ss, 1.60 V, 100 C) and hold at the fast corner (ff,
 1.95 V, -40 C), both with a 5 % derate, the 200 MHz word clock and the 100 MHz clock timed as
-related clocks. In the CI run of commit abbdbbb it placed 7,771 cells in a core of 152,620 um2,
-with 0.330 ns of setup slack, 0.091 ns of hold slack and no routing DRC, antenna or unrouted-net
-violation, in 12.8 CPU-minutes (5.5 minutes of wall time). Three paths of the logic needed a register stage to meet setup at the slow corner
-(`doc/design-notes/flow.md`). The flow's own `make lvs` fails as installed, so the logic has no
+related clocks. In a run on commit 71c0bdd (`python3 flow/run.py`, four threads) it placed
+7,783 cells in a core of 152,620 um2, with 0.325 ns of setup slack, 0.094 ns of hold slack and
+no routing DRC, antenna or unrouted-net violation, in 10.6 CPU-minutes (4.4 minutes of wall
+time). The paths from `word8` have 0.454 ns of hold slack at the fast corner, counted from the
+`clk_word` port. Three paths of the logic needed a register stage to meet setup at the slow
+corner (`doc/design-notes/flow.md`). The flow's own `make lvs` fails as installed, so the logic has no
 LVS here. `flow/README.md` gives the constraints.
 
 Set-up and use
