@@ -454,3 +454,8 @@ Interfaces of the slice
      - Counted from the ``clk_word`` port, 0.2 ns.
      - Lane row ``word_hold_margin``: words change 0.279 ns after the port at ff (lane runs of
        commit 0b3d3ce).
+   * - I2
+     - The documents never said where the forwarded clock must sit against the data.
+     - low
+     - Datasheet and README: the controller places it; the lanes' phase per corner.
+     - Read: 308, 214 and 382 ps after the optimum instant (lanes of commit 0b3d3ce).

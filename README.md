@@ -32,7 +32,15 @@ other block from its schematic, unless it says model. The bench driver is calibr
 corner, as a DRAM driver after ZQ and slew calibration would be (`benches/txcal.py`). The lane
 rows come from `benches/rx.py lane`, which measures the blocks at its corner, trains the RTL
 sequencer on the model of that corner and then runs the whole transistor deck once with the
-sequencer's codes, from the running state of the clock path and ladder. The block and model rows
+sequencer's codes, from the running state of the clock path and ladder. The slice does not
+centre its own sampling phase, so the controller must place the forwarded clock so that the
+samplers fire at the centre of the data eye, as a controller's read levelling would. The lane
+does so at each corner: it times the data launch so that every sampler's clock edge falls at
+the model's optimum sampling instant at the pad plus the summer's delay. In the lane runs of
+commit 0b3d3ce (`signoff sim signoff/dq.toml lane --corner tt,ss,ff`) each crossing of the
+forwarded clock at the bench's source then lay 308 ps after that instant at tt, 214 ps at ss
+and 382 ps at ff, where 312 ps would be edge-aligned with the data at the pad. No lane has been
+run with one clock phase held over the three corners. The block and model rows
 come from `benches/rx.py blocks`, the weight rows of the plan also from the short `weights`
 bench, the summer's rows with the trim at its ends from the `summer` bench
 (`benches/headroom.py`), the offset row from `benches/offset.py` over 30 mismatch samples at

@@ -42,7 +42,7 @@ Ports
 | port | direction | domain | description |
 |---|---|---|---|
 | `pad` | in | VDDQ | DQ pin, terminated on the die |
-| `ckp`, `ckn` | in | | 800 MHz forwarded clock, differential, 1.1 V common mode |
+| `ckp`, `ckn` | in | | 800 MHz forwarded clock, differential, 1.1 V common mode, placed by the controller against the data (see the clock phase below) |
 | `word[7:0]` | out | 1.8 V, `clk_word` | received bits, bit 0 the earliest |
 | `clk_word` | out | 1.8 V | 200 MHz word clock |
 | `clk100` | out | 1.8 V | 100 MHz clock for the logic, rising edges aligned with `clk_word` |
@@ -70,6 +70,24 @@ Operating conditions
 Data rate 1.6 Gb/s (UI 625 ps), PRBS7 on the lane and PRBS15 for training. The channel model
 loses 10 dB at 0.8 GHz between two 1 nH bond wires, driven by a POD transmitter of 60 ohm pull-up
 and 40 ohm pull-down (`doc/plots/channel_loss.png`).
+
+The slice does not centre its sampling phase. The forwarded clock's path through `ckbuf` and
+`ckdiv` decides when the samplers fire, so the controller must place `ckp` and `ckn` so that
+the samplers fire at the centre of the data eye, as read levelling does. The lanes do this at
+each corner: they time the data launch so that each sampler's clock edge falls at the model's
+optimum sampling instant at the pad plus the summer's delay. The table gives where each
+crossing of the forwarded clock then lay after that instant, from the printed
+`launch_delay_ps` and `sampling_phase_ps` of the lane runs of commit 0b3d3ce
+(`signoff sim signoff/dq.toml lane --corner tt,ss,ff`) and the bench source's crossings, every
+625 ps from 31.25 ps. A clock edge-aligned with the data at the pad, as a DDR read strobe
+arrives, would lie 312 ps after it, and a clock centred on the data 0 ps.
+
+| corner | tt | ss | ff |
+|---|---|---|---|
+| forwarded clock's crossing after the optimum sampling instant at the pad | 308 ps | 214 ps | 382 ps |
+
+No lane has been run with one clock phase held over the three corners, so no margin is given
+for a fixed phase.
 
 Results
 -------
