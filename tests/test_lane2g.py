@@ -155,7 +155,8 @@ def _part(samples, count, **figures):
     part = {"samples": samples, "compared": count, "errors": 0, "latency": 3.0,
             "latency_words": 10, "latency_uncrossed": 1, "energy": 4e-12, "disturbance": 1e-3,
             "spread": 1e-3, "hops": [500e-12] * 4, "duty_ck0": 0.5, "duty_ck": 0.5,
-            "phase_error": 5e-12, "offset": 3}
+            "phase_error": 5e-12, "offset": 3, "word_early": 0.3e-9, "word_late": 0.4e-9,
+            "word_changes": 20}
     part.update(figures)
     return part
 
@@ -167,8 +168,9 @@ def test_merge_puts_each_deck_on_the_whole_sequence():
     first = {unit: [(n, 0.2 if bits[n] else -0.2) for n in range(unit, 8, 4)] for unit in range(4)}
     second = {unit: [(n, 0.1 if bits[8 + n] else -0.3) for n in range(unit, 8, 4)]
               for unit in range(4)}
-    parts = [_part(first, 100, errors=1, energy=6e-12, latency=3.5, hops=[490e-12] * 4),
-             _part(second, 300, errors=2, energy=2e-12, disturbance=4e-3)]
+    parts = [_part(first, 100, errors=1, energy=6e-12, latency=3.5, hops=[490e-12] * 4,
+                   word_late=0.45e-9),
+             _part(second, 300, errors=2, energy=2e-12, disturbance=4e-3, word_early=0.28e-9)]
     result = lane.merge(parts, [0, 8], bits)
     assert result["errors"] == 3
     assert result["energy"] == pytest.approx((6e-12 * 100 + 2e-12 * 300) / 400)
@@ -177,6 +179,8 @@ def test_merge_puts_each_deck_on_the_whole_sequence():
     assert result["compared"] == 400
     assert result["eye"] == pytest.approx(0.1 - (-0.2))
     assert result["unit_first"] == [0, 1, 2, 3]
+    assert (result["word_early"], result["word_late"]) == (0.28e-9, 0.45e-9)
+    assert result["word_changes"] == 40
     # read at its own positions the second deck would close every eye
     unshifted = lane.merge(parts, [0, 0], bits)
     assert unshifted["eye"] < 0

@@ -26,8 +26,9 @@ def test_budget_counted_from_the_registers():
     assert budget == {"min": 0.3, "max": 2.0, "from": "registers"}
 
 
-def test_project_constraint_is_read():
+def test_project_constraint_counts_word8_from_the_port():
     budget = word_budget.load()
+    assert budget["from"] == "port"
     assert 0 <= budget["min"] < budget["max"]
 
 
