@@ -457,5 +457,5 @@ Interfaces of the slice
    * - I2
      - The documents never said where the forwarded clock must sit against the data.
      - low
-     - Datasheet and README: the controller places it; the lanes' phase per corner.
-     - Read: 308, 214 and 382 ps after the optimum instant (lanes of commit 0b3d3ce).
+     - Datasheet and README: the controller places it; the lanes' phases.
+     - Read: 404, 320 and 493 ps after the pad's crossing (CI run of commit 6b1ff68).

@@ -21,7 +21,8 @@ set_load 0.010 [all_outputs]
 # deserialiser word
 # word8 and clk_word leave the deserialiser on the same edge, so word8 counts from the clk_word
 # port and not from the clock tree behind it. The lane at ff saw the words change 0.279 ns
-# after the port at the earliest, and its word_hold_margin row holds them to this 0.2 ns.
+# after the port at the earliest (CI run of commit 6b1ff68), and its word_hold_margin row
+# holds them to this 0.2 ns.
 set_input_delay -clock clk_word -max 2.0 [get_ports {word8[*]}]
 set_input_delay -clock clk_word -min 0.2 [get_ports {word8[*]}]
 

@@ -82,7 +82,7 @@ Cw_clk_word clk_word vss 4f ; est. wire, 30 um M2 to the port
 * register clock pair, after clk_word
 * The logic takes the words as changing no earlier than 0.2 ns after the clk_word port, so the
 * register clock lags the port by two inverters rather than leading it. The earliest change
-* is 0.279 ns after the port, at ff in the lane.
+* is 0.279 ns after the port, at ff in the lane (CI run of commit 6b1ff68).
 xwk1 clk_word wckb vdd vss deser_inv wn=0.42 wp=0.84 ; twelve flop clocks and wire, slow on purpose
 xwk2 wckb wck vdd vss deser_inv wn=0.84 wp=1.68 ; twelve flop clocks and wire
 Cw_wckb wckb vss 6f ; est. wire, 50 um M2 along the word flops

@@ -34,20 +34,20 @@ rows come from `benches/rx.py lane`, which measures the blocks at its corner, tr
 sequencer on the model of that corner and then runs the whole transistor deck once with the
 sequencer's codes, from the running state of the clock path and ladder. The slice does not
 centre its own sampling phase, so the controller must place the forwarded clock so that the
-samplers fire at the centre of the data eye, as a controller's read levelling would. The lane
-does so at each corner: it times the data launch so that every sampler's clock edge falls at
-the model's optimum sampling instant at the pad plus the summer's delay. In the lane runs of
-commit 0b3d3ce (`signoff sim signoff/dq.toml lane --corner tt,ss,ff`) each crossing of the
-forwarded clock at the bench's source then lay 308 ps after that instant at tt, 214 ps at ss
-and 382 ps at ff, where 312 ps would be edge-aligned with the data at the pad. No lane has been
-run with one clock phase held over the three corners. The block and model rows
-come from `benches/rx.py blocks`, the weight rows of the plan also from the short `weights`
-bench, the summer's rows with the trim at its ends from the `summer` bench
-(`benches/headroom.py`), the offset row from `benches/offset.py` over 30 mismatch samples at
-tt, the logic rows from `tb/run_cases.py` and the flow rows from `flow/run.py`. The two flow
-slack rows come from a run of `flow/run.py` on commit 71c0bdd, whose constraint counts `word8`
-from the `clk_word` port, and the two word rows hold the word ports of the lane runs of commit
-0b3d3ce to that constraint's budget (`doc/design-notes/word-hold-budget.md`).
+samplers fire at the centre of the data eye (the model's optimum sampling instant), as a
+controller's read levelling would. The lane does so at each corner: it times the data launch so
+that every sampler's clock edge falls at that instant at the pad plus the summer's delay. In the
+CI run of commit 6b1ff68 each crossing of the forwarded clock at the bench's source then lay 404
+ps after the pad's mid-level crossing of a data step at tt, 320 ps at ss and 493 ps at ff, where
+0 would be edge-aligned with the data and 312 ps mid-bit. The optimum instant itself sits 96 to
+112 ps after that crossing. No lane has been run with one clock phase held over the three
+corners. The block and model rows come from `benches/rx.py blocks`, the weight rows of the plan
+also from the short `weights` bench, the summer's rows with the trim at its ends from the
+`summer` bench (`benches/headroom.py`), the offset row from `benches/offset.py` over 30 mismatch
+samples at tt, the logic rows from `tb/run_cases.py` and the flow rows from `flow/run.py`. The
+two flow slack rows come from a run of `flow/run.py` on commit 71c0bdd, whose constraint counts
+`word8` from the `clk_word` port, and the two word rows hold the word ports of the lane runs of
+commit 0b3d3ce to that constraint's budget (`doc/design-notes/word-hold-budget.md`).
 `doc/datasheet.md` gives the same run's figures as a user of the IP needs them, margins, trim
 and weight tables included.
 

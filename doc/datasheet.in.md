@@ -76,15 +76,18 @@ The slice does not centre its sampling phase. The forwarded clock's path through
 the samplers fire at the centre of the data eye, as read levelling does. The lanes do this at
 each corner: they time the data launch so that each sampler's clock edge falls at the model's
 optimum sampling instant at the pad plus the summer's delay. The table gives where each
-crossing of the forwarded clock then lay after that instant, from the printed
-`launch_delay_ps` and `sampling_phase_ps` of the lane runs of commit 0b3d3ce
-(`signoff sim signoff/dq.toml lane --corner tt,ss,ff`) and the bench source's crossings, every
-625 ps from 31.25 ps. A clock edge-aligned with the data at the pad, as a DDR read strobe
-arrives, would lie 312 ps after it, and a clock centred on the data 0 ps.
+crossing of the forwarded clock then lay, from the lanes' printed `launch_delay_ps` and
+`sampling_phase_ps`, the blocks bench's `channel_delay_ps` (the pad's mid-level crossing of a
+long-run step after its launch) and the bench source's crossings, every 625 ps from 31.25 ps,
+all from the CI run of commit 6b1ff68. A clock edge-aligned with the data at the pad, as a DDR
+read strobe arrives, would lie 0 ps after the step's crossing, and a clock in the middle of the
+bit 312 ps after it.
 
-| corner | tt | ss | ff |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| forwarded clock's crossing after the optimum sampling instant at the pad | 308 ps | 214 ps | 382 ps |
+| forwarded clock's crossing after the pad's mid-level crossing of a data step | 404 ps | 320 ps | 493 ps |
+| the same after the model's optimum sampling instant at the pad | 308 ps | 214 ps | 382 ps |
+| optimum sampling instant after the pad's mid-level crossing | 96 ps | 106 ps | 112 ps |
 
 No lane has been run with one clock phase held over the three corners, so no margin is given
 for a fixed phase.
